@@ -1,0 +1,191 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 440 -600 540 -600 {lab=outp}
+N 440 -350 540 -350 {lab=outn}
+N 1020 -600 1120 -600 {lab=vss}
+N 1020 -350 1120 -350 {lab=vss}
+T {source followers} -40 -720 0 0 0.4 0.4 {}
+T {ac coupling A
+1 pF, above follower Cin} -60 -550 0 0 0.25 0.25 {}
+T {follower bias A
+3.9 k, HP near 40 MHz} 140 -550 0 0 0.25 0.25 {}
+T {follower A
+30 x 4 um, 1:30 replica} 360 -550 0 0 0.25 0.25 {}
+T {well junction A
+50 fF at 1.1 V, estimated} 660 -550 0 0 0.25 0.25 {}
+T {sink A
+30 x 8 um, 1:30 replica} 940 -550 0 0 0.25 0.25 {}
+T {output wiring A
+10 fF estimate} 1240 -550 0 0 0.25 0.25 {}
+T {gate wiring A
+5 fF estimate} 1400 -550 0 0 0.25 0.25 {}
+T {ac coupling B
+1 pF, above follower Cin} -60 -300 0 0 0.25 0.25 {}
+T {follower bias B
+3.9 k, HP near 40 MHz} 140 -300 0 0 0.25 0.25 {}
+T {follower B
+30 x 4 um, 1:30 replica} 360 -300 0 0 0.25 0.25 {}
+T {well junction B
+50 fF at 1.1 V, estimated} 660 -300 0 0 0.25 0.25 {}
+T {sink B
+30 x 8 um, 1:30 replica} 940 -300 0 0 0.25 0.25 {}
+T {output wiring B
+10 fF estimate} 1240 -300 0 0 0.25 0.25 {}
+T {gate wiring B
+5 fF estimate} 1400 -300 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=xp}
+C {devices/ipin.sym} -300 -870 0 0 {name=p2 lab=xn}
+C {devices/opin.sym} -320 -840 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -320 -810 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -300 -780 0 0 {name=p5 lab=vbg}
+C {devices/ipin.sym} -300 -750 0 0 {name=p6 lab=vbuf}
+C {devices/iopin.sym} -310 -720 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -310 -690 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=CBA
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 lab=ga}
+C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 lab=xp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -350 0 0 {name=CBB
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 -380 0 0 {name=l3 lab=gb}
+C {devices/lab_pin.sym} 0 -320 0 0 {name=l4 lab=xn}
+C {sky130_fd_pr/res_generic_po.sym} 200 -600 2 1 {name=RBA
+W=1
+L=80
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 200 -630 0 0 {name=l5 lab=vbg}
+C {devices/lab_pin.sym} 200 -570 0 0 {name=l6 lab=ga}
+C {sky130_fd_pr/res_generic_po.sym} 200 -350 2 1 {name=RBB
+W=1
+L=80
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 200 -380 0 0 {name=l7 lab=vbg}
+C {devices/lab_pin.sym} 200 -320 0 0 {name=l8 lab=gb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -600 0 0 {name=MFA
+L=0.15
+W=120
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -630 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 400 -600 0 0 {name=l10 lab=ga}
+C {devices/lab_pin.sym} 440 -570 0 1 {name=l11 lab=outp}
+C {devices/lab_pin.sym} 540 -600 0 1 {name=l12 lab=outp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -350 0 0 {name=MFB
+L=0.15
+W=120
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -380 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 400 -350 0 0 {name=l14 lab=gb}
+C {devices/lab_pin.sym} 440 -320 0 1 {name=l15 lab=outn}
+C {devices/lab_pin.sym} 540 -350 0 1 {name=l16 lab=outn}
+C {devices/capa.sym} 720 -600 0 0 {name=CDWA
+value=50f
+m=1
+}
+C {devices/lab_pin.sym} 720 -630 0 0 {name=l17 lab=outp}
+C {devices/lab_pin.sym} 720 -570 0 0 {name=l18 lab=vdd}
+C {devices/capa.sym} 720 -350 0 0 {name=CDWB
+value=50f
+m=1
+}
+C {devices/lab_pin.sym} 720 -380 0 0 {name=l19 lab=outn}
+C {devices/lab_pin.sym} 720 -320 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=MSA
+L=0.3
+W=240
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -630 0 1 {name=l21 lab=outp}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l22 lab=vbuf}
+C {devices/lab_pin.sym} 1020 -570 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1120 -600 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -350 0 0 {name=MSB
+L=0.3
+W=240
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -380 0 1 {name=l25 lab=outn}
+C {devices/lab_pin.sym} 980 -350 0 0 {name=l26 lab=vbuf}
+C {devices/lab_pin.sym} 1020 -320 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1120 -350 0 1 {name=l28 lab=vss}
+C {devices/capa.sym} 1300 -600 0 0 {name=CWOP
+value=10f
+m=1
+}
+C {devices/lab_pin.sym} 1300 -630 0 0 {name=l29 lab=outp}
+C {devices/lab_pin.sym} 1300 -570 0 0 {name=l30 lab=vss}
+C {devices/capa.sym} 1300 -350 0 0 {name=CWON
+value=10f
+m=1
+}
+C {devices/lab_pin.sym} 1300 -380 0 0 {name=l31 lab=outn}
+C {devices/lab_pin.sym} 1300 -320 0 0 {name=l32 lab=vss}
+C {devices/capa.sym} 1460 -600 0 0 {name=CWGA
+value=5f
+m=1
+}
+C {devices/lab_pin.sym} 1460 -630 0 0 {name=l33 lab=ga}
+C {devices/lab_pin.sym} 1460 -570 0 0 {name=l34 lab=vss}
+C {devices/capa.sym} 1460 -350 0 0 {name=CWGB
+value=5f
+m=1
+}
+C {devices/lab_pin.sym} 1460 -380 0 0 {name=l35 lab=gb}
+C {devices/lab_pin.sym} 1460 -320 0 0 {name=l36 lab=vss}

@@ -1,0 +1,60 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "measure"))
+
+
+def run(script, *arguments):
+    return subprocess.run(
+        [sys.executable, f"measure/{script}.py", *map(str, arguments)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, number = line.split(" = ")
+            assert name not in values, f"{name} printed twice"
+            values[name] = float(number)
+    return values
+
+
+def plain_lines(result):
+    return [line for line in result.stdout.splitlines() if " = " not in line]
+
+
+def assert_fails(result, fragment):
+    assert result.returncode != 0, result.stdout
+    message = result.stderr.strip()
+    assert message.count("\n") == 0, f"message is not one line: {message!r}"
+    assert fragment.lower() in message.lower(), message
+
+
+def write_wrdata(path, scale_name, scale, columns):
+    """columns: list of (name, array); a complex array becomes a real/imaginary pair."""
+    names = [scale_name]
+    blocks = [np.asarray(scale, dtype=float)]
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            blocks += [values.real, values.imag]
+        else:
+            names.append(name)
+            blocks.append(values.astype(float))
+    header = " " + " ".join(f"{name:<22}" for name in names)
+    np.savetxt(path, np.column_stack(blocks), fmt="% .15e", delimiter=" ", header=header,
+               comments="")
+    return path
+
+
+def db20(ratio):
+    return 20.0 * math.log10(ratio)
