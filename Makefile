@@ -24,7 +24,7 @@ benches: netlists
 
 test: pytest signoff pending
 
-pytest:
+pytest: netlists
 	python3 -m pytest -q tests
 
 signoff: netlists

@@ -25,7 +25,8 @@ T {cross coupling A
 T {gate bias A
 2.9 k, light gate load} 700 -750 0 0 0.25 0.25 {}
 T {load A
-265 ohm sets gain} 940 -750 0 0 0.25 0.25 {}
+265 ohm sets gain
+8 um wide for matching} 940 -750 0 0 0.25 0.25 {}
 T {gate wiring A
 5 fF estimate} 1180 -750 0 0 0.25 0.25 {}
 T {input node sp
@@ -33,7 +34,7 @@ T {input node sp
 T {drain wiring A
 10 fF estimate} 1500 -750 0 0 0.25 0.25 {}
 T {load wiring A
-10 fF estimate} 1660 -750 0 0 0.25 0.25 {}
+30 fF, half the load's poly} 1660 -750 0 0 0.25 0.25 {}
 T {M1B gate poly R
 2.6 ohm, estimated} -60 -500 0 0 0.25 0.25 {}
 T {input device B
@@ -44,7 +45,8 @@ T {cross coupling B
 T {gate bias B
 2.9 k, light gate load} 700 -500 0 0 0.25 0.25 {}
 T {load B
-265 ohm sets gain} 940 -500 0 0 0.25 0.25 {}
+265 ohm sets gain
+8 um wide for matching} 940 -500 0 0 0.25 0.25 {}
 T {gate wiring B
 5 fF estimate} 1180 -500 0 0 0.25 0.25 {}
 T {input node sn
@@ -52,7 +54,7 @@ T {input node sn
 T {drain wiring B
 10 fF estimate} 1500 -500 0 0 0.25 0.25 {}
 T {load wiring B
-10 fF estimate} 1660 -500 0 0 0.25 0.25 {}
+30 fF, half the load's poly} 1660 -500 0 0 0.25 0.25 {}
 T {bias replica
 one M1 finger, 1:60} 180 -250 0 0 0.25 0.25 {}
 T {replica degeneration
@@ -175,8 +177,8 @@ mult=1
 C {devices/lab_pin.sym} 760 -580 0 0 {name=l19 lab=vb}
 C {devices/lab_pin.sym} 760 -520 0 0 {name=l20 lab=gb}
 C {sky130_fd_pr/res_generic_po.sym} 1000 -800 2 1 {name=RLA
-W=4
-L=22
+W=8
+L=44
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -184,8 +186,8 @@ mult=1
 C {devices/lab_pin.sym} 1000 -830 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1000 -770 0 0 {name=l22 lab=xp}
 C {sky130_fd_pr/res_generic_po.sym} 1000 -550 2 1 {name=RLB
-W=4
-L=22
+W=8
+L=44
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -388,13 +390,13 @@ m=1
 C {devices/lab_pin.sym} 1560 -580 0 0 {name=l69 lab=dn}
 C {devices/lab_pin.sym} 1560 -520 0 0 {name=l70 lab=vss}
 C {devices/capa.sym} 1720 -800 0 0 {name=CWXP
-value=10f
+value=30f
 m=1
 }
 C {devices/lab_pin.sym} 1720 -830 0 0 {name=l71 lab=xp}
 C {devices/lab_pin.sym} 1720 -770 0 0 {name=l72 lab=vss}
 C {devices/capa.sym} 1720 -550 0 0 {name=CWXN
-value=10f
+value=30f
 m=1
 }
 C {devices/lab_pin.sym} 1720 -580 0 0 {name=l73 lab=xn}

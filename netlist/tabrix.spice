@@ -3,6 +3,9 @@
 .include ../models/bondwire.spice
 .include ../models/xfmr.spice
 
+* winding capacitance scale, 1 for the nominal estimate (5 fF/nH, 20 fF between windings)
+.param winding=1
+
 .subckt tabrix rfp rfn outp outn ibias vdd vss
 
 * package and pads
@@ -12,8 +15,8 @@ xpadp sp vdd vss esd_pad
 xpadn sn vdd vss esd_pad
 
 * transformers: primary from source to vss, secondary from drain to load
-xtp sp vss dp xp xfmr lp=19n ls=14n
-xtn sn vss dn xn xfmr lp=19n ls=14n
+xtp sp vss dp xp xfmr lp=19n ls=14n cwind={5f*winding} cmutual={20f*winding}
+xtn sn vss dn xn xfmr lp=19n ls=14n cwind={5f*winding} cmutual={20f*winding}
 
 xcore sp sn dp dn xp xn vbg vbuf ibias vdd vss core
 xbuf xp xn outp outn vbg vbuf vdd vss buffer
