@@ -7,7 +7,7 @@ BENCHES := ac noise stab cmdm ip3 func headroom
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists benches test pytest signoff pending clean
+.PHONY: all netlists benches plots test pytest signoff pending clean
 
 all: netlists benches
 
@@ -21,6 +21,10 @@ build/xschem/%.spice: cells/%.sch
 
 benches: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
+
+# needs matplotlib, which CI does not install
+plots: benches
+	python3 docs/plots/make_plots.py
 
 test: pytest signoff pending
 

@@ -22,6 +22,8 @@ cbp ap rfp 100n
 cbn an rfn 100n
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let id1 = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
 let gm1 = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm]
@@ -50,5 +52,6 @@ meas ac rin_1g6_ohm find rzin at=1.6g
 meas ac aneg_1g6 find aneg at=1.6g
 let gain_x_est = db(op1.gm1 * (1 + aneg_1g6) * op1.rload)
 print gain_x_est
+wrdata ac.txt gain s11 gainx
 .endc
 .end

@@ -24,10 +24,11 @@ down and raised R_L to about 270 ohm (res_generic_po 4 um x 22 um). The 1 GHz fi
 | 2 | 66 x 1.5 um (3.3 mA) | 15.2 nH | 3.95 dB | -9.8 dB (tt, ss_hot, ff_cold) | 0.07 V | headroom missed |
 | 3 | 60 x 2 um | 13 nH | 3.81 dB | -7.79 dB (ss_cold) | 0.14 V | S11 missed |
 | 4 | 60 x 1.75 um | 14 nH | 3.93 dB | -8.70 dB (ss_cold) | 0.13 V | all met, thin margins |
+| 4b | as 4, loads 8 um x 44 um, 30 fF on x | 14 nH | 3.96 dB | -9.04 dB (ss_cold) | 0.14 V | all met, kept |
 
 More g_m lowers the noise but pushes Re(Z_in) down at the cold corner, where it falls to about 66 ohm
-(differential) at 1.6 GHz with 2 um fingers. Attempt 4 is the first cut. The margins against the budgets
-of 2 dB on S11 and 0.4 dB on NF are not met yet and belong to the corners work.
+(differential) at 1.6 GHz with 2 um fingers. Attempt 4b is the first cut. At tt it holds every budget margin, but at the corners the margins of
+2 dB on S11 and 0.4 dB on NF are not met yet and belong to the corners work.
 
 **Attempt 3 looked clean on the reference netlist.** The reference netlist we used for the sweep had its
 junction areas computed for the older 1.5 um fingers, so it passed S11 at ss_cold. The netlist from the
@@ -36,7 +37,7 @@ We now sweep only on netlists made from the schematics.
 
 **Gate resistance of M1.** With 5 um fingers contacted at one end the gate poly adds about 20 ohm in
 series with each M1 gate. The noise bench with 20 ohm in place of the estimate read 3.23 dB at tt and
-4.14 dB at ss_hot, against 3.01 and 3.93 dB with it, so the long fingers alone would miss the nf row. The kit's MOS models carry no gate resistance, so the schematic
+4.14 dB at ss_hot, against 3.01 and 3.93 dB with it (attempt 4), so the long fingers alone would miss the nf row. The kit's MOS models carry no gate resistance, so the schematic
 holds it as a noisy resistor computed from the finger geometry (48 ohm/square, W_f/L squares, one-end
 contact, 60 fingers: 2.6 ohm with 1.75 um fingers). tests/test_core_netlist.py checks that it stays there.
 
@@ -65,6 +66,11 @@ coil loss resistors failed to evaluate. The models write 2 pi as a number.
 **Plots after a noise analysis.** The noise analysis takes over the name of the next AC plot, and the
 plot current after it is the integrated one. The noise bench records each plot's name from `$curplot`,
 reaches vectors as `{$name}.vector`, and steps back with `setplot previous` to the spectra.
+
+**CM-to-DM set by the loads.** With 4 um x 22 um loads the worst of 300 mismatch samples read -33.2 dB,
+inside the row but 3 dB short of the -36 dB budget. The res_generic_po mismatch (12 % over the square
+root of the area in um^2, 1.3 % here) dominates. Loads of 8 um x 44 um read -37.6 dB. We also raised the
+wiring estimate on x from 10 to 30 fF for half the longer resistor's poly capacitance.
 
 **Single-point AC sweeps.** `meas ac ... find ... at=` fails as out of interval on a one-point sweep, so
 cmdm sweeps three points around 2.4 GHz.
