@@ -13,24 +13,16 @@ def test_matched_attenuator_is_two():
         assert values[name] == pytest.approx(2.0, abs=1e-6)
 
 
-def test_hand_cases_dm_worse():
-    result = run("mu", CASES / "mu_dm.txt", CASES / "mu_cm.txt")
+@pytest.mark.parametrize("first, second, mode", [("mu_dm.txt", "mu_cm.txt", "dm"), ("mu_cm.txt", "mu_dm.txt", "cm")])
+def test_hand_cases_in_both_orders(first, second, mode):
+    result = run("mu", CASES / first, CASES / second)
     values = figures(result)
-    assert values["mu_dm_min"] == pytest.approx(DM_LEAST, rel=1e-6)
-    assert values["mu_cm_min"] == pytest.approx(CM_LEAST, rel=1e-6)
+    least = {"mu_dm.txt": DM_LEAST, "mu_cm.txt": CM_LEAST}
+    assert values["mu_dm_min"] == pytest.approx(least[first], rel=1e-6)
+    assert values["mu_cm_min"] == pytest.approx(least[second], rel=1e-6)
     assert values["mu_min"] == pytest.approx(DM_LEAST, rel=1e-6)
     assert values["mu_min_freq_hz"] == pytest.approx(2.0e9)
-    assert any(" dm " in line for line in plain_lines(result))
-
-
-def test_hand_cases_cm_worse():
-    result = run("mu", CASES / "mu_cm.txt", CASES / "mu_dm.txt")
-    values = figures(result)
-    assert values["mu_dm_min"] == pytest.approx(CM_LEAST, rel=1e-6)
-    assert values["mu_cm_min"] == pytest.approx(DM_LEAST, rel=1e-6)
-    assert values["mu_min"] == pytest.approx(DM_LEAST, rel=1e-6)
-    assert values["mu_min_freq_hz"] == pytest.approx(2.0e9)
-    assert any(" cm " in line for line in plain_lines(result))
+    assert any(f" {mode} " in line for line in plain_lines(result))
 
 
 def test_band_limits():

@@ -72,5 +72,5 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | benches/ | ngspice decks: ac, noise, stab, cmdm, ip3, func, headroom |
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement scripts, the lumped models and the core netlist |
+| tests/ | pytest tests of the measurement scripts, the lumped models, the pad capacitance and the core netlist |
 | docs/, doc/ | design notes, review results, the plan's review table |
