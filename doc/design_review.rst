@@ -75,7 +75,8 @@ and the test or run that now covers it. Results of those runs are in docs/review
    * - S1
      - M1's gate poly is absent from every simulated netlist (the kit's models have no gate
        resistance and the extraction is capacitance only). With 5 um fingers contacted at one end it
-       adds about 20 ohm a gate, which moves NF from 3.93 to 4.14 dB at ss_hot.
+       adds about 20 ohm a gate, which moved NF from 3.93 to 4.14 dB at ss_hot (noise bench, schematic,
+       sizes of attempt 4 in docs/design-notes.md).
      - High
      - M1 is drawn as 60 fingers of 1.75 um. The schematic carries each gate's poly resistance as a
        noisy resistor from the finger geometry (2.6 ohm). The layout must keep that resistance in the
