@@ -24,7 +24,7 @@ benches: netlists
 
 # needs matplotlib, which CI does not install
 plots: benches
-	python3 docs/plots/make_plots.py
+	python3 doc/plots/make_plots.py
 
 test: pytest signoff pending
 

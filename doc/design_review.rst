@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the specification and the
 plan. Each row below is a fault they could show with a concrete case, the fix taken into the design,
-and the test or run that now covers it. Results of those runs are in docs/review.md.
+and the test or run that now covers it. Results of those runs are in doc/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ and the test or run that now covers it. Results of those runs are in docs/review
      - M1's gate poly is absent from every simulated netlist (the kit's models have no gate
        resistance and the extraction is capacitance only). With 5 um fingers contacted at one end it
        adds about 20 ohm a gate, which moved NF from 3.93 to 4.14 dB at ss_hot (noise bench, schematic,
-       sizes of attempt 4 in docs/design-notes.md).
+       sizes of attempt 4 in doc/design-notes.md).
      - High
      - M1 is drawn as 60 fingers of 1.75 um. The schematic carries each gate's poly resistance as a
        noisy resistor from the finger geometry (2.6 ohm). The layout must keep that resistance in the

@@ -1,4 +1,4 @@
-"""Writes docs/plots/tabrix_tt.png from the ac and noise benches' tt runs (run 'make benches' first)."""
+"""Writes doc/plots/tabrix_tt.png from the ac and noise benches' tt runs (run 'make benches' first)."""
 
 import sys
 from pathlib import Path

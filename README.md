@@ -39,7 +39,7 @@ SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The bias settles about 0.4 us
-after the supply ramp (func bench at tt, schematic, read from its waveform). docs/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
+after the supply ramp (func bench at tt, schematic, read from its waveform). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
 `make plots` from the tt runs of the ac and noise benches).
 
 ## Commands
@@ -73,4 +73,4 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts, the lumped models, the pad capacitance and the core netlist |
-| docs/, doc/ | design notes, review results, the plan's review table |
+| doc/ | design notes, review results, the review table, plots |
