@@ -24,14 +24,6 @@ cbn an rfn 100n
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let id1 = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
-let gm1 = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm]
-let rload = (v(vdd) - v(xdut.xp)) / id1
-let idf = @m.xdut.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[id]
-let isupply = -i(vdd)
-print id1 gm1 rload idf isupply
-
 ac lin 61 1g 2.5g
 let vin = v(rfp) - v(rfn)
 let zin = vin / i(vsp)
@@ -40,7 +32,6 @@ let gamma = (zin - 100) / (zin + 100)
 let s11 = db(gamma)
 let gain = db((v(outp) - v(outn)) / vin)
 let gainx = db((v(xdut.xp) - v(xdut.xn)) / vin)
-let aneg = mag(v(xdut.xcore.gai) / v(xdut.sp))
 meas ac gain_min_db min gain
 meas ac gain_max_db max gain
 meas ac s11_max_db max s11
@@ -49,9 +40,6 @@ meas ac gain_x_min_db min gainx
 meas ac gain_x_1g6_db find gainx at=1.6g
 let rzin = real(zin)
 meas ac rin_1g6_ohm find rzin at=1.6g
-meas ac aneg_1g6 find aneg at=1.6g
-let gain_x_est = db(op1.gm1 * (1 + aneg_1g6) * op1.rload)
-print gain_x_est
 wrdata ac.txt gain s11 gainx
 .endc
 .end
