@@ -6,81 +6,74 @@ S {}
 E {}
 N 260 -800 360 -800 {lab=vss}
 N 260 -550 360 -550 {lab=vss}
-N 260 -300 360 -300 {lab=vss}
-N 260 -50 360 -50 {lab=vss}
-N 780 -50 880 -50 {lab=vdd}
-N 1080 -50 1180 -50 {lab=vdd}
-N 260 200 360 200 {lab=vbuf}
-N 540 200 640 200 {lab=vss}
 T {input pair} -40 -920 0 0 0.4 0.4 {}
-T {replica bias and mirror} -40 -420 0 0 0.4 0.4 {}
-T {follower bias and decoupling} -40 80 0 0 0.4 0.4 {}
-T {M1A gate poly R
-2.6 ohm, estimated} -60 -750 0 0 0.25 0.25 {}
+T {reference mirror} -40 -420 0 0 0.4 0.4 {}
+T {replica, held to the sources' dc level} -40 -170 0 0 0.4 0.4 {}
+T {sense of V(sp) and V(sn), error amplifier} -40 80 0 0 0.4 0.4 {}
 T {input device A
 60 x 1.75 um fingers
-Rg near 3 ohm} 180 -750 0 0 0.25 0.25 {}
+L 0.18 keeps R_L/r_o small} 180 -750 0 0 0.25 0.25 {}
 T {cross coupling A
-4.1 pF, far above Cgs} 460 -750 0 0 0.25 0.25 {}
+4.1 pF, far above Cgs
+bottom plate on sn} 460 -750 0 0 0.25 0.25 {}
 T {gate bias A
-2.9 k, light gate load} 700 -750 0 0 0.25 0.25 {}
+5.8 k, light gate load
+and half the noise of 2.9 k} 700 -750 0 0 0.25 0.25 {}
 T {load A
 265 ohm sets gain
 8 um wide for matching} 940 -750 0 0 0.25 0.25 {}
-T {gate wiring A
-5 fF estimate} 1180 -750 0 0 0.25 0.25 {}
-T {input node sp
-40 fF, MIM plate} 1340 -750 0 0 0.25 0.25 {}
-T {drain wiring A
-10 fF estimate} 1500 -750 0 0 0.25 0.25 {}
-T {load wiring A
-30 fF, half the load's poly} 1660 -750 0 0 0.25 0.25 {}
-T {M1B gate poly R
-2.6 ohm, estimated} -60 -500 0 0 0.25 0.25 {}
 T {input device B
 60 x 1.75 um fingers
-Rg near 3 ohm} 180 -500 0 0 0.25 0.25 {}
+L 0.18 keeps R_L/r_o small} 180 -500 0 0 0.25 0.25 {}
 T {cross coupling B
-4.1 pF, far above Cgs} 460 -500 0 0 0.25 0.25 {}
+4.1 pF, far above Cgs
+bottom plate on sp} 460 -500 0 0 0.25 0.25 {}
 T {gate bias B
-2.9 k, light gate load} 700 -500 0 0 0.25 0.25 {}
+5.8 k, light gate load
+and half the noise of 2.9 k} 700 -500 0 0 0.25 0.25 {}
 T {load B
 265 ohm sets gain
 8 um wide for matching} 940 -500 0 0 0.25 0.25 {}
-T {gate wiring B
-5 fF estimate} 1180 -500 0 0 0.25 0.25 {}
-T {input node sn
-40 fF, MIM plate} 1340 -500 0 0 0.25 0.25 {}
-T {drain wiring B
-10 fF estimate} 1500 -500 0 0 0.25 0.25 {}
-T {load wiring B
-30 fF, half the load's poly} 1660 -500 0 0 0.25 0.25 {}
-T {bias replica
-one M1 finger, 1:60} 180 -250 0 0 0.25 0.25 {}
-T {replica degeneration
-1.8 k, 60 x source R} 460 -250 0 0 0.25 0.25 {}
+T {reference diode
+50 uA in, L 0.5 to match} 180 -250 0 0 0.25 0.25 {}
+T {reference copy
+1:1 into the pmos diode} 460 -250 0 0 0.25 0.25 {}
+T {pmos diode
+L 0.5 for matching} 740 -250 0 0 0.25 0.25 {}
+T {replica feed
+1:1, 50 uA} 1020 -250 0 0 0.25 0.25 {}
+T {buffer reference feed
+1:1, 50 uA to vbg} 1300 -250 0 0 0.25 0.25 {}
+T {replica
+one M1 finger, 1:60} 180 0 0 0 0.25 0.25 {}
 T {vb feed
-1.9 k, filters with CVB} 700 -250 0 0 0.25 0.25 {}
+1.9 k, filters with CVB} 460 0 0 0 0.25 0.25 {}
 T {vb decoupling
-0.8 pF, pole near 100 MHz} 940 -250 0 0 0.25 0.25 {}
-T {mirror replica
-same finger as MR} 180 0 0 0 0.25 0.25 {}
-T {mirror degeneration
-same as RR} 460 0 0 0 0.25 0.25 {}
-T {pmos mirror input
-L 0.5 for matching} 700 0 0 0 0.25 0.25 {}
-T {pmos mirror output
-1:1 with MP1} 1000 0 0 0 0.25 0.25 {}
-T {follower replica
-one MFA finger, 1:30} 180 250 0 0 0.25 0.25 {}
-T {sink replica
-one MSA finger, 1:30} 460 250 0 0 0.25 0.25 {}
-T {vbg decoupling
-0.8 pF} 740 250 0 0 0.25 0.25 {}
-T {vbuf decoupling
-0.8 pF} 980 250 0 0 0.25 0.25 {}
+0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
+T {replica sink
+wide, so its gate moves little
+for the replica's source} 940 0 0 0 0.25 0.25 {}
+T {sense A
+9.6 k, carries no dc} -60 250 0 0 0.25 0.25 {}
+T {sense B
+9.6 k, mean of sp and sn} 140 250 0 0 0.25 0.25 {}
+T {sense filter
+0.2 pF, RF off the amplifier} 340 250 0 0 0.25 0.25 {}
+T {amplifier tail
+12.5 uA, 1:4 off MP1} 580 250 0 0 0.25 0.25 {}
+T {input at sense
+L 1 for offset,
+well on its source} 840 250 0 0 0.25 0.25 {}
+T {input at replica source
+same as MEA} 1100 250 0 0 0.25 0.25 {}
+T {load diode
+L 1 for offset} 1360 250 0 0 0.25 0.25 {}
+T {load copy
+drives MK} 1620 250 0 0 0.25 0.25 {}
+T {dominant pole
+0.2 pF on eo} 1840 250 0 0 0.25 0.25 {}
 T {supply decoupling
-3.2 pF} 1220 250 0 0 0.25 0.25 {}
+3.2 pF} 180 500 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -1100 0 0 {name=p1 lab=sp}
 C {devices/ipin.sym} -300 -1070 0 0 {name=p2 lab=sn}
 C {devices/opin.sym} -320 -1040 0 0 {name=p3 lab=dp}
@@ -88,10 +81,9 @@ C {devices/opin.sym} -320 -1010 0 0 {name=p4 lab=dn}
 C {devices/iopin.sym} -310 -980 0 0 {name=p5 lab=xp}
 C {devices/iopin.sym} -310 -950 0 0 {name=p6 lab=xn}
 C {devices/opin.sym} -320 -920 0 0 {name=p7 lab=vbg}
-C {devices/opin.sym} -320 -890 0 0 {name=p8 lab=vbuf}
-C {devices/ipin.sym} -300 -860 0 0 {name=p9 lab=ibias}
-C {devices/iopin.sym} -310 -830 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -310 -800 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} -300 -890 0 0 {name=p9 lab=ibias}
+C {devices/iopin.sym} -310 -860 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -310 -830 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -800 0 0 {name=M1A
 L=0.18
 W=105
@@ -107,7 +99,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -830 0 1 {name=l1 lab=dp}
-C {devices/lab_pin.sym} 220 -800 0 0 {name=l2 lab=gai}
+C {devices/lab_pin.sym} 220 -800 0 0 {name=l2 lab=ga}
 C {devices/lab_pin.sym} 260 -770 0 1 {name=l3 lab=sp}
 C {devices/lab_pin.sym} 360 -800 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -550 0 0 {name=M1B
@@ -125,21 +117,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -580 0 1 {name=l5 lab=dn}
-C {devices/lab_pin.sym} 220 -550 0 0 {name=l6 lab=gbi}
+C {devices/lab_pin.sym} 220 -550 0 0 {name=l6 lab=gb}
 C {devices/lab_pin.sym} 260 -520 0 1 {name=l7 lab=sn}
 C {devices/lab_pin.sym} 360 -550 0 1 {name=l8 lab=vss}
-C {devices/res.sym} 0 -800 0 0 {name=RGPA
-value="'48*1.75/0.18/3/60'"
-m=1
-}
-C {devices/lab_pin.sym} 0 -830 0 0 {name=l9 lab=ga}
-C {devices/lab_pin.sym} 0 -770 0 0 {name=l10 lab=gai}
-C {devices/res.sym} 0 -550 0 0 {name=RGPB
-value="'48*1.75/0.18/3/60'"
-m=1
-}
-C {devices/lab_pin.sym} 0 -580 0 0 {name=l11 lab=gb}
-C {devices/lab_pin.sym} 0 -520 0 0 {name=l12 lab=gbi}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -800 0 0 {name=CGA
 model=cap_mim_m3_1
 W=45
@@ -160,7 +140,7 @@ C {devices/lab_pin.sym} 520 -580 0 0 {name=l15 lab=gb}
 C {devices/lab_pin.sym} 520 -520 0 0 {name=l16 lab=sp}
 C {sky130_fd_pr/res_generic_po.sym} 760 -800 2 1 {name=RGA
 W=1
-L=60
+L=120
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -169,7 +149,7 @@ C {devices/lab_pin.sym} 760 -830 0 0 {name=l17 lab=vb}
 C {devices/lab_pin.sym} 760 -770 0 0 {name=l18 lab=ga}
 C {sky130_fd_pr/res_generic_po.sym} 760 -550 2 1 {name=RGB
 W=1
-L=60
+L=120
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -194,7 +174,98 @@ mult=1
 }
 C {devices/lab_pin.sym} 1000 -580 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1000 -520 0 0 {name=l24 lab=xn}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MR
+
+C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MN0
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 -330 0 1 {name=l101 lab=ibias}
+C {devices/lab_pin.sym} 260 -270 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l103 lab=ibias}
+C {devices/lab_pin.sym} 260 -300 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=MN1
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=l105 lab=pg}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 500 -300 0 0 {name=l107 lab=ibias}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP1
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l110 lab=pg}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l111 lab=pg}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -300 0 0 {name=MP3
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -330 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1100 -270 0 1 {name=l114 lab=vbr}
+C {devices/lab_pin.sym} 1060 -300 0 0 {name=l115 lab=pg}
+C {devices/lab_pin.sym} 1100 -300 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -300 0 0 {name=MP2
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -330 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 1380 -270 0 1 {name=l118 lab=vbg}
+C {devices/lab_pin.sym} 1340 -300 0 0 {name=l119 lab=pg}
+C {devices/lab_pin.sym} 1380 -300 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -50 0 0 {name=MR
 L=0.18
 W=1.75
 nf=1
@@ -208,40 +279,130 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 -330 0 1 {name=l25 lab=ibias}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l26 lab=ibias}
-C {devices/lab_pin.sym} 260 -270 0 1 {name=l27 lab=rr}
-C {devices/lab_pin.sym} 360 -300 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 520 -300 2 1 {name=RR
-W=1
-L=37
-model=res_generic_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 520 -330 0 0 {name=l29 lab=rr}
-C {devices/lab_pin.sym} 520 -270 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 760 -300 2 1 {name=RVB
+C {devices/lab_pin.sym} 260 -80 0 1 {name=l121 lab=vbr}
+C {devices/lab_pin.sym} 260 -20 0 1 {name=l122 lab=rs}
+C {devices/lab_pin.sym} 220 -50 0 0 {name=l123 lab=vbr}
+C {devices/lab_pin.sym} 260 -50 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 520 -50 2 1 {name=RVB
 W=1
 L=40
 model=res_generic_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 760 -330 0 0 {name=l31 lab=ibias}
-C {devices/lab_pin.sym} 760 -270 0 0 {name=l32 lab=vb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CVB
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l125 lab=vbr}
+C {devices/lab_pin.sym} 520 -20 0 0 {name=l126 lab=vb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -50 0 0 {name=CVB
 model=cap_mim_m3_1
 W=20
 L=20
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -330 0 0 {name=l33 lab=vb}
-C {devices/lab_pin.sym} 1000 -270 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -50 0 0 {name=MB
-L=0.18
-W=1.75
+C {devices/lab_pin.sym} 760 -80 0 0 {name=l127 lab=vb}
+C {devices/lab_pin.sym} 760 -20 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MK
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -80 0 1 {name=l129 lab=rs}
+C {devices/lab_pin.sym} 1020 -20 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 980 -50 0 0 {name=l131 lab=eo}
+C {devices/lab_pin.sym} 1020 -50 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 0 200 2 1 {name=RSA
+W=0.5
+L=100
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l133 lab=sp}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l134 lab=sense}
+C {sky130_fd_pr/res_generic_po.sym} 200 200 2 1 {name=RSB
+W=0.5
+L=100
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l135 lab=sn}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l136 lab=sense}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CS
+model=cap_mim_m3_1
+W=10
+L=10
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l137 lab=sense}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l138 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 640 200 0 0 {name=MET
+L=0.5
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 170 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 660 230 0 1 {name=l140 lab=et}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l141 lab=pg}
+C {devices/lab_pin.sym} 660 200 0 1 {name=l142 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MEA
+L=1
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l143 lab=et}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l144 lab=eo}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l145 lab=sense}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l146 lab=et}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MEB
+L=1
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 170 0 1 {name=l147 lab=et}
+C {devices/lab_pin.sym} 1180 230 0 1 {name=l148 lab=ed}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l149 lab=rs}
+C {devices/lab_pin.sym} 1180 200 0 1 {name=l150 lab=et}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 200 0 0 {name=MLA
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,58 +414,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 -80 0 1 {name=l35 lab=pg}
-C {devices/lab_pin.sym} 220 -50 0 0 {name=l36 lab=ibias}
-C {devices/lab_pin.sym} 260 -20 0 1 {name=l37 lab=rb}
-C {devices/lab_pin.sym} 360 -50 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 520 -50 2 1 {name=RB
-W=1
-L=37
-model=res_generic_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=l39 lab=rb}
-C {devices/lab_pin.sym} 520 -20 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -50 0 0 {name=MP1
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 -20 0 1 {name=l41 lab=pg}
-C {devices/lab_pin.sym} 740 -50 0 0 {name=l42 lab=pg}
-C {devices/lab_pin.sym} 780 -80 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 880 -50 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -50 0 0 {name=MP2
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -20 0 1 {name=l45 lab=vbg}
-C {devices/lab_pin.sym} 1040 -50 0 0 {name=l46 lab=pg}
-C {devices/lab_pin.sym} 1080 -80 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1180 -50 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 200 0 0 {name=MFR
-L=0.15
-W=4
+C {devices/lab_pin.sym} 1440 170 0 1 {name=l151 lab=ed}
+C {devices/lab_pin.sym} 1440 230 0 1 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 1400 200 0 0 {name=l153 lab=ed}
+C {devices/lab_pin.sym} 1440 200 0 1 {name=l154 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MLB
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,103 +429,28 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 170 0 1 {name=l49 lab=vbg}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l50 lab=vbg}
-C {devices/lab_pin.sym} 260 230 0 1 {name=l51 lab=vbuf}
-C {devices/lab_pin.sym} 360 200 0 1 {name=l52 lab=vbuf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MSR
-L=0.3
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 170 0 1 {name=l53 lab=vbuf}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l54 lab=vbuf}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 640 200 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CVBG
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l155 lab=eo}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l157 lab=ed}
+C {devices/lab_pin.sym} 1700 200 0 1 {name=l158 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CC
 model=cap_mim_m3_1
-W=20
-L=20
+W=10
+L=10
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 170 0 0 {name=l57 lab=vbg}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=CVBUF
-model=cap_mim_m3_1
-W=20
-L=20
-MF=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 170 0 0 {name=l59 lab=vbuf}
-C {devices/lab_pin.sym} 1040 230 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 200 0 0 {name=CDD
+C {devices/lab_pin.sym} 1900 170 0 0 {name=l159 lab=eo}
+C {devices/lab_pin.sym} 1900 230 0 0 {name=l160 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 450 0 0 {name=CDD
 model=cap_mim_m3_1
 W=40
 L=40
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 170 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1280 230 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 1400 -800 0 0 {name=CWSP
-value=40f
-m=1
-}
-C {devices/lab_pin.sym} 1400 -830 0 0 {name=l63 lab=sp}
-C {devices/lab_pin.sym} 1400 -770 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 1400 -550 0 0 {name=CWSN
-value=40f
-m=1
-}
-C {devices/lab_pin.sym} 1400 -580 0 0 {name=l65 lab=sn}
-C {devices/lab_pin.sym} 1400 -520 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 1560 -800 0 0 {name=CWDP
-value=10f
-m=1
-}
-C {devices/lab_pin.sym} 1560 -830 0 0 {name=l67 lab=dp}
-C {devices/lab_pin.sym} 1560 -770 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 1560 -550 0 0 {name=CWDN
-value=10f
-m=1
-}
-C {devices/lab_pin.sym} 1560 -580 0 0 {name=l69 lab=dn}
-C {devices/lab_pin.sym} 1560 -520 0 0 {name=l70 lab=vss}
-C {devices/capa.sym} 1720 -800 0 0 {name=CWXP
-value=30f
-m=1
-}
-C {devices/lab_pin.sym} 1720 -830 0 0 {name=l71 lab=xp}
-C {devices/lab_pin.sym} 1720 -770 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} 1720 -550 0 0 {name=CWXN
-value=30f
-m=1
-}
-C {devices/lab_pin.sym} 1720 -580 0 0 {name=l73 lab=xn}
-C {devices/lab_pin.sym} 1720 -520 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 1240 -800 0 0 {name=CWGA
-value=5f
-m=1
-}
-C {devices/lab_pin.sym} 1240 -830 0 0 {name=l75 lab=ga}
-C {devices/lab_pin.sym} 1240 -770 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 1240 -550 0 0 {name=CWGB
-value=5f
-m=1
-}
-C {devices/lab_pin.sym} 1240 -580 0 0 {name=l77 lab=gb}
-C {devices/lab_pin.sym} 1240 -520 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 240 420 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 240 480 0 0 {name=l162 lab=vss}

@@ -1,0 +1,44 @@
+* Tabrix op: M1 current per side at the primary's dc resistance 1.0x and 0.3x, supply current
+
+.include ../netlist/tabrix.spice
+
+vdd vdd 0 {vdd}
+ib vdd ibias 50u
+rib vdd ibias 1meg
+
+xdut rfp rfn outp outn ibias vdd 0 tabrix
+cop outp 0 150f
+con outn 0 150f
+
+* the dc-blocked 100 ohm source
+rsp rfp ap 50
+rsn rfn an 50
+cbp ap 0 100n
+cbn an 0 100n
+
+* the primary's dc resistance, 29.845 ohm (its 2 GHz loss) times rdc, as a voltage
+vrp rp 0 {29.845*rdc}
+
+.control
+* M1's drain current leaves through the primary alone, so it is V(sp) over that resistance
+alterparam rdc = 1
+reset
+op
+let i1 = 1000 * v(xdut.sp) / v(rp)
+let i2 = 1000 * v(xdut.sn) / v(rp)
+let isup = -1000 * i(vdd)
+let pw = isup * v(vdd)
+echo "i_m1_ma = $&i1"
+echo "i_m1b_ma = $&i2"
+echo "supply_ma = $&isup"
+echo "power_mw = $&pw"
+set keep = $&i1
+alterparam rdc = 0.3
+reset
+op
+let j1 = 1000 * v(xdut.sp) / v(rp)
+let change = 100 * (j1 / $keep - 1)
+echo "i_m1_ma_rdc_0p3 = $&j1"
+echo "i_m1_rdc_change_pct = $&change"
+.endc
+.end
