@@ -41,7 +41,7 @@ T {reference copy
 T {pmos diode
 L 0.5 for matching} 740 -250 0 0 0.25 0.25 {}
 T {replica feed
-1:1, 50 uA} 1020 -250 0 0 0.25 0.25 {}
+1:1, 50 uA, sets 60 x 50 uA in M1} 1020 -250 0 0 0.25 0.25 {}
 T {buffer reference feed
 1:1, 50 uA to vbg} 1300 -250 0 0 0.25 0.25 {}
 T {replica
@@ -50,9 +50,9 @@ T {vb feed
 1.9 k, filters with CVB} 460 0 0 0 0.25 0.25 {}
 T {vb decoupling
 0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
-T {replica sink
-wide, so its gate moves little
-for the replica's source} 940 0 0 0 0.25 0.25 {}
+T {replica source resistor
+triode, set by the amplifier
+so that rs follows sense} 940 0 0 0 0.25 0.25 {}
 T {sense A
 9.6 k, carries no dc} -60 250 0 0 0.25 0.25 {}
 T {sense B
@@ -69,7 +69,7 @@ same as MEA} 1100 250 0 0 0.25 0.25 {}
 T {load diode
 L 1 for offset} 1360 250 0 0 0.25 0.25 {}
 T {load copy
-drives MK} 1620 250 0 0 0.25 0.25 {}
+output eo drives MK} 1620 250 0 0 0.25 0.25 {}
 T {dominant pole
 0.2 pF on eo} 1840 250 0 0 0.25 0.25 {}
 T {supply decoupling
