@@ -7,7 +7,7 @@ BENCHES := ac noise stab cmdm ip3 func headroom
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists benches plots test pytest signoff pending clean
+.PHONY: all netlists benches plots crossings test pytest signoff pending clean
 
 all: netlists benches
 
@@ -24,7 +24,12 @@ benches: netlists
 
 # needs matplotlib, which CI does not install
 plots: benches
+	signoff sim signoff/tabrix.toml stab --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold
 	python3 doc/plots/make_plots.py
+
+# once, outside CI: the specification's other crossings, table in doc/crossings.md
+crossings: netlists
+	python3 crossings/run.py
 
 test: pytest signoff pending
 

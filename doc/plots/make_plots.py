@@ -1,4 +1,5 @@
-"""Writes doc/plots/tabrix_tt.png from the ac and noise benches' tt runs (run 'make benches' first)."""
+"""Writes doc/plots/tabrix_tt.png from the ac and noise runs at tt and doc/plots/mu_corners.png from
+the stab runs at every corner (make plots runs them first)."""
 
 import sys
 from pathlib import Path
@@ -11,10 +12,12 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
+import mu
 import nf
 import wrdata
 
 RUNS = ROOT / "build" / "signoff"
+CORNERS = ["tt", "ss_hot", "ss_hot_rh", "ss_cold", "ff_cold"]
 
 
 def main():
@@ -42,8 +45,33 @@ def main():
     figure.savefig(Path(__file__).with_name("tabrix_tt.png"), dpi=80)
 
 
+def mu_against_frequency(path):
+    frequency, columns = wrdata.read(path, "frequency", mu.S_NAMES)
+    s = [wrdata.require_complex(path, name, columns[name]) for name in mu.S_NAMES]
+    return frequency, mu.edwards_sinsky_mu(*s)
+
+
+def plot_mu():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), sharey=True)
+    for corner in CORNERS:
+        for axis, mode in zip(axes, ["dm", "cm"]):
+            path = RUNS / "tabrix.sim.stab" / "spec" / "stab" / corner / f"stab_{mode}.txt"
+            frequency, values = mu_against_frequency(path)
+            axis.loglog(frequency, values, label=corner)
+    for axis, mode in zip(axes, ["differential", "common mode"]):
+        axis.axhline(1.0, color="gray", linestyle="--")
+        axis.set_title(f"mu, {mode}, schematic", fontsize=9)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("mu")
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).with_name("mu_corners.png"), dpi=80)
+
+
 if __name__ == "__main__":
     try:
         main()
+        plot_mu()
     except wrdata.InputError as error:
         sys.exit(f"make_plots: {error}")
