@@ -74,3 +74,32 @@ wiring estimate on x from 10 to 30 fF for half the longer resistor's poly capaci
 
 **Single-point AC sweeps.** `meas ac ... find ... at=` fails as out of interval on a one-point sweep, so
 cmdm sweeps three points around 2.4 GHz.
+
+## Bias that follows the sources (corners and coil resistance)
+
+The first cut copied the primary's dc drop with a poly resistor under the replica, so M1's current
+followed both the coil model's dc resistance and the poly corner. The present bias senses the mean of
+V(sp) and V(sn) through 9.6 k poly resistors into the gate of an error amplifier, which draws no dc
+current, and holds the replica's source at that level.
+
+**Error amplifier tail on the replica's source.** A first version fed the amplifier's tail from a
+mirror whose nmos sat on the replica's source. It latched at power-up with pg pulled above the point
+where the pmos mirror could conduct, and M1 stayed off. The pmos mirror is now fed from the ibias diode
+(MN0, MN1) alone.
+
+**A current sink under the replica.** With the replica's current set by a plain nmos sink (MK from the
+ibias diode) and the amplifier driving the replica's gate, the sink's drain has to sit at V(sp), 27 to
+92 mV. The sink then runs in triode, and the loop settled with M1 at 0.09 mA and the replica's source
+equal to sense. The replica is now fed from the top (MP3, 50 uA into its diode) and MK works as a triode
+resistor whose gate the amplifier sets. Op bench, schematic, tt: M1 2.86 mA at 1.0x and 3.01 mA at 0.3x
+of the coil's dc resistance (+5.1 %). Over the five corners the change stays between +4.4 and +6.3 %.
+
+**More replica current for NF.** MP3 at W = 22 (55 uA, M1 about +10 %) moved NF at ss_hot from 3.598 to
+3.553 dB but S11 at ss_cold from -9.55 to -9.43 dB, which misses the -9.5 dB aim. Not taken. Doubling
+the follower gate resistors (RBA, RBB to 7.7 k) and the M1 gate bias resistors (RGA, RGB to 5.8 k) halves
+their noise for nothing: ss_hot NF 3.511 dB with S11 at ss_cold -9.51 dB (noise and ac benches,
+schematic).
+
+**Primary inductance for S11 at ss_cold.** S11 at ss_cold is worst at 2.5 GHz, where the input is
+capacitive and the gain highest. L_P = 17 nH gave -9.48 dB and 21 nH -9.50 dB against -9.51 dB at
+19 nH (ac bench, schematic), so L_P stays at 19 nH.
