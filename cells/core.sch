@@ -50,8 +50,8 @@ T {vb feed
 1.9 k, filters with CVB} 460 0 0 0 0.25 0.25 {}
 T {vb decoupling
 0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
-T {replica source resistor
-triode, set by the amplifier
+T {replica source feed
+follower, adds up to 200 uA
 so that rs follows sense} 940 0 0 0 0.25 0.25 {}
 T {sense A
 9.6 k, carries no dc} -60 250 0 0 0.25 0.25 {}
@@ -61,19 +61,22 @@ T {sense filter
 0.2 pF, RF off the amplifier} 340 250 0 0 0.25 0.25 {}
 T {amplifier tail
 12.5 uA, 1:4 off MP1} 580 250 0 0 0.25 0.25 {}
-T {input at sense
+T {input at replica source
 L 1 for offset,
 well on its source} 840 250 0 0 0.25 0.25 {}
-T {input at replica source
+T {input at sense
 same as MEA} 1100 250 0 0 0.25 0.25 {}
 T {load diode
 L 1 for offset} 1360 250 0 0 0.25 0.25 {}
 T {load copy
-output eo drives MK} 1620 250 0 0 0.25 0.25 {}
+output eo drives MJ} 1620 250 0 0 0.25 0.25 {}
 T {dominant pole
 0.2 pF on eo} 1840 250 0 0 0.25 0.25 {}
 T {supply decoupling
 3.2 pF} 180 500 0 0 0.25 0.25 {}
+T {replica source resistor
+330 ohm: 16 mV at 50 uA,
+below the least V(sp)} 1180 0 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -1100 0 0 {name=p1 lab=sp}
 C {devices/ipin.sym} -300 -1070 0 0 {name=p2 lab=sn}
 C {devices/opin.sym} -320 -1040 0 0 {name=p3 lab=dp}
@@ -301,9 +304,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 760 -80 0 0 {name=l127 lab=vb}
 C {devices/lab_pin.sym} 760 -20 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MK
-L=0.5
-W=20
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MJ
+L=0.18
+W=12
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,8 +318,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -80 0 1 {name=l129 lab=rs}
-C {devices/lab_pin.sym} 1020 -20 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 1020 -80 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1020 -20 0 1 {name=l130 lab=rs}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l131 lab=eo}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 0 200 2 1 {name=RSA
@@ -380,7 +383,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 170 0 1 {name=l143 lab=et}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l144 lab=eo}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l145 lab=sense}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l145 lab=rs}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l146 lab=et}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MEB
 L=1
@@ -398,7 +401,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 170 0 1 {name=l147 lab=et}
 C {devices/lab_pin.sym} 1180 230 0 1 {name=l148 lab=ed}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l149 lab=rs}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l149 lab=sense}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l150 lab=et}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 200 0 0 {name=MLA
 L=1
@@ -454,3 +457,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 420 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l162 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 1240 -50 2 1 {name=R0
+W=2
+L=14
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1240 -80 0 0 {name=l200 lab=rs}
+C {devices/lab_pin.sym} 1240 -20 0 0 {name=l201 lab=vss}

@@ -13,7 +13,8 @@ source-follower buffer drives the next stage, a passive mixer's switch gates, ta
                                 xfmr p1→p2    G ← R_GA ← vb                     ├─ C_BA ─ follower A ─ outp ─ 150 fF
                                 (to vss)      G of M1A ← C_GA ← sn (cross-coupling)
  rfn ─ mirror image: sn, M1B (gate from sp through C_GB), dn, xn, R_LB, C_BB, outn
- ibias ─ replica of one M1 finger ─ vb (pair gates); PMOS mirror ─ vbg (follower gates), vbuf (sinks)
+ ibias ─ PMOS mirror ─ replica of one M1 finger, its source held at mean(sp, sn) by an error amplifier ─ vb
+ ibias ─ PMOS mirror ─ vbg ─ follower replica in the buffer ─ follower gates; sinks are 400 ohm poly
 ```
 
 ## Results
