@@ -1,0 +1,224 @@
+"""Tabrix headroom: least V_DS - V_DSsat of every MOS under the two IIP3 tones."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import wrdata  # noqa: E402
+from wrdata import InputError  # noqa: E402
+
+TOP = ROOT / "netlist" / "tabrix.spice"
+MOS_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.IGNORECASE)
+PARAMETERS = re.compile(r"\s+[A-Za-z_][\w.]*\s*=")
+ERROR_LINE = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted",
+                        re.IGNORECASE)
+
+STIMULUS = """\
+vdd vdd 0 {vdd}
+ib vdd ibias 50u
+rib vdd ibias 1meg
+
+xdut rfp rfn outp outn ibias vdd 0 tabrix
+cop outp 0 150f
+con outn 0 150f
+
+* -30 dBm available a tone at 2.40 and 2.44 GHz
+vt1p srcp mid1p dc 0 sin(0 14.142m 2.40g)
+vt2p mid1p 0 dc 0 sin(0 14.142m 2.44g)
+vt1n srcn mid1n dc 0 sin(0 -14.142m 2.40g)
+vt2n mid1n 0 dc 0 sin(0 -14.142m 2.44g)
+rsp srcp ap 50
+rsn srcn an 50
+cbp ap rfp 100n
+cbn an rfn 100n
+"""
+
+
+class Card:
+    def __init__(self, path, number, text):
+        self.path = path
+        self.number = number
+        self.text = text
+
+    def fail(self, message):
+        raise InputError(f"{self.path}: line {self.number}: {message}")
+
+
+def cards(path):
+    """Logical lines of a netlist: continuations joined, comments dropped, .include followed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = re.split(r";|\s\$\s", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not found:
+                raise InputError(f"{path}: line {number}: continuation with no card above")
+            found[-1].text += " " + stripped[1:].strip()
+            continue
+        found.append(Card(path, number, stripped))
+    expanded = []
+    for card in found:
+        words = card.text.split()
+        if words[0].lower() == ".include":
+            if len(words) != 2:
+                card.fail("cannot parse .include")
+            name = words[1].strip("'\"")
+            expanded += cards(Path(path).parent / name)
+        else:
+            expanded.append(card)
+    return expanded
+
+
+def instance(card):
+    """(name, model) of an X card; the model is the last word before the parameters."""
+    positional = PARAMETERS.split(" " + card.text, maxsplit=1)[0].split()
+    if len(positional) < 3:
+        card.fail(f"cannot parse instance '{card.text[:60]}'")
+    return positional[0].lower(), positional[-1].lower()
+
+
+def subcircuits(paths):
+    """{subcircuit: [Card]} over every file, in file order."""
+    found = {}
+    current = None
+    for path in paths:
+        for card in cards(path):
+            keyword = card.text.split()[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    card.fail(f"nested .subckt inside '{current}'")
+                words = card.text.split()
+                if len(words) < 2:
+                    card.fail("cannot parse .subckt")
+                current = words[1].lower()
+                if current in found:
+                    card.fail(f"subcircuit '{current}' defined twice")
+                found[current] = []
+            elif keyword == ".ends":
+                if current is None:
+                    card.fail(".ends with no .subckt")
+                current = None
+            elif current is not None:
+                found[current].append(card)
+        if current is not None:
+            raise InputError(f"{path}: subcircuit '{current}' has no .ends")
+    return found
+
+
+def devices(found, top="tabrix", prefix="xdut"):
+    """[(vector prefix, model)] of every MOS below the top subcircuit, e.g.
+    ('@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8', 'sky130_fd_pr__nfet_01v8')."""
+    if top not in found:
+        raise InputError(f"no subcircuit '{top}'")
+    listed = []
+
+    def walk(name, path, stack):
+        if name in stack:
+            raise InputError(f"subcircuit '{name}' instantiates itself")
+        for card in found[name]:
+            letter = card.text[0].lower()
+            if letter == "m":
+                card.fail("bare MOS card; kit transistors are subcircuit instances")
+            if letter != "x":
+                continue
+            instance_name, model = instance(card)
+            if MOS_MODEL.fullmatch(model):
+                listed.append((f"@m.{path}.{instance_name}.m{model}", model))
+            elif model in found:
+                walk(model, f"{path}.{instance_name}", stack + [name])
+
+    walk(top, prefix, [])
+    return listed
+
+
+def top_parameters(path):
+    """Names of the .param lines at the top level of the top netlist (e.g. rdc, winding)."""
+    names = []
+    depth = 0
+    for card in cards(path):
+        keyword = card.text.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword == ".param" and depth == 0:
+            names += [name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", card.text)]
+    return names
+
+
+def deck(header, netlist, probes, overrides):
+    vectors = " ".join(f"{probe}[vds] {probe}[vdsat]" for probe, _ in probes)
+    lines = ["* Tabrix headroom: every MOS under the two IIP3 tones", "",
+             f".include {header}", f".include {netlist}", f".include {TOP}"]
+    lines += [f".param {name}={value}" for name, value in overrides]
+    lines += ["", STIMULUS, ".control", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", f"save {vectors}", "tran 5p 50n 0 5p", "linearize",
+              f"wrdata headroom.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise InputError(f"{name} is not set (run under signoff)")
+    return value
+
+
+def simulate(folder, text):
+    (folder / "headroom.sp").write_text(text)
+    log = folder / "headroom.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    for line in log.read_text(errors="replace").splitlines():
+        if ERROR_LINE.search(line):
+            raise InputError(f"ngspice: {line.strip()} (see {log})")
+    if done.returncode != 0:
+        raise InputError(f"ngspice exited with {done.returncode} (see {log})")
+
+
+def check_columns(path, probes):
+    _, columns = wrdata.read(path, "time")
+    for probe, _ in probes:
+        for suffix in ("[vds]", "[vdsat]"):
+            if probe + suffix not in columns:
+                raise InputError(f"{path}: no values for {probe}{suffix}")
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    probes = devices(subcircuits([netlist, TOP]))
+    if not probes:
+        raise InputError(f"no nfet or pfet instance below tabrix in {netlist}")
+
+    overrides = [(name, os.environ[f"SIGNOFF_{name.upper()}"]) for name in top_parameters(TOP)
+                 if os.environ.get(f"SIGNOFF_{name.upper()}")]
+    simulate(folder, deck(header, netlist, probes, overrides))
+
+    record = folder / "headroom.txt"
+    check_columns(record, probes)
+    measured = subprocess.run([sys.executable, str(ROOT / "measure" / "headroom.py"), str(record)],
+                              capture_output=True, text=True)
+    if measured.returncode != 0:
+        raise InputError(measured.stderr.strip() or "measure/headroom.py failed")
+    print(measured.stdout, end="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except InputError as error:
+        sys.exit(f"headroom: {error}")
