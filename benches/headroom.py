@@ -197,9 +197,9 @@ def check_columns(path, probes):
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
     probes = devices(subcircuits([netlist, TOP]))
     if not probes:
         raise InputError(f"no nfet or pfet instance below tabrix in {netlist}")
