@@ -10,7 +10,8 @@ AMPLITUDE_LOW = 0.1
 AMPLITUDE_HIGH = 0.05
 
 
-def two_tone(path, im3_low_dbc, im3_high_dbc, step=STEP, duration=50e-9, junk_until=20e-9):
+def two_tone(path, im3_low_dbc, im3_high_dbc, step=STEP, duration=50e-9, junk_until=20e-9,
+             last_sample=0.0):
     time = np.arange(round(duration / step) + 1) * step
     tone = lambda frequency, amplitude, phase: amplitude * np.cos(
         2 * np.pi * frequency * time + phase)
@@ -23,6 +24,7 @@ def two_tone(path, im3_low_dbc, im3_high_dbc, step=STEP, duration=50e-9, junk_un
         + 0.01)
     # settling junk on the im3 bin, before the window
     differential += np.where(time < junk_until, tone(2 * F1 - F2, 0.05, 0.0), 0.0)
+    differential[-1] += last_sample
     common = 0.6 + tone(F1, 0.2, 0.0)
     return write_wrdata(path, "time", time,
                         [("v(outp)", common + differential / 2),
@@ -49,10 +51,14 @@ def test_several_periods(tmp_path):
                  "does not fit")
 
 
-def test_window_is_the_last_period(tmp_path):
-    path = two_tone(tmp_path / "ip3.txt", -40.0, -50.0, junk_until=30e-9)
+def test_window_is_exactly_the_last_period(tmp_path):
+    # Junk runs up to the window's first sample (25 ns) and sits on the last sample, which
+    # duplicates the first. Only a window of exactly [25, 50) ns reads the clean tones.
+    path = two_tone(tmp_path / "ip3.txt", -40.0, -50.0, junk_until=25e-9 - STEP / 2,
+                    last_sample=1.0)
     values = figures(run("ip3", path, "--f1", F1, "--f2", F2, "--pin-dbm", -30))
-    assert values["im3_low_dbc"] > -30.0
+    assert values["im3_low_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert values["im3_high_dbc"] == pytest.approx(-50.0, abs=0.01)
 
 
 def test_sample_rate_too_low(tmp_path):
