@@ -5,26 +5,45 @@ import pytest
 from support import ROOT
 
 NETLIST = ROOT / "build" / "xschem" / "core.spice"
-POLY_OHMS_PER_SQUARE = 48
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.IGNORECASE)
+PARAMETERS = re.compile(r"\s+[A-Za-z_]\w*\s*=")
 
 
 def cards():
+    """{instance name: card} of every element card, continuations joined."""
     assert NETLIST.exists(), f"{NETLIST} is missing: run 'make netlists'"
     text = NETLIST.read_text().replace("\n+", " ")
-    return {line.split()[0].upper(): line for line in text.splitlines() if line and line[0] not in "*."}
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line[0] in "*.":
+            continue
+        name = line.split()[0].upper()
+        assert name not in found, f"{name} appears twice"
+        found[name] = line
+    assert found, f"{NETLIST} holds no element card"
+    return found
 
 
-def size(card, key):
-    return float(re.search(rf"\b{key}=(\S+)", card)[1])
+def positional(card):
+    return PARAMETERS.split(" " + card, maxsplit=1)[0].split()
 
 
-@pytest.mark.parametrize("device, resistor", [("XM1A", "RGPA"), ("XM1B", "RGPB")])
-def test_input_gate_carries_its_poly_resistance(device, resistor):
-    found = cards()
-    mos, poly = found[device].split(), found[resistor].split()
-    gate = mos[2]
-    assert gate in poly[1:3], f"{resistor} is not on the gate of {device}"
-    width, length, fingers = size(found[device], "W"), size(found[device], "L"), size(found[device], "nf")
-    value = eval(poly[3].strip("'{}"), {"__builtins__": {}})
-    single_ended = POLY_OHMS_PER_SQUARE * (width / fingers) / length / 3 / fingers
-    assert value == pytest.approx(single_ended, rel=0.01)
+def test_kit_devices_only():
+    # LVS fails any element with no kit model, so R, C, L, sources and E/G stay out of the core
+    ideal = sorted(name for name in cards() if not name.startswith("X"))
+    assert ideal == [], f"elements with no kit model: {ideal}"
+    for name, card in cards().items():
+        model = positional(card)[-1]
+        assert KIT_DEVICE.fullmatch(model), f"{name} uses '{model}', not a sky130_fd_pr device"
+
+
+@pytest.mark.parametrize("device, drain, source", [("XM1A", "dp", "sp"), ("XM1B", "dn", "sn")])
+def test_input_device_has_60_fingers(device, drain, source):
+    card = cards()[device]
+    nodes = positional(card)
+    assert nodes[1] == drain and nodes[3] == source, f"{device} is not the {source} input: {card}"
+    assert nodes[-1].lower() == "sky130_fd_pr__nfet_01v8"
+    fingers = re.search(r"\bnf\s*=\s*(\S+)", card, re.IGNORECASE)
+    assert fingers, f"{device} has no nf"
+    assert float(fingers[1]) == 60

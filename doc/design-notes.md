@@ -39,7 +39,8 @@ We now sweep only on netlists made from the schematics.
 series with each M1 gate. The noise bench with 20 ohm in place of the estimate read 3.23 dB at tt and
 4.14 dB at ss_hot, against 3.01 and 3.93 dB with it (attempt 4), so the long fingers alone would miss the nf row. The kit's MOS models carry no gate resistance, so the schematic
 holds it as a noisy resistor computed from the finger geometry (48 ohm/square, W_f/L squares, one-end
-contact, 60 fingers: 2.6 ohm with 1.75 um fingers). tests/test_core_netlist.py checks that it stays there.
+contact, 60 fingers: 2.6 ohm with 1.75 um fingers). The resistors later left the schematic, because LVS fails any ideal element, and
+tests/test_core_netlist.py now checks that the core holds kit devices only.
 
 ## Benches and simulation
 
