@@ -69,8 +69,8 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | cells/ | xschem schematics of the leaf blocks: core, buffer, esd_pad |
 | models/ | lumped SPICE models of the transformer and the bondwire |
 | netlist/ | the hand-written SPICE top level, tabrix |
-| benches/ | ngspice decks: ac, noise, stab, cmdm, ip3, func, headroom |
+| benches/ | ngspice decks (ac, noise, stab, cmdm, ip3, func) and headroom.py, a command bench that writes its own deck |
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement scripts, the lumped models, the pad capacitance and the core netlist |
+| tests/ | pytest tests of the measurement scripts, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance and the core netlist; planted faults in tests/faults/ |
 | doc/ | design notes, review results, the review table, plots |
