@@ -39,7 +39,8 @@ T {reference diode
 T {reference copy
 1:1 into the pmos diode} 460 -250 0 0 0.25 0.25 {}
 T {pmos diode
-L 0.5 for matching} 740 -250 0 0 0.25 0.25 {}
+L 0.5 for matching,
+wide for a low V_DSsat} 740 -250 0 0 0.25 0.25 {}
 T {replica feed
 1:1, 50 uA, sets 60 x 50 uA in M1} 1020 -250 0 0 0.25 0.25 {}
 T {buffer reference feed
@@ -51,7 +52,8 @@ T {vb feed
 T {vb decoupling
 0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
 T {replica source feed
-follower, adds up to 200 uA
+lvt follower, adds up to 200 uA,
+low V_GS keeps MEA out of triode
 so that rs follows sense} 940 0 0 0 0.25 0.25 {}
 T {sense A
 9.6 k, carries no dc} -60 250 0 0 0.25 0.25 {}
@@ -216,8 +218,8 @@ C {devices/lab_pin.sym} 500 -300 0 0 {name=l107 lab=ibias}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP1
 L=0.5
-W=20
-nf=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -234,8 +236,8 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l111 lab=pg}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l112 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -300 0 0 {name=MP3
 L=0.5
-W=20
-nf=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,8 +254,8 @@ C {devices/lab_pin.sym} 1060 -300 0 0 {name=l115 lab=pg}
 C {devices/lab_pin.sym} 1100 -300 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 -300 0 0 {name=MP2
 L=0.5
-W=20
-nf=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -304,9 +306,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 760 -80 0 0 {name=l127 lab=vb}
 C {devices/lab_pin.sym} 760 -20 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MJ
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -50 0 0 {name=MJ
 L=0.18
-W=12
+W=16
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,7 +317,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -80 0 1 {name=l129 lab=vdd}
@@ -351,8 +353,8 @@ C {devices/lab_pin.sym} 400 170 0 0 {name=l137 lab=sense}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l138 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 640 200 0 0 {name=MET
 L=0.5
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -104,3 +104,11 @@ schematic).
 **Primary inductance for S11 at ss_cold.** S11 at ss_cold is worst at 2.5 GHz, where the input is
 capacitive and the gain highest. L_P = 17 nH gave -9.48 dB and 21 nH -9.50 dB against -9.51 dB at
 19 nH (ac bench, schematic), so L_P stays at 19 nH.
+
+**A triode device in the loop.** The triode MK read -0.023 V on the headroom row at tt, which holds
+every transistor to V_DS - V_DSsat >= 0.1 V. No sink under the replica can saturate at 27 mV, so MK
+became MJ, an nmos follower from vdd into rs, with a 330 ohm poly resistor (R0) from rs to vss. MJ adds
+up to about 200 uA, so that (50 uA + I_MJ) R0 equals V(sp). With a regular-threshold MJ the amplifier's
+input MEA had 0.067 V at ss_hot, since eo sat one V_GS above rs; an lvt MJ brings eo down. The pmos
+mirror (MP1, MP2, MP3, MET) was then widened to 40 um for its V_DSsat, which left MP2 at 0.092 V at
+ss_hot_rh. Headroom bench, schematic: least 0.132 V (MP2, ss_hot_rh) over the five corners.
