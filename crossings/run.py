@@ -8,12 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["ac", "noise", "stab", "op"]
+BENCHES = ["ac", "noise", "stab", "headroom", "op"]
 COLUMNS = [
     ("gain", "ac.gain_min_db", "Gain min (dB)"),
     ("s11", "ac.s11_max_db", "S11 max (dB)"),
     ("nf", "noise.nf_max_db", "NF max (dB)"),
     ("mu", "stab.mu_min", "mu min"),
+    ("headroom", "headroom.headroom_min_v", "Headroom (V)"),
     (None, "op.i_m1_ma", "I(M1) (mA)"),
     (None, "op.i_m1_rdc_change_pct", "I(M1) at 0.3x (%)"),
     (None, "op.power_mw", "Power (mW)"),
@@ -32,8 +33,8 @@ def run(bench, corner):
 
 def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    limits = {row["name"]: row for row in tomllib.loads(
-        (ROOT / "signoff/tabrix.limits.toml").read_text())["spec"]}
+    limits = {row["name"]: row for path in ("signoff/tabrix.limits.toml", "signoff/tabrix.toml")
+              for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])}
     rows, misses = [], []
     for corner in config["corner"]:
         name = corner["name"]
@@ -56,7 +57,7 @@ def main():
 
     header = "| Crossing | Process, supply, temperature, poly | " + " | ".join(c[2] for c in COLUMNS) + " |"
     rule = "|" + "---|" * (len(COLUMNS) + 2)
-    verdict = ("Every crossing meets the gain, S11, NF and mu rows." if not misses
+    verdict = ("Every crossing meets the gain, S11, NF, mu and headroom rows." if not misses
                else "Misses: " + "; ".join(misses) + ".")
     text = f"""# Crossings
 
@@ -64,7 +65,7 @@ The signed-off corners pair slow devices with a hot or cold die and a fixed poly
 cover the other crossings that the specification's ranges allow (1.71-1.89 V, -40 to 85 C, every
 process and poly corner): slow and cold with low poly, fast and hot at 1.71 V with low and high poly,
 poly against transistors at 27 C, and the skewed processes. Each is simulated on the schematic with
-the short benches ac, noise, stab and op (`make crossings`, configuration {CONFIG}); I(M1) is read at
+the short benches ac, noise, stab, headroom and op (`make crossings`, configuration {CONFIG}); I(M1) is read at
 the nominal coil dc resistance, and its change at 0.3x of it.
 
 {header}
