@@ -11,9 +11,9 @@ xdut rfp rfn outp outn ibias vdd 0 tabrix
 cop outp 0 150f
 con outn 0 150f
 
-* -40 dBm available from 100 ohm: 8.944 mV peak differential EMF, from 620 ns
-vsp srcp 0 dc 0 sin(0 4.472m 2g 620n)
-vsn srcn 0 dc 0 sin(0 -4.472m 2g 620n)
+* -40 dBm available from 100 ohm: 8.944 mV peak differential EMF, from 920 ns
+vsp srcp 0 dc 0 sin(0 4.472m 2g 920n)
+vsn srcn 0 dc 0 sin(0 -4.472m 2g 920n)
 * The dc blocks are small enough to charge with the ramp (4 ns through 80 ohm),
 * so the source nodes sit at their own dc level when the power is read.
 rsp srcp ap 50
@@ -21,17 +21,19 @@ rsn srcn an 50
 cbp ap rfp 50p
 cbn an rfn 50p
 
-* kicks of 100 fC: differential at 550 ns, common mode at 580 ns
-ikdp 0 rfp pulse(0 1m 550n 20p 20p 80p 1u)
-ikdn rfn 0 pulse(0 1m 550n 20p 20p 80p 1u)
-ikcp 0 rfp pulse(0 1m 580n 20p 20p 80p 1u)
-ikcn 0 rfn pulse(0 1m 580n 20p 20p 80p 1u)
+* kicks of 100 fC: differential at 850 ns, common mode at 880 ns
+ikdp 0 rfp pulse(0 1m 850n 20p 20p 80p 1u)
+ikdn rfn 0 pulse(0 1m 850n 20p 20p 80p 1u)
+ikcp 0 rfp pulse(0 1m 880n 20p 20p 80p 1u)
+ikcn 0 rfn pulse(0 1m 880n 20p 20p 80p 1u)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(rfp) v(rfn) i(vdd)
-tran 5p 750n 0 5p
+* The bias loop settles by 740 ns at the slowest corner (startup bench), so power is read from
+* 800 ns and nothing before 790 ns is kept.
+tran 5p 1050n 790n 5p
 linearize v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 wrdata func.txt v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 .endc
