@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := core buffer esd_pad
-BENCHES := ac noise stab cmdm ip3 func headroom
+BENCHES := ac noise stab cmdm ip3 func headroom loop startup
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 

@@ -1,4 +1,4 @@
-"""Writes doc/plots/tabrix_tt.png from the ac and noise benches' tt runs (run 'make benches' first)."""
+"""Writes the plots in doc/plots from the benches' tt runs (run 'make benches' first)."""
 
 import sys
 from pathlib import Path
@@ -7,17 +7,19 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
+import loopgain
 import nf
 import wrdata
 
 RUNS = ROOT / "build" / "signoff"
 
 
-def main():
+def amplifier():
     ac_file = RUNS / "tabrix.sim.ac" / "spec" / "ac" / "tt" / "ac.txt"
     noise_file = RUNS / "tabrix.sim.noise" / "spec" / "noise" / "tt" / "noise.txt"
     frequency, ac = wrdata.read(ac_file, "frequency", ["gain", "s11"])
@@ -40,6 +42,40 @@ def main():
     axes[0].set_title("Tabrix at tt, schematic (dashed: specification limits)", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_name("tabrix_tt.png"), dpi=80)
+
+
+def bias_loop():
+    figure, axes = plt.subplots(3, 1, figsize=(5, 7))
+    for rdc, color in (("0.3", "tab:orange"), ("1.0", "tab:blue")):
+        probe_file = RUNS / "tabrix.sim.loop" / "spec" / "loop" / f"tt_rdc_{rdc}" / "loop_probe.txt"
+        frequency, loop = loopgain.read_probe(probe_file)
+        label = f"dc resistance {rdc}x"
+        axes[0].semilogx(frequency, 20 * np.log10(np.abs(loop)), color=color, label=label)
+        axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), color=color)
+
+        startup_file = (RUNS / "tabrix.sim.startup" / "spec" / "startup" / f"tt_rdc_{rdc}"
+                        / "startup.txt")
+        time, columns = wrdata.read(startup_file, "time", ["v(xdut.sp)", "v(rp)"])
+        axes[2].plot(time * 1e9, 1e3 * columns["v(xdut.sp)"] / columns["v(rp)"], color=color)
+    axes[0].axhline(0, color="gray", linestyle="--")
+    axes[0].set_ylabel("|T| (dB)")
+    axes[0].legend(fontsize=8)
+    axes[1].axhline(-180, color="gray", linestyle="--")
+    axes[1].set_ylabel("phase of T (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[2].set_ylabel("M1 current (mA)")
+    axes[2].set_xlabel("time from the start of the supply ramp (ns)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title("Bias loop at tt, schematic: loop gain at the gate of MK, start-up",
+                      fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).with_name("bias_loop_tt.png"), dpi=80)
+
+
+def main():
+    amplifier()
+    bias_loop()
 
 
 if __name__ == "__main__":

@@ -38,8 +38,9 @@ SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
 | IIP2 on the model (stretch) | >= +30 dBm | not built | |
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
-ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The bias settles about 0.4 us
-after the supply ramp (func bench at tt, schematic, read from its waveform). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
+ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). M1's current settles within
+1% about 0.59 us after the start of the supply ramp at tt and 0.74 us at the slowest corner (startup
+bench, schematic). doc/bias-loop.md gives the bias loop's margins and start-up at every corner. doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
 `make plots` from the tt runs of the ac and noise benches).
 
 ## Commands
@@ -69,7 +70,7 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | cells/ | xschem schematics of the leaf blocks: core, buffer, esd_pad |
 | models/ | lumped SPICE models of the transformer and the bondwire |
 | netlist/ | the hand-written SPICE top level, tabrix |
-| benches/ | ngspice decks: ac, noise, stab, cmdm, ip3, func, headroom |
+| benches/ | ngspice decks: ac, noise, stab, cmdm, ip3, func, headroom, startup; the loop bench's script and deck |
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts, the lumped models, the pad capacitance and the core netlist |

@@ -52,8 +52,17 @@ operating point (50 fF from outp to vdd, estimated). The deep n-well itself stay
 **Slow start-up.** The 50 uA reference charges about 9 pF on vb (both C_G through R_G, plus the vb
 decoupling), so the bias takes about 350 ns to settle after the ramp. The first func bench read power
 at 150-250 ns (3.9 mW) and saw the output common mode still drifting at the CM kick, which read as an
-11 dB ring-down. The bench now reads power at 450-550 ns, kicks at 550 and 580 ns and starts the tone
-at 620 ns.
+11 dB ring-down. The bench then read power at 450-550 ns, kicked at 550 and 580 ns and started the
+tone at 620 ns.
+
+**func read power before the bias loop settled.** With the loop that holds V(rs) at the mean of sp and
+sn, the startup bench shows M1's current entering its 1% band 440-735 ns after the start of the ramp
+(ss_hot_rh is the slowest) and the supply current up to 740 ns. At tt the func bench read 15.67 mW
+at 450-550 ns, against 16.22 mW settled, because the supply current was still 6% low at 450 ns. We
+moved the power window to 800-850 ns, the kicks to 850 and 880 ns and the tone to 920 ns, and the run
+now ends at 1050 ns and keeps nothing before 790 ns. The func run takes 27 s at tt instead of 20 s.
+Two rows (startup_settle, startup_supply_settle) hold both settling times under 800 ns at every
+corner and both dc resistances, so a slower bias fails there rather than in the power figure.
 
 **DC blocks that cannot charge.** With 100 nF DC blocks the func bench's source nodes stayed near ground
 through the whole run (8 us time constant), so M1 saw extra source conductance and the supply drew
