@@ -64,7 +64,8 @@ def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
         raise InputError(f".subckt {cell} has no .ends")
 
     body = lines[start + 1:end]
-    used = {node.lower() for line in body for node in terminals(line)[0]}
+    elements = [line for line in body if line[:1].isalpha()]
+    used = {node.lower() for line in elements for node in terminals(line)[0]}
     used |= {node.lower() for node in lines[start].split()[2:]}
     if net in used:
         raise InputError(f"net {net} already exists in {cell}")
