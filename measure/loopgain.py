@@ -70,13 +70,16 @@ def margins(frequency, loop):
     turns = []
     for level in np.arange(-180.0, np.min(phase) - 1.0, -360.0):
         turns += _crossings(phase, level)
-    if not turns:
-        raise InputError(
-            f"phase never crosses -180 deg: {np.min(phase):.1f} deg at least,"
-            f" {phase[-1]:.1f} deg at {frequency[-1]:.3g} Hz")
-    gain_margins = [(-_at(gain_db, k, share), 10 ** _at(log_f, k, share))
-                    for k, share in turns]
-    gm_db, phase_crossover_hz = min(gain_margins)
+    if turns:
+        gain_margins = [(-_at(gain_db, k, share), 10 ** _at(log_f, k, share))
+                        for k, share in turns]
+        gm_db, phase_crossover_hz = min(gain_margins)
+    else:
+        # No -180 degree crossing in the sweep: judge the gain where the phase lags most.
+        worst = int(np.argmin(phase))
+        gm_db, phase_crossover_hz = -gain_db[worst], frequency[worst]
+        print(f"note: phase never crosses -180 deg up to {frequency[-1]:.3g} Hz"
+              f" ({np.min(phase):.1f} deg at least); gain margin taken where the phase lags most")
     return {
         "pm_deg": pm_deg,
         "crossover_hz": crossover_hz,

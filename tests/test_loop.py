@@ -111,10 +111,12 @@ def test_margins_of_a_loop_that_never_reaches_0_db():
         loopgain.margins(frequency, loop_gain)
 
 
-def test_margins_of_a_loop_whose_phase_never_reaches_minus_180():
-    frequency, loop_gain = from_knots(X, [(1, 40), (9, -120)], [(1, 0), (3, -90), (9, -179)])
-    with pytest.raises(loopgain.InputError, match="phase never crosses -180 deg: -179.0"):
-        loopgain.margins(frequency, loop_gain)
+def test_margins_of_a_loop_whose_phase_never_reaches_minus_180(capsys):
+    # the phase lags most at x = 9, where the gain is -30 dB
+    frequency, loop_gain = from_knots(X, [(1, 40), (6, -30), (9, -30)], [(1, 0), (3, -90), (9, -179)])
+    found = loopgain.margins(frequency, loop_gain)
+    assert found["gm_db"] == pytest.approx(30.0, abs=0.01)
+    assert "phase never crosses -180 deg" in capsys.readouterr().out
 
 
 def test_margins_of_positive_feedback():
