@@ -14,7 +14,7 @@ import loopgain  # noqa: E402
 import wrdata  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
-PROBE_NET = "eo_mk"
+PROBE_NET = "eo_probe"
 SIMULATION_ERRORS = re.compile(
     r"error|no such vector|not found|can't find|cannot find|unknown subckt|singular matrix"
     r"|timestep too small|simulation\(s\) aborted|no convergence",

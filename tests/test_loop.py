@@ -127,19 +127,19 @@ def test_margins_of_positive_feedback():
 
 # netlist probe
 
-def test_probe_moves_every_finger_of_mk_only():
+def test_probe_moves_every_finger_between_eo_and_rs_only():
     text, moved = loop.probe((CASES / "loop_fingers.spice").read_text())
     assert moved == 3
     lines = text.splitlines()
-    assert "X0 rs eo_mk vss vss sky130_fd_pr__nfet_01v8" in lines[3]
-    assert lines[4].startswith("X1 vss eo_mk rs vss ")
-    assert lines[5].startswith("X2 rs eo_mk vss vss sky130_fd_pr__nfet_01v8 ad=1.45")
+    assert "X0 rs eo_probe vss vss sky130_fd_pr__nfet_01v8" in lines[3]
+    assert lines[4].startswith("X1 vss eo_probe rs vss ")
+    assert lines[5].startswith("X2 rs eo_probe vss vss sky130_fd_pr__nfet_01v8 ad=1.45")
     assert lines[6].startswith("X3 eo sense et et ")
     assert lines[7].startswith("X4 eo ed vss vss ")
     assert lines[8].startswith("X5 rs rs et et ")
     assert lines[9:12] == ["X6 eo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10", "C0 eo vss 1.2f",
                            "C1 rs eo 0.3f"]
-    assert lines[12:] == ["vtian eo eo_mk dc 0 ac 1", "itian 0 eo dc 0 ac 0", ".ends"]
+    assert lines[12:] == ["vtian eo eo_probe dc 0 ac 1", "itian 0 eo dc 0 ac 0", ".ends"]
 
 
 @pytest.mark.parametrize("text, fragment", [
@@ -148,7 +148,7 @@ def test_probe_moves_every_finger_of_mk_only():
     (".subckt core a eo\nX0 vss eo vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n",
      "no MOS in core has its gate on eo and drain or source on rs"),
     (".subckt core a b\nX0 rs b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "no net eo"),
-    (".subckt core a eo eo_mk\n.ends\n", "net eo_mk already exists"),
+    (".subckt core a eo eo_probe\n.ends\n", "net eo_probe already exists"),
 ])
 def test_probe_refuses(text, fragment):
     with pytest.raises(loop.InputError, match=fragment):
