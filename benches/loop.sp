@@ -25,7 +25,7 @@ set wr_vecnames
 * voltage injection
 ac dec 40 10 20g
 let va = v(xdut.xcore.eo)
-let vb = v(xdut.xcore.eo_mk)
+let vb = v(xdut.xcore.eo_probe)
 set voltage_run = $curplot
 
 * current injection
