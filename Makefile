@@ -6,12 +6,20 @@ CELLS := core buffer esd_pad
 BENCHES := ac noise stab cmdm ip3 func headroom
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists benches plots test pytest signoff pending clean
+.PHONY: all netlists layout benches plots test pytest signoff pending clean
 
-all: netlists benches
+all: netlists layout benches
 
 netlists: $(NETLISTS)
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
@@ -31,7 +39,7 @@ test: pytest signoff pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 pending:

@@ -1,0 +1,447 @@
+# Layout of core, drawn flat on the sky130A grid (0.005 um); lengths in um
+
+drc off
+snap internal
+cellname rename (UNNAMED) core
+
+proc rect {layer x1 y1 x2 y2} {
+    set a [expr {round(min($x1, $x2) * 200)}]
+    set b [expr {round(min($y1, $y2) * 200)}]
+    set c [expr {round(max($x1, $x2) * 200)}]
+    set d [expr {round(max($y1, $y2) * 200)}]
+    box values $a $b $c $d
+    paint $layer
+}
+
+# Contacts from metal level `from` up to `to` (0 li, 1 m1, 2 m2, 3 m3, 4 m4)
+proc stack {x1 y1 x2 y2 from to} {
+    set metals {li m1 m2 m3 m4}
+    set cuts {mcon via via2 via3}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $cuts $level] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    label $name c $layer
+    port make
+}
+
+# Multi-finger MOS with gates contacted at both ends. Sources are the even
+# columns and go to a bar on side `sdir`, drains to a bar on the other side.
+# Gate straps are joined on side `gside`. The m1 pins land in pin(NAME,S|D|G).
+set sd 0.29
+proc mos {name type x0 y0 w l nf sdir gside {sbar 0.6} {dbar 0.6}} {
+    global sd pin
+    set pitch [expr {$l + $sd}]
+    set length [expr {$nf * $pitch + $sd}]
+    set x1 [expr {$x0 + $length}]
+    set y1 [expr {$y0 + $w}]
+    if {$type eq "n"} {set diff ndiff; set cont ndiffc} else {set diff pdiff; set cont pdiffc}
+    rect $diff $x0 $y0 $x1 $y1
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x0 + $sd + $i * $pitch}]
+        rect poly $gx [expr {$y0 - 0.49}] [expr {$gx + $l}] [expr {$y1 + 0.49}]
+    }
+
+    # gate straps, poly and li, both ends
+    foreach {ya yb} [list [expr {$y0 - 0.49}] [expr {$y0 - 0.16}] [expr {$y1 + 0.16}] [expr {$y1 + 0.49}]] {
+        rect poly [expr {$x0 + 0.1}] $ya [expr {$x1 - 0.1}] $yb
+        rect pc [expr {$x0 + 0.15}] [expr {$ya + 0.08}] [expr {$x1 - 0.15}] [expr {$yb - 0.08}]
+        if {$gside eq "left"} {
+            rect li [expr {$x0 - 0.32}] $ya [expr {$x1 - 0.07}] $yb
+        } else {
+            rect li [expr {$x0 + 0.07}] $ya [expr {$x1 + 0.32}] $yb
+        }
+    }
+    set ym [expr {$y0 + $w / 2.0}]
+    if {$gside eq "left"} {
+        rect li [expr {$x0 - 0.32}] [expr {$y0 - 0.49}] [expr {$x0 - 0.15}] [expr {$y1 + 0.49}]
+        set g [list [expr {$x0 - 0.45}] [expr {$ym - 0.2}] [expr {$x0 - 0.15}] [expr {$ym + 0.2}]]
+    } else {
+        rect li [expr {$x1 + 0.15}] [expr {$y0 - 0.49}] [expr {$x1 + 0.32}] [expr {$y1 + 0.49}]
+        set g [list [expr {$x1 + 0.15}] [expr {$ym - 0.2}] [expr {$x1 + 0.45}] [expr {$ym + 0.2}]]
+    }
+    lassign $g gx1 gy1 gx2 gy2
+    rect li $gx1 $gy1 $gx2 $gy2
+    rect m1 $gx1 $gy1 $gx2 $gy2
+    rect mcon [expr {$gx1 + 0.065}] [expr {$ym - 0.085}] [expr {$gx2 - 0.065}] [expr {$ym + 0.085}]
+    set pin($name,G) $g
+
+    # source and drain columns
+    if {$sdir eq "down"} {
+        set sy [list [expr {$y0 - 0.70 - $sbar}] [expr {$y0 - 0.70}]]
+        set dy [list [expr {$y1 + 0.70}] [expr {$y1 + 0.70 + $dbar}]]
+    } else {
+        set sy [list [expr {$y1 + 0.70}] [expr {$y1 + 0.70 + $sbar}]]
+        set dy [list [expr {$y0 - 0.70 - $dbar}] [expr {$y0 - 0.70}]]
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x0 + $i * $pitch + 0.06}]
+        rect $cont $cx [expr {$y0 + 0.1}] [expr {$cx + 0.17}] [expr {$y1 - 0.1}]
+        rect li $cx [expr {$y0 + 0.02}] [expr {$cx + 0.17}] [expr {$y1 - 0.02}]
+        rect mcon $cx [expr {$y0 + 0.1}] [expr {$cx + 0.17}] [expr {$y1 - 0.1}]
+        if {$i % 2} {set bar $dy} else {set bar $sy}
+        if {$sbar > 0} {
+            set ya [expr {min([lindex $bar 0], $y0 + 0.04)}]
+            set yb [expr {max([lindex $bar 1], $y1 - 0.04)}]
+        } else {
+            set ya [expr {$y0 + 0.04}]
+            set yb [expr {$y1 - 0.04}]
+        }
+        rect m1 [expr {$cx - 0.03}] $ya [expr {$cx + 0.2}] $yb
+    }
+    set pin($name,S) [list [expr {$x0 + 0.03}] [lindex $sy 0] [expr {$x1 - 0.03}] [lindex $sy 1]]
+    set pin($name,D) [list [expr {$x0 + 0.03}] [lindex $dy 0] [expr {$x1 - 0.03}] [lindex $dy 1]]
+    if {$sbar > 0} {
+        rect m1 {*}$pin($name,S)
+        rect m1 {*}$pin($name,D)
+    }
+    return $length
+}
+
+# Substrate or well tap strip, 0.45 um wide, with li over its contact and
+# optionally strapped in m1
+proc tap {type x1 y1 x2 y2 {metal 0}} {
+    if {$type eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
+    rect li [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    if {$metal} {
+        rect mcon [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
+        rect m1 [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+    }
+}
+
+proc tap_ring {type x1 y1 x2 y2} {
+    tap $type $x1 $y1 $x2 [expr {$y1 + 0.45}]
+    tap $type $x1 [expr {$y2 - 0.45}] $x2 $y2
+    tap $type $x1 $y1 [expr {$x1 + 0.45}] $y2
+    tap $type [expr {$x2 - 0.45}] $y1 $x2 $y2
+}
+
+# MIM capacitor: capm of w x l with its lower left corner at (x, y); the m3
+# bottom plate is 0.14 larger all round and the m4 top plate covers the contact
+proc mim {x y w l} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $l + 0.14}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $w - 0.3}] [expr {$y + $l - 0.3}]
+    rect m4 [expr {$x + 0.24}] [expr {$y + 0.24}] [expr {$x + $w - 0.24}] [expr {$y + $l - 0.24}]
+}
+
+# Poly resistor body of w x l, upright, with contact heads; the m1 head pads
+# land in pin(NAME,B) and pin(NAME,T)
+proc res {name x y w l} {
+    global pin
+    set x2 [expr {$x + $w}]
+    set y2 [expr {$y + $l}]
+    rect rmp $x $y $x2 $y2
+    foreach {ya yb} [list [expr {$y - 0.6}] $y $y2 [expr {$y2 + 0.6}]] {
+        rect poly $x $ya $x2 $yb
+        rect pc [expr {$x + 0.1}] [expr {$ya + 0.1}] [expr {$x2 - 0.1}] [expr {$yb - 0.1}]
+        rect li [expr {$x + 0.02}] [expr {$ya + 0.02}] [expr {$x2 - 0.02}] [expr {$yb - 0.02}]
+        rect mcon [expr {$x + 0.1}] [expr {$ya + 0.1}] [expr {$x2 - 0.1}] [expr {$yb - 0.1}]
+        rect m1 [expr {$x + 0.04}] [expr {$ya + 0.04}] [expr {$x2 - 0.04}] [expr {$yb - 0.04}]
+    }
+    set pin($name,B) [list [expr {$x + 0.04}] [expr {$y - 0.56}] [expr {$x2 - 0.04}] [expr {$y - 0.04}]]
+    set pin($name,T) [list [expr {$x + 0.04}] [expr {$y2 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 + 0.56}]]
+}
+
+# ---------------------------------------------------------------------------
+# Input pair: a cross-coupled quad of 30-finger groups, B A over A B. Drains
+# meet in the channel between the rows, sources leave above and below.
+
+set wf 1.75
+set group [expr {30 * 0.47 + $sd}]
+set gap 1.5
+set top 4.95
+
+mos M1A_low n [expr {-$gap - $group}] 0 $wf 0.18 30 down left 1.8 0.6
+mos M1B_low n $gap 0 $wf 0.18 30 down right 1.8 0.6
+mos M1B_high n [expr {-$gap - $group}] $top $wf 0.18 30 up left 0.6 0.6
+mos M1A_high n $gap $top $wf 0.18 30 up right 0.6 0.6
+
+# drains: dp joins lower left to upper right in m1, dn crosses over in m2
+rect m1 -1.6 2.45 0.3 3.05
+rect m1 -0.3 3.65 1.6 4.25
+rect m1 -0.3 2.45 0.3 4.25
+stack -2.1 3.65 -1.6 4.25 1 2
+stack 1.6 2.45 2.1 3.05 1 2
+rect m2 -2.1 3.65 2.1 4.25
+rect m2 1.6 2.45 2.1 4.25
+label_port dp m1 -0.3 3.1 0.3 3.6
+label_port dn m2 -1.0 3.7 1.0 4.2
+
+# sources below: sp and sn tracks in m2 over both bars, out to the m3 risers
+rect m2 -15.86 -1.35 19.6 -0.75
+rect m2 -19.6 -2.45 15.86 -1.85
+for {set x -15.5} {$x < -2} {set x [expr {$x + 1.0}]} {
+    stack $x -1.35 [expr {$x + 0.5}] -0.75 1 2
+    stack [expr {-$x - 0.5}] -2.45 [expr {-$x}] -1.85 1 2
+}
+stack 18.6 -1.35 19.6 -0.75 2 3
+stack -19.6 -2.45 -18.6 -1.85 2 3
+
+# sources above: each bar strapped in m2 to the riser on its own side
+rect m2 1.53 7.4 19.6 8.0
+rect m2 -19.6 7.4 -1.53 8.0
+for {set x 2.0} {$x < 15.5} {set x [expr {$x + 1.0}]} {
+    stack $x 7.4 [expr {$x + 0.5}] 8.0 1 2
+    stack [expr {-$x - 0.5}] 7.4 [expr {-$x}] 8.0 1 2
+}
+stack 18.6 7.4 19.6 8.0 2 3
+stack -19.6 7.4 -18.6 8.0 2 3
+rect m3 18.6 -2.45 19.6 8.0
+rect m3 -19.6 -2.45 -18.6 8.0
+rect m3 18.6 2.0 21.2 5.0
+rect m3 -21.2 2.0 -18.6 5.0
+
+# gates: each group's strap pad to an m4 stack outside the quad
+foreach {name side} {M1A_low -1 M1B_low 1 M1B_high -1 M1A_high 1} {
+    lassign $pin($name,G) x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$side > 0} {
+        rect m1 $x1 $y1 17.9 $y2
+        stack 17.3 [expr {$ym - 0.3}] 17.9 [expr {$ym + 0.3}] 1 4
+    } else {
+        rect m1 -17.9 $y1 $x2 $y2
+        stack -17.9 [expr {$ym - 0.3}] -17.3 [expr {$ym + 0.3}] 1 4
+    }
+}
+set ylow [expr {$wf / 2.0}]
+set yhigh [expr {$top + $wf / 2.0}]
+
+# lower groups go straight to their own capacitor
+rect m4 -21.6 [expr {$ylow - 0.3}] -17.3 [expr {$ylow + 0.3}]
+rect m4 17.3 [expr {$ylow - 0.3}] 21.6 [expr {$ylow + 0.3}]
+
+# upper groups cross over; equal lengths, one m3 jog each
+rect m4 0.9 [expr {$yhigh - 0.3}] 17.9 [expr {$yhigh + 0.3}]
+stack 0.9 [expr {$yhigh - 0.3}] 1.5 [expr {$yhigh + 0.3}] 3 4
+rect m3 0.9 [expr {$yhigh - 0.3}] 1.5 9.4
+stack 0.9 8.8 1.5 9.4 3 4
+rect m4 -21.6 8.8 1.5 9.4
+rect m4 -17.9 [expr {$yhigh - 0.3}] -0.9 [expr {$yhigh + 0.3}]
+stack -1.5 [expr {$yhigh - 0.3}] -0.9 [expr {$yhigh + 0.3}] 3 4
+rect m3 -1.5 [expr {$yhigh - 0.3}] -0.9 10.4
+stack -1.5 9.8 -0.9 10.4 3 4
+rect m4 -1.5 9.8 21.6 10.4
+
+# replica finger in the middle of the upper row, drain tied to its gate in li
+mos MR n -0.38 $top $wf 0.18 1 up left 0 0
+rect li 0.14 [expr {$top + 1.6}] 0.31 [expr {$top + 1.92}]
+rect m1 -0.35 [expr {$top + 1.6}] -0.12 8.0
+rect m1 0.12 [expr {$top + 1.6}] 0.35 8.0
+stack -0.5 7.6 -0.12 7.98 1 2
+stack 0.12 7.6 0.5 7.98 1 2
+
+# guard ring
+tap_ring p -17.15 -3.35 17.15 11.05
+
+# cross-coupling capacitors, bottom plate on the source
+mim -66.14 -19.86 45 45
+mim 21.14 -19.86 45 45
+label_port sp m3 18.6 -2.0 19.6 1.0
+label_port sn m3 -19.6 -2.0 -18.6 1.0
+
+# ---------------------------------------------------------------------------
+# Loads: two 4 um strips each, A B B A between dummies tied to vdd
+
+set base 14.0
+for {set i 0} {$i < 6} {incr i} {
+    res RL$i [expr {-14.5 + 5.0 * $i}] $base 4.0 44.0
+}
+rect m1 -15.5 58.04 15.5 59.3
+rect m1 -15.5 13.44 -14.46 59.3
+rect m1 14.46 13.44 15.5 59.3
+rect m1 -15.5 13.44 -10.54 13.96
+rect m1 10.54 13.44 15.5 13.96
+foreach i {1 4} {
+    lassign $pin(RL$i,B) x1 y1 x2 y2
+    rect m1 $x1 12.2 $x2 $y2
+    stack $x1 12.2 $x2 12.8 1 2
+}
+foreach i {2 3} {
+    lassign $pin(RL$i,B) x1 y1 x2 y2
+    rect m1 $x1 11.4 $x2 $y2
+    stack $x1 11.4 $x2 12.0 1 2
+}
+label_port xp m2 -9.5 12.2 9.5 12.8
+label_port xn m2 -9.5 11.4 9.5 12.0
+
+# guard ring to vss, which rises in m3 to the bias block and the decoupling
+stack -4.0 10.55 -3.0 11.05 0 3
+rect m3 -4.0 10.55 -3.0 86.5
+
+# replica source (rs) and drain (vbr) rise in m3 beside the vss strap
+rect m2 -0.5 7.6 -0.12 11.25
+rect m2 -1.6 10.75 -0.12 11.25
+stack -1.6 10.75 -1.0 11.25 2 3
+rect m2 0.12 7.6 0.5 11.25
+rect m2 0.12 10.75 1.6 11.25
+stack 1.0 10.75 1.6 11.25 2 3
+
+# ---------------------------------------------------------------------------
+# Bias: PMOS row on the vdd rail, m2 channel, NMOS row under the vss rail
+
+set prow 61.0
+mos MP1 p -14.0 $prow 5.0 0.5 4 down left
+mos MP3 p -8.0 $prow 5.0 0.5 4 down left
+mos MP2 p -2.0 $prow 5.0 0.5 4 down left
+mos MET p 4.0 $prow 5.0 0.5 1 down left
+mos MEA p 8.8 $prow 2.0 1.0 2 down left
+mos MEB p 13.0 $prow 2.0 1.0 2 down left
+rect nwell -14.2 59.55 5.3 66.3
+rect nwell 8.6 59.55 16.05 63.3
+tap n -14.0 59.8 5.0 60.25 1
+tap n 8.83 59.8 15.84 60.25 1
+rect m1 -15.5 58.04 5.05 60.3
+label_port vdd m1 -15.5 58.2 -14.6 59.2
+rect m1 8.83 59.7 16.6 60.3
+
+set nrow 77.3
+mos MN0 n -14.0 $nrow 2.0 0.5 1 up left
+mos MN1 n -11.0 $nrow 2.0 0.5 1 up left
+mos MK n -7.0 $nrow 5.0 0.5 4 up left
+mos MLA n -1.5 $nrow 2.0 1.0 1 up left
+mos MLB n 2.0 $nrow 2.0 1.0 1 up left
+tap_ring p -15.6 75.4 6.2 83.6
+tap p -15.6 83.15 6.2 83.6 1
+rect m1 -14.0 83.0 6.2 83.6
+foreach name {MN0 MN1 MLA MLB} {
+    lassign $pin($name,S) x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 83.6
+}
+stack -4.0 83.0 -3.0 83.6 1 3
+label_port vss m3 -4.0 30.0 -3.0 31.0
+
+# channel tracks
+set nets {pg vbr vbg et ed eo rs ibias sense vb}
+foreach net $nets {
+    set k [lsearch $nets $net]
+    set track($net) [list [expr {67.8 + 0.8 * $k}] [expr {68.3 + 0.8 * $k}]]
+    rect m2 -38.0 [lindex $track($net) 0] 38.5 [lindex $track($net) 1]
+}
+foreach net {vbg ibias} {
+    lassign $track($net) y1 y2
+    label_port $net m2 -37.5 $y1 -36.5 $y2
+}
+
+# An m1 riser from y to the track of net, with its via
+proc drop {net x1 x2 y} {
+    global track
+    lassign $track($net) y1 y2
+    rect m1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+    stack $x1 $y1 $x2 $y2 1 2
+}
+
+# Pin pad of a gate, widened to take a riser
+proc gate {name net} {
+    global pin
+    lassign $pin($name,G) x1 y1 x2 y2
+    drop $net [expr {$x2 - 0.5}] $x2 [expr {($y1 + $y2) / 2.0}]
+}
+
+# from the PMOS row
+drop pg -11.3 -10.8 67.0
+drop vbr -5.3 -4.8 67.0
+drop vbg 0.7 1.2 67.0
+drop et 4.3 4.8 67.0
+drop eo 11.0 11.5 64.0
+drop ed 15.2 15.7 64.0
+drop et 16.1 16.6 60.0
+foreach {name net} {MP1 pg MP3 pg MP2 pg MET pg MEA sense MEB rs} {
+    gate $name $net
+}
+
+# from the NMOS row
+drop ibias -13.6 -13.1 76.3
+drop pg -10.6 -10.1 76.3
+drop rs -5.0 -4.5 76.3
+drop ed -0.5 0.0 76.3
+drop eo 3.0 3.5 76.3
+foreach {name net} {MN0 ibias MN1 ibias MK eo MLA ed MLB ed} {
+    gate $name $net
+}
+
+# replica lines
+lassign $track(vbr) y1 y2
+rect m3 1.0 10.75 1.6 $y2
+stack 1.0 $y1 1.6 $y2 2 3
+lassign $track(rs) y1 y2
+rect m3 -1.6 10.75 -1.0 $y2
+stack -1.6 $y1 -1.0 $y2 2 3
+
+# ---------------------------------------------------------------------------
+# Gate, sense and replica resistors above the capacitors, folded in straight
+# strips joined end to end; `side` is -1 to the left of the axis, 1 to the right.
+
+proc strips {name side x0 y pitch w l count first} {
+    global pin
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$side * ($x0 + $i * $pitch)}]
+        if {$side < 0} {set x [expr {$x - $w}]}
+        res $name$i $x $y $w $l
+    }
+    set ends [list $first [expr {$first eq "T" ? "B" : "T"}]]
+    for {set i 1} {$i < $count} {incr i} {
+        set end [lindex $ends [expr {($i - 1) % 2}]]
+        lassign $pin($name[expr {$i - 1}],$end) a1 b1 a2 b2
+        lassign $pin($name$i,$end) c1 d1 c2 d2
+        rect m1 [expr {min($a1, $c1)}] $b1 [expr {max($a2, $c2)}] $b2
+    }
+}
+
+proc centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list $x1 [expr {($y1 + $y2) / 2.0}] $x2]
+}
+
+foreach {side gate sense} {-1 A B 1 B A} {
+    strips RG$gate $side 24.0 27.4 1.6 1.0 40.0 3 T
+    strips RS$sense $side 30.5 27.4 1.3 0.5 33.335 3 T
+
+    # gate resistor onto the top plate, sense resistor onto the bottom plate
+    lassign $pin(RG${gate}0,B) x1 y1 x2 y2
+    stack [expr {$x1 - 0.04}] $y1 [expr {$x2 + 0.04}] $y2 1 4
+    rect m4 [expr {$x1 - 0.04}] 24.5 [expr {$x2 + 0.04}] $y2
+    lassign $pin(RS${sense}0,B) x1 y1 x2 y2
+    stack [expr {$x1 - 0.04}] $y1 [expr {$x2 + 0.04}] $y2 1 3
+    rect m3 [expr {$x1 - 0.04}] 25.0 [expr {$x2 + 0.04}] $y2
+
+    lassign [centre $pin(RG${gate}2,T)] x1 y x2
+    drop vb $x1 $x2 $y
+    lassign [centre $pin(RS${sense}2,T)] x1 y x2
+    drop sense $x1 $x2 $y
+}
+
+strips RVB -1 35.0 47.4 1.6 1.0 20.0 2 B
+lassign [centre $pin(RVB0,T)] x1 y x2
+drop vb $x1 $x2 $y
+lassign [centre $pin(RVB1,T)] x1 y x2
+drop vbr $x1 $x2 $y
+
+# ---------------------------------------------------------------------------
+# Decoupling and loop capacitors on one vss bottom plate
+
+rect m3 -43.14 86.0 43.14 126.28
+mim -43.0 86.14 40.0 40.0
+mim -1.0 86.14 20.0 20.0
+mim 21.0 86.14 10.0 10.0
+mim 33.0 86.14 10.0 10.0
+foreach {net x} {vb 8.0 sense 25.5 eo 37.5} {
+    lassign $track($net) y1 y2
+    rect m4 $x $y1 [expr {$x + 1.0}] 87.0
+    stack $x $y1 [expr {$x + 1.0}] $y2 2 4
+}
+rect m4 -12.0 58.3 -10.0 87.0
+stack -12.0 58.3 -10.0 59.1 1 4
+
+select top cell
+save core
+quit -noprompt
