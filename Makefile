@@ -12,7 +12,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: netlists layout benches
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/include/buffer.spice build/include/esd_pad.spice
+
+# includable copies of the blocks that the drawn core's bench keeps as schematics
+build/include/%.spice: build/xschem/%.spice
+	@mkdir -p build/include
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
 layout: build/layout/core.mag
 
