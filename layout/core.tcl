@@ -163,8 +163,8 @@ set top 4.95
 
 mos M1A_low n [expr {-$gap - $group}] 0 $wf 0.18 30 down left 1.8 0.6
 mos M1B_low n $gap 0 $wf 0.18 30 down right 1.8 0.6
-mos M1B_high n [expr {-$gap - $group}] $top $wf 0.18 30 up left 0.6 0.6
-mos M1A_high n $gap $top $wf 0.18 30 up right 0.6 0.6
+mos M1B_high n [expr {-$gap - $group}] $top $wf 0.18 30 up right 0.6 0.6
+mos M1A_high n $gap $top $wf 0.18 30 up left 0.6 0.6
 
 # drains: dp joins lower left to upper right in m1, dn crosses over in m2
 rect m1 -1.6 2.45 0.3 3.05
@@ -201,36 +201,31 @@ rect m3 -19.6 -2.45 -18.6 8.0
 rect m3 18.6 2.0 21.2 5.0
 rect m3 -21.2 2.0 -18.6 5.0
 
-# gates: each group's strap pad to an m4 stack outside the quad
-foreach {name side} {M1A_low -1 M1B_low 1 M1B_high -1 M1A_high 1} {
+# gates: the lower groups go out to an m4 stack beside the quad and on to
+# their own capacitor; the upper groups are joined on the inner side and cross
+# over on m4 above the quad, so that no gate wire runs over a drain
+foreach {name side} {M1A_low -1 M1B_low 1} {
     lassign $pin($name,G) x1 y1 x2 y2
     set ym [expr {($y1 + $y2) / 2.0}]
     if {$side > 0} {
         rect m1 $x1 $y1 17.9 $y2
         stack 17.3 [expr {$ym - 0.3}] 17.9 [expr {$ym + 0.3}] 1 4
+        rect m4 17.3 [expr {$ym - 0.3}] 21.6 [expr {$ym + 0.3}]
     } else {
         rect m1 -17.9 $y1 $x2 $y2
         stack -17.9 [expr {$ym - 0.3}] -17.3 [expr {$ym + 0.3}] 1 4
+        rect m4 -21.6 [expr {$ym - 0.3}] -17.3 [expr {$ym + 0.3}]
     }
 }
-set ylow [expr {$wf / 2.0}]
-set yhigh [expr {$top + $wf / 2.0}]
 
-# lower groups go straight to their own capacitor
-rect m4 -21.6 [expr {$ylow - 0.3}] -17.3 [expr {$ylow + 0.3}]
-rect m4 17.3 [expr {$ylow - 0.3}] 21.6 [expr {$ylow + 0.3}]
-
-# upper groups cross over; equal lengths, one m3 jog each
-rect m4 0.9 [expr {$yhigh - 0.3}] 17.9 [expr {$yhigh + 0.3}]
-stack 0.9 [expr {$yhigh - 0.3}] 1.5 [expr {$yhigh + 0.3}] 3 4
-rect m3 0.9 [expr {$yhigh - 0.3}] 1.5 9.4
-stack 0.9 8.8 1.5 9.4 3 4
-rect m4 -21.6 8.8 1.5 9.4
-rect m4 -17.9 [expr {$yhigh - 0.3}] -0.9 [expr {$yhigh + 0.3}]
-stack -1.5 [expr {$yhigh - 0.3}] -0.9 [expr {$yhigh + 0.3}] 3 4
-rect m3 -1.5 [expr {$yhigh - 0.3}] -0.9 10.4
-stack -1.5 9.8 -0.9 10.4 3 4
-rect m4 -1.5 9.8 21.6 10.4
+lassign $pin(M1A_high,G) x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 9.4
+stack 0.95 8.8 1.45 9.4 1 4
+rect m4 -21.6 8.8 1.45 9.4
+lassign $pin(M1B_high,G) x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 10.4
+stack -1.45 9.8 -0.95 10.4 1 4
+rect m4 -1.45 9.8 21.6 10.4
 
 # replica finger in the middle of the upper row, drain tied to its gate in li
 mos MR n -0.38 $top $wf 0.18 1 up left 0 0
