@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout benches plots test pytest signoff pending clean
+.PHONY: all netlists layout layout-plot benches plots test pytest signoff pending clean
 
 all: netlists layout benches
 
@@ -34,6 +34,10 @@ build/xschem/%.spice: cells/%.sch
 
 benches: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
+
+# needs the klayout Python module, which $(PYTHON_EXE) has on these machines
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/core.gds doc/plots/core_layout.png
 
 # needs matplotlib, which CI does not install
 plots: benches

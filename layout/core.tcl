@@ -439,4 +439,5 @@ stack -12.0 58.3 -10.0 59.1 1 4
 
 select top cell
 save core
+gds write core
 quit -noprompt

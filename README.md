@@ -18,7 +18,7 @@ source-follower buffer drives the next stage, a passive mixer's switch gates, ta
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from one run:
+Every figure below is from the schematic and from one run:
 `signoff run signoff/tabrix.toml` on this commit, which CI repeats. The verdict of that run is
 SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
 
@@ -37,6 +37,10 @@ SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
 | Noise figure at tt (stretch) | <= 3.0 dB | 3.03 dB, missed | |
 | IIP2 on the model (stretch) | >= +30 dBm | not built | |
 
+The core is also drawn (doc/layout.md). `signoff run signoff/core.toml` passes on it: DRC, LVS and
+the core_nf row, whose worst figure on the extracted core is 3.49 dB at ss_hot (limit 4.0 dB). The rows
+above still simulate the schematic core.
+
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The bias settles about 0.4 us
 after the supply ramp (func bench at tt, schematic, read from its waveform). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
@@ -44,7 +48,8 @@ after the supply ramp (func bench at tt, schematic, read from its waveform). doc
 
 ## Commands
 
-    make          # netlist the schematics with xschem and run every bench at tt with signoff sim
+    make          # netlist the schematics, draw the core and run every bench at tt with signoff sim
+    make layout   # draw the core with Magic into build/layout/core.mag
     make test     # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `signoff` is a tool the project needs: it runs the benches at every corner and mismatch sample and
@@ -67,6 +72,7 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics of the leaf blocks: core, buffer, esd_pad |
+| layout/ | the Magic Tcl script that draws the core (doc/layout.md) |
 | models/ | lumped SPICE models of the transformer and the bondwire |
 | netlist/ | the hand-written SPICE top level, tabrix |
 | benches/ | ngspice decks: ac, noise, stab, cmdm, ip3, func, headroom |

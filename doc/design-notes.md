@@ -74,3 +74,15 @@ wiring estimate on x from 10 to 30 fF for half the longer resistor's poly capaci
 
 **Single-point AC sweeps.** `meas ac ... find ... at=` fails as out of interval on a one-point sweep, so
 cmdm sweeps three points around 2.4 GHz.
+
+## Layout
+
+**PMOS gate contacts too close to the diffusion.** The first script placed every gate strap's poly
+contact 0.23 um from the diffusion, which passes for NMOS (0.19 um) but not for PMOS, where Magic asks
+for 0.235 um (licon.9 with the p+ implant's enclosure). We moved the straps of every device out by
+0.01 um.
+
+**Drawn drains cost S11.** The drawn core read -8.69 dB S11 at ss_cold against -9.51 dB on the
+schematic. Taking single parasitics out of the extracted netlist showed the drain-to-gate wiring
+(5.4 fF a side, mostly li contacts beside the gate poly) as the cause. Moving the upper groups' gate
+wires off the drains changed it by 0.03 dB only, so the figure stands; the row (-8 dB) still holds.
