@@ -6,12 +6,25 @@ CELLS := core buffer esd_pad
 BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists benches plots crossings test pytest signoff pending clean
+.PHONY: all netlists layout layout-plot benches plots crossings test pytest signoff pending clean
 
-all: netlists benches
+all: netlists layout benches
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/include/buffer.spice build/include/esd_pad.spice
+
+# includable copies of the blocks that the drawn core's bench keeps as schematics
+build/include/%.spice: build/xschem/%.spice
+	@mkdir -p build/include
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
@@ -21,6 +34,10 @@ build/xschem/%.spice: cells/%.sch
 
 benches: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
+
+# needs the klayout Python module, which $(PYTHON_EXE) has on these machines
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/core.gds doc/plots/core_layout.png
 
 # needs matplotlib, which CI does not install
 plots: benches
@@ -36,7 +53,7 @@ test: pytest signoff pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 pending:

@@ -86,7 +86,7 @@ primary's dc resistance as a fraction of its 2 GHz loss.
 | ff_cold | 0.3 | 94.3 deg | 45.5 dB | 11.8 MHz | 22.8 dB | 3.263 mA | 454 ns | 463 ns |
 
 The least phase margin is 91.9 degrees and the least gain margin 39.7 dB, so the loop needs no
-further compensation. The phase crossing lies at 4-6 GHz, where the RF network around M1 sets the
+further compensation. The phase crossing lies at 4-12 GHz, where the RF network around M1 sets the
 phase. M1's current spans 2.74-3.26 mA and rises 5.5-7.6 % from rdc 1.0 to 0.3 at each corner (op
 bench, row bias_hold).
 

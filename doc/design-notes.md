@@ -121,3 +121,15 @@ up to about 200 uA, so that (50 uA + I_MJ) R0 equals V(sp). With a regular-thres
 input MEA had 0.067 V at ss_hot, since eo sat one V_GS above rs; an lvt MJ brings eo down. The pmos
 mirror (MP1, MP2, MP3, MET) was then widened to 40 um for its V_DSsat, which left MP2 at 0.092 V at
 ss_hot_rh. Headroom bench, schematic: least 0.132 V (MP2, ss_hot_rh) over the five corners.
+
+## Layout
+
+**PMOS gate contacts too close to the diffusion.** The first script placed every gate strap's poly
+contact 0.23 um from the diffusion, which passes for NMOS (0.19 um) but not for PMOS, where Magic asks
+for 0.235 um (licon.9 with the p+ implant's enclosure). We moved the straps of every device out by
+0.01 um.
+
+**Drawn drains cost S11.** The drawn core read -8.69 dB S11 at ss_cold against -9.51 dB on the
+schematic. Taking single parasitics out of the extracted netlist showed the drain-to-gate wiring
+(5.4 fF a side, mostly li contacts beside the gate poly) as the cause. Moving the upper groups' gate
+wires off the drains changed it by 0.03 dB only, so the figure stands; the row (-8 dB) still holds.
