@@ -1,85 +1,228 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the
-plan. Each row below is a fault they could show with a concrete case, the fix taken into the design,
-and the test or run that now covers it. Results of those runs are in doc/review.md.
+The plan was reviewed twice by reviewers who saw only the specification, the plan and, the second
+time, the first cut. Each row below is a fault they could show with a concrete case, the fix taken
+into the design, the test or run that now covers it, and its result. S1 was found while sizing M1.
+
+Unless a row says otherwise, a figure comes from the schematic. "CI run" means `signoff run` on
+signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; "sim" means
+`signoff sim signoff/tabrix.toml BENCH --corner C`; "record" means
+`signoff sim records/records.toml BENCH --corner C --schematic`.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 26 22 24 24
 
    * - #
-     - Failing case
-     - Severity
+     - Finding
      - Fix
-     - Covered by
+     - Test or run
+     - Result
    * - R1
      - Buffer DC-coupled to x: with R_L 300 ohm and 3 mA, V(x) is 0.62 V at ss_hot_rh, the follower's
        sink falls into triode and the gain row fails at ss.
-     - High
-     - Each follower is AC-coupled (C_B, gate biased from vbg through res_generic_po) and sits in a
-       deep n-well with its body on its source.
-     - headroom bench and its own row, every corner.
+     - Each follower is AC-coupled (C_B, gate biased from vbg through res_generic_po), its body on its
+       source. The sinks are now poly resistors (R12).
+     - headroom command bench, own row (every MOS of the netlist, V_DS - V_DSsat >= 0.1 V under the
+       two IIP3 tones), every corner in the CI run.
+     - R1_RESULT
    * - R2
      - Gain to x taken as R_L/Z_in leaves out the transformer's current gain 1/(1-n k), so a model
        written from it reads about 7 dB low.
-     - High
      - Gain to x is g_m(1+A) R_L Z_N; R_L chosen again.
-     - ac prints the gain to x beside g_m(1+A) R_L; the model's known-answer test (not built yet).
+     - record gainx: gain to x at 1.6 GHz beside g_m(1+A) R_L from M1's operating point.
+     - Not within 1 dB: 20.1 against 21.9 dB at tt, 1.1 to 2.8 dB apart over the corners (ss_hot
+       19.0/20.1, ss_hot_rh 20.5/22.4, ss_cold 21.6/23.5, ff_cold 19.7/22.5). The estimate leaves out
+       g_ds, the secondary's loss and the pad and bondwire network, so the model must carry them. The
+       model's known-answer test comes with the model.
    * - R3
      - At L = 0.15 um, r_o near 500 ohm lowers R_in to about 77 ohm and S11 to about -9 dB.
-     - Medium
      - M1 at 0.18 um; G_in includes g_ds.
-     - ac prints Re(Z_in) at 1.6 GHz at every corner.
+     - ac prints Re(Z_in) at 1.6 GHz (rin_1g6_ohm) at every corner.
+     - R3_RESULT
    * - R4
      - Corners paired poly resistance the wrong way: ss, hot, res low has 2.4 dB less gain than the
        corner that was run.
-     - High
-     - Five corners: tt, ss_hot (res low), ss_hot_rh (res high), ss_cold, ff_cold; the other crossings
-       run once outside CI.
-     - The locked corners; the crossings record (not run yet, listed as pending).
+     - Five corners: tt, ss_hot (res low), ss_hot_rh (res high), ss_cold, ff_cold. The other
+       crossings run once outside CI.
+     - The locked corners in the CI run; `make crossings` (doc/crossings.md), seven crossings with ac,
+       noise, stab, headroom and op on the schematic.
+     - Every crossing meets the gain, S11, NF, mu and headroom rows. Worst: NF 3.42 dB (ff, 1.71 V,
+       85 C, poly low), S11 -9.82 dB (fs), headroom 0.20 V (fs).
    * - R5
      - CM-to-DM judged as mean + 3 sigma of dB values: one nearly perfect sample inflates sigma.
-     - Medium
      - Every one of 300 samples must hold.
-     - cm_to_dm row; tests/test_cmdm.py on a stand-in with known unequal gains.
+     - cm_to_dm row in the CI run; tests/test_cmdm.py runs the cmdm deck on a stand-in with known
+       unequal gains (0.5 and 0.45 in both orders give -26.02 dB; opposite gains 0 dB).
+     - R5_RESULT
    * - R6
      - L_S with the drain capacitance resonates near 4.7 GHz and raises the effective n k to about 0.9
        at ff_cold; mu and a 2 GHz bin both pass an oscillating circuit.
-     - High
      - func kicks the amplifier in DM and CM and prints no gain on a slow ring-down or a spur above
        -40 dBc.
-     - func bench at every corner; tests/test_func.py.
+     - func bench at every corner in the CI run; tests/test_func.py on synthetic signals.
+     - R6_RESULT
    * - R7
      - Source resistors at the circuit temperature: at 85 C a true 4.0 dB reads 3.5 dB.
-     - High
      - Source resistors noiseless in the bench, their noise added at 290 K in measure/nf.py.
-     - tests/test_nf.py: 50 ohm into 50 ohm reads F = 1 + T/290 through ngspice.
+     - tests/test_nf.py: a 50 ohm source into 50 ohm through ngspice and nf.py at 27, 85 and -40 C.
+     - Reads F = 1 + T/290: 3.09, 3.49 and 2.56 dB. The review's 3.44 dB at 85 C is an arithmetic slip,
+       since 1 + 358.15/290 gives 3.49 dB.
    * - R8
      - Transformer model without capacitance: 30 fF between windings moves the input by -4 mS, and a
        20 nH coil self-resonates within the mu band.
-     - Medium
      - 5 fF/nH to the substrate and 20 fF between windings in the lumped model.
-     - ac, noise and stab at 0.5x and 2x, recorded.
+     - sim ac, noise and stab at tt with `--at winding=0.5`, 1 and 2.
+     - See the table below. mu stays at or above 1.43 and S11 moves from -10.9 to -9.8 dB.
    * - R9
      - Dots at sp and xp give Y_in = g_m(1+A)(1+n k): about 15 ohm and S11 near -5 dB.
-     - High
      - Pin map p1 = sp, p2 = vss, s1 = dp, s2 = xp, K > 0.
-     - tests/test_lumped.py; ac's Re(Z_in).
+     - tests/test_lumped.py; the fault xfmr_dots_reversed (tests/faults/) in the CI run.
+     - The test passes. With xtp's secondary reversed, S11 reads -5.75 dB at tt (Re(Z_in) 37.5 ohm),
+       so the s11 row fails and the faults check passes.
    * - R10
      - Function gain divided by the source EMF reads 6 dB under the AC gain.
-     - Medium
      - Gain is DFT of V(outp,outn) over DFT of V(rfp,rfn) at 2.0 GHz over the same periods.
-     - func against ac at 2 GHz, recorded.
+     - func against ac's gain_2g_db at tt (sim, schematic).
+     - 18.794 dB (func) against 18.792 dB (ac).
+   * - R11
+     - The bias copied the primary's 92 mV dc drop with a poly resistor, so M1's current followed the
+       coil model and the poly corner. At 0.35x dc resistance M1 drew 4.26 mA at tt.
+     - xfmr has a dc-resistance parameter (rdc, 0.3 to 1.0 of the 2 GHz loss). The replica's source
+       is held at the mean of V(sp) and V(sn) by an error amplifier (doc/bias-loop.md).
+     - op bench and its bias_hold row (change of M1's current from 1.0x to 0.3x within 10 %) at every
+       corner in the CI run; ac, noise and headroom at 0.3x and 1.0x at tt and ss_hot_rh (sim).
+     - bias_hold: +5.5 to +7.6 % over the five corners. M1 2.74-3.26 mA over corners and rdc. See the
+       table below.
+   * - R12
+     - Buffer noise a third of F-1: the mirror sink added as much as the follower.
+     - The sinks are 400 ohm poly resistors; the follower bias resistors doubled.
+     - Per-source .noise table at tt and ss_hot, 1 and 2.5 GHz (noise deck copy with a one-point
+       noise analysis, schematic).
+     - Sinks now 0.7-1.9 % of the amplifier's output noise, against as much as the followers before.
+       The buffer as a whole is 14-29 % (table below), about 0.12 of F-1 at 1 GHz.
+   * - R13
+     - The bias holds current, not g_m: at ss_hot g_m falls 13 % and F-1 rises 0.48 at 1 GHz.
+     - Margin from R12 and from halving the gate-bias resistors' noise (RGA/RGB 5.8 k, RBA/RBB 7.7 k).
+     - nf row at every corner in the CI run.
+     - R13_RESULT
+   * - R14
+     - Drawn capacitance eats the S11 margin: +20 fF on dp/dn costs 0.6 dB at ss_cold.
+     - Drains strapped inside a cross-coupled quad; MIM bottom plate on sp/sn (doc/layout.md).
+     - Every row on the extracted core in the CI run, beside the schematic figure (README).
+     - R14_RESULT
+   * - R15
+     - mu's least value is the sweep's 20 GHz edge, where the lumped coils stop holding.
+     - mu is shown against frequency at every corner.
+     - `make plots`: doc/plots/mu_corners.png from the stab runs at every corner (schematic).
+     - mu falls steadily above the band in DM and CM at every corner. Least values at 20 GHz: 1.35
+       (ss_hot_rh) to 1.58 (ff_cold); in the band mu stays above 3.
+   * - R16
+     - CM-to-DM samples only device mismatch, while the coils, bondwires and pads are identical lumps.
+     - A fixed asymmetry run.
+     - cmdm at tt, samples 0, with one side's L_P and L_S +1 %, its Q -5 % and its pad +5 % (10 fF on
+       sp), each alone and all three (copy of the cmdm deck run by ngspice as signoff runs it).
+     - All three: -27.3 dB. L +1 % alone -37.9 dB, Q -5 % alone -44.1 dB, pad +5 % alone -30.5 dB. A
+       10 fF pad imbalance alone uses the row's whole -30 dB, so the pads and their bond pads must be
+       drawn as mirror images.
+   * - R17
+     - IIP3 from one level: the IM3 slope is not 3:1.
+     - The slope is shown at -35, -30, -25 and -20 dBm per tone; the row stays at -30 dBm.
+     - ip3 deck copies at each level, run by ngspice as signoff runs it, tt, schematic.
+     - IM3 -65.6, -58.7, -49.3 and -37.8 dBc; IIP3 -2.7, -0.7, -0.4 and -1.1 dBm. From -30 dBm up the
+       slope is 3.1:1; at -35 dBm the IM3 bin nears the simulation's floor and reads high.
+   * - R18
+     - The IP cannot be instantiated outside signoff.
+     - An includable netlist and an example testbench.
+     - Belongs to the model and datasheet work.
+     - Not built yet (build/include/ holds includable copies of buffer and esd_pad for core_noise).
+   * - R19
+     - Extraction renames devices, so probes of @m...[gm] void the benches.
+     - Benches probe nets only; headroom and loop are command benches that read every MOS of
+       $SIGNOFF_NETLIST; op-point probes moved to records/gainx.sp.
+     - Every bench on the extracted core in the CI run.
+     - R19_RESULT
+   * - R20
+     - LVS fails on the core's ideal elements, so the layout fault could not be caught.
+     - core.sch holds kit devices only: the wire-load capacitors and RGPA/RGPB are gone.
+     - tests/test_core_netlist.py; lvs in signoff/core.toml; the fault gate_crossing_same_side.
+     - R20_RESULT
+   * - R21
+     - Sense resistors carried the replica current: 51 uA through 5 kohm put the replica source 0.26 V
+       above V(sp).
+     - V(sp) and V(sn) reach the error amplifier's gate through 9.6 k each and carry no dc current.
+     - op bench, bias_hold row, every corner.
+     - See R11.
+   * - R22
+     - A bias loop's stability and start-up are invisible to stab, ac and func.
+     - loop (Tian probe at the gate of MJ) and startup benches with their rows at every corner and at
+       rdc 0.3 and 1.0; func reads power from 800 ns (doc/bias-loop.md).
+     - loop_pm, loop_gm, startup_settle and startup_supply_settle rows in the CI run;
+       tests/test_loop.py (stand-in loop with a hand-derived T) and tests/test_startup.py.
+     - R22_RESULT
+   * - R23
+     - IIP2 on an odd-only model cannot fail.
+     - a2 per half from a block bench; the IIP2 script fails at the floor.
+     - Belongs to the model work.
+     - Not built yet.
    * - S1
-     - M1's gate poly is absent from every simulated netlist (the kit's models have no gate
-       resistance and the extraction is capacitance only). With 5 um fingers contacted at one end it
-       adds about 20 ohm a gate, which moved NF from 3.93 to 4.14 dB at ss_hot (noise bench, schematic,
-       sizes of attempt 4 in doc/design-notes.md).
-     - High
-     - M1 is drawn as 60 fingers of 1.75 um. The schematic carries each gate's poly resistance as a
-       noisy resistor from the finger geometry (2.6 ohm). The layout must keep that resistance in the
-       netlist it signs off.
-     - nf row with the resistor in place; tests/test_core_netlist.py; the layout rule stands with
-       layout-core in signoff/pending.
+     - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
+       capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
+       4.14 dB at ss_hot.
+     - 1.75 um fingers contacted at both ends, about 0.65 ohm a side. It is carried by a recorded run.
+     - noise at ss_hot with 0.65 ohm in series with each M1 gate (copy of the noise deck run by ngspice
+       as signoff runs it).
+     - S1_RESULT
+
+Winding capacitance (R8)
+------------------------
+
+sim ac, noise and stab at tt with `--at winding=0.5`, 1 and 2.
+
+============  ========  ========  ================  ========  =======
+Winding C     Gain min  S11 max   Re(Z_in) 1.6 GHz  NF max    mu min
+============  ========  ========  ================  ========  =======
+0.5x          17.69 dB  -10.95    99.2 ohm          2.744 dB  1.435
+1x            17.67 dB  -10.41    92.3 ohm          2.732 dB  1.445
+2x            17.55 dB  -9.85     81.5 ohm          2.717 dB  1.458
+============  ========  ========  ================  ========  =======
+
+Coil dc resistance (R11)
+------------------------
+
+sim ac, noise and headroom with `--at rdc=0.3` and 1, schematic.
+
+=========  ====  ========  ========  ========  ========  =========
+Corner     rdc   Gain min  S11 max   NF max    Headroom  M1 (op)
+=========  ====  ========  ========  ========  ========  =========
+tt         1.0   17.67 dB  -10.41    2.73 dB   0.300 V   2.880 mA
+tt         0.3   18.00 dB  -10.23    2.62 dB   0.267 V   3.052 mA
+ss_hot_rh  1.0   18.35 dB  -10.34    3.27 dB   0.132 V   2.813 mA
+ss_hot_rh  0.3   18.68 dB  -10.16    3.14 dB   0.132 V   2.977 mA
+=========  ====  ========  ========  ========  ========  =========
+
+func at tt: power 16.65 mW at 1.0x and 16.99 mW at 0.3x, gain 18.79 and 19.06 dB, DM ring-down 48.4 and
+52.0 dB. At ss_hot_rh: 15.23 and 15.59 mW, 19.17 and 19.44 dB, DM ring-down 49.4 and 52.0 dB. No spur
+above -77 dBc in any of the four runs.
+
+Output noise by source (R12)
+----------------------------
+
+Share of the amplifier's own output noise at the differential output (source resistors excluded),
+schematic.
+
+=======================  ========  ==========  ============  ==============
+Source                   tt 1 GHz  tt 2.5 GHz  ss_hot 1 GHz  ss_hot 2.5 GHz
+=======================  ========  ==========  ============  ==============
+M1A, M1B                 51.7 %    54.1 %      50.3 %        52.6 %
+loads RLA, RLB           18.2 %    9.9 %       18.4 %        9.5 %
+followers MFA, MFB       11.7 %    23.4 %      15.1 %        26.9 %
+sinks RKA, RKB           0.7 %     1.5 %       1.1 %         1.9 %
+follower bias RBA, RBB   1.2 %     0.6 %       1.3 %         0.6 %
+primary loss             11.1 %    1.2 %       9.3 %         0.9 %
+secondary loss           0.1 %     1.4 %       0.1 %         1.2 %
+bondwires                3.7 %     5.4 %       3.1 %         4.3 %
+gate bias RGA, RGB       0.9 %     1.6 %       0.8 %         1.3 %
+bias and the rest        0.6 %     0.9 %       0.5 %         0.8 %
+=======================  ========  ==========  ============  ==============
