@@ -285,24 +285,24 @@ stack 1.0 10.75 1.6 11.25 2 3
 # Bias: PMOS row on the vdd rail, m2 channel, NMOS row under the vss rail
 
 set prow 61.0
-mos MP1 p -14.0 $prow 5.0 0.5 4 down left
-mos MP3 p -8.0 $prow 5.0 0.5 4 down left
-mos MP2 p -2.0 $prow 5.0 0.5 4 down left
-mos MET p 4.0 $prow 5.0 0.5 1 down left
-mos MEA p 8.8 $prow 2.0 1.0 2 down left
-mos MEB p 13.0 $prow 2.0 1.0 2 down left
-rect nwell -14.2 59.55 5.3 66.3
-rect nwell 8.6 59.55 16.05 63.3
-tap n -14.0 59.8 5.0 60.25 1
-tap n 8.83 59.8 15.84 60.25 1
-rect m1 -15.5 58.04 5.05 60.3
+mos MP1 p -17.0 $prow 5.0 0.5 8 down left
+mos MP3 p -9.0 $prow 5.0 0.5 8 down left
+mos MP2 p -1.0 $prow 5.0 0.5 8 down left
+mos MET p 7.0 $prow 5.0 0.5 2 down left
+mos MEA p 10.8 $prow 2.0 1.0 2 down left
+mos MEB p 15.0 $prow 2.0 1.0 2 down left
+rect nwell -17.2 59.55 9.07 66.3
+rect nwell 10.6 59.55 18.05 63.3
+tap n -17.0 59.8 8.87 60.25 1
+tap n 10.83 59.8 17.84 60.25 1
+rect m1 -17.0 58.04 8.87 60.3
 label_port vdd m1 -15.5 58.2 -14.6 59.2
-rect m1 8.83 59.7 16.6 60.3
+rect m1 10.83 59.7 18.6 60.3
 
 set nrow 77.3
 mos MN0 n -14.0 $nrow 2.0 0.5 1 up left
 mos MN1 n -11.0 $nrow 2.0 0.5 1 up left
-mos MK n -7.0 $nrow 5.0 0.5 4 up left
+mos MJ n -7.0 $nrow 4.0 0.18 4 down left
 mos MLA n -1.5 $nrow 2.0 1.0 1 up left
 mos MLB n 2.0 $nrow 2.0 1.0 1 up left
 tap_ring p -15.6 75.4 6.2 83.6
@@ -314,6 +314,16 @@ foreach name {MN0 MN1 MLA MLB} {
 }
 stack -4.0 83.0 -3.0 83.6 1 3
 label_port vss m3 -4.0 30.0 -3.0 31.0
+
+# MJ is the low-Vt follower: its channels are repainted as nfetlvt, and its
+# drain goes across in m2 to the vdd strap that rises in m4 to the decoupling
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {-7.0 + $sd + $i * 0.47}]
+    rect nfetlvt $x $nrow [expr {$x + 0.18}] [expr {$nrow + 4.0}]
+}
+stack -6.6 82.0 -5.2 82.6 1 2
+rect m2 -12.0 82.0 -5.2 82.6
+stack -12.0 82.0 -10.0 82.6 2 4
 
 # channel tracks
 set nets {pg vbr vbg et ed eo rs ibias sense vb}
@@ -343,24 +353,24 @@ proc gate {name net} {
 }
 
 # from the PMOS row
-drop pg -11.3 -10.8 67.0
-drop vbr -5.3 -4.8 67.0
-drop vbg 0.7 1.2 67.0
-drop et 4.3 4.8 67.0
-drop eo 11.0 11.5 64.0
-drop ed 15.2 15.7 64.0
-drop et 16.1 16.6 60.0
-foreach {name net} {MP1 pg MP3 pg MP2 pg MET pg MEA sense MEB rs} {
+drop pg -13.9 -13.4 67.0
+drop vbr -5.9 -5.4 67.0
+drop vbg 2.0 2.5 67.0
+drop et 7.7 8.2 67.0
+drop eo 12.0 12.5 64.0
+drop ed 16.2 16.7 64.0
+drop et 18.1 18.6 60.0
+foreach {name net} {MP1 pg MP3 pg MP2 pg MET pg MEA rs MEB sense} {
     gate $name $net
 }
 
 # from the NMOS row
 drop ibias -13.6 -13.1 76.3
 drop pg -10.6 -10.1 76.3
-drop rs -5.0 -4.5 76.3
+drop rs -5.36 -4.86 76.3
 drop ed -0.5 0.0 76.3
 drop eo 3.0 3.5 76.3
-foreach {name net} {MN0 ibias MN1 ibias MK eo MLA ed MLB ed} {
+foreach {name net} {MN0 ibias MN1 ibias MJ eo MLA ed MLB ed} {
     gate $name $net
 }
 
@@ -420,6 +430,14 @@ lassign [centre $pin(RVB0,T)] x1 y x2
 drop vb $x1 $x2 $y
 lassign [centre $pin(RVB1,T)] x1 y x2
 drop vbr $x1 $x2 $y
+
+# R0 mirrors R_VB; its lower end rises in m3 to the vss plate of the decoupling
+res R0 35.0 53.4 2.0 14.0
+lassign [centre $pin(R0,T)] x1 y x2
+drop rs $x1 $x2 $y
+lassign $pin(R0,B) x1 y1 x2 y2
+stack $x1 $y1 $x2 $y2 1 3
+rect m3 35.5 $y1 36.5 86.5
 
 # ---------------------------------------------------------------------------
 # Decoupling and loop capacitors on one vss bottom plate
