@@ -337,6 +337,18 @@ foreach net {vbg ibias} {
     label_port $net m2 -37.5 $y1 -36.5 $y2
 }
 
+# inner nets are labelled too, because the loop bench finds eo and rs by name
+proc label_net {name layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    label $name c $layer
+}
+foreach net {pg vbr et ed eo rs sense vb} {
+    lassign $track($net) y1 y2
+    label_net $net m2 -37.5 $y1 -36.5 $y2
+}
+label_net ga m4 -21.0 0.575 -20.0 1.175
+label_net gb m4 20.0 0.575 21.0 1.175
+
 # An m1 riser from y to the track of net, with its via
 proc drop {net x1 x2 y} {
     global track
