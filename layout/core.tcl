@@ -315,8 +315,8 @@ foreach name {MN0 MN1 MLA MLB} {
 stack -4.0 83.0 -3.0 83.6 1 3
 label_port vss m3 -4.0 30.0 -3.0 31.0
 
-# MJ is the low-Vt follower: its channels are repainted as nfetlvt, and its
-# drain goes across in m2 to the vdd strap that rises in m4 to the decoupling
+# MJ is the low-Vt follower, so its channels are repainted as nfetlvt. Its
+# drain (vdd) goes across in m2 to the vdd strap that rises in m4.
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {-7.0 + $sd + $i * 0.47}]
     rect nfetlvt $x $nrow [expr {$x + 0.18}] [expr {$nrow + 4.0}]

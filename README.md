@@ -39,7 +39,7 @@ SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
 | IIP2 on the model (stretch) | >= +30 dBm | not built | |
 
 The core is also drawn (doc/layout.md). `signoff run signoff/core.toml` passes on it: DRC, LVS and
-the core_nf row, whose worst figure on the extracted core is 3.49 dB at ss_hot (limit 4.0 dB). The rows
+the core_nf row, whose worst figure on the extracted core is 3.48 dB at ss_hot (limit 4.0 dB). The rows
 above still simulate the schematic core.
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
