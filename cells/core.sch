@@ -48,7 +48,7 @@ T {buffer reference feed
 T {replica
 one M1 finger, 1:60} 180 0 0 0 0.25 0.25 {}
 T {vb feed
-1.9 k, filters with CVB} 460 0 0 0 0.25 0.25 {}
+400 ohm, short for a fast start-up} 460 0 0 0 0.25 0.25 {}
 T {vb decoupling
 0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
 T {replica source feed
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 220 -50 0 0 {name=l123 lab=vbr}
 C {devices/lab_pin.sym} 260 -50 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 520 -50 2 1 {name=RVB
 W=1
-L=40
+L=8
 model=res_generic_po
 spiceprefix=X
 mult=1

@@ -437,7 +437,7 @@ foreach {side gate sense} {-1 A B 1 B A} {
     drop sense $x1 $x2 $y
 }
 
-strips RVB -1 35.0 47.4 1.6 1.0 20.0 2 B
+strips RVB -1 35.0 47.4 1.6 1.0 4.0 2 B
 lassign [centre $pin(RVB0,T)] x1 y x2
 drop vb $x1 $x2 $y
 lassign [centre $pin(RVB1,T)] x1 y x2

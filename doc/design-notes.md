@@ -133,3 +133,8 @@ for 0.235 um (licon.9 with the p+ implant's enclosure). We moved the straps of e
 schematic. Taking single parasitics out of the extracted netlist showed the drain-to-gate wiring
 (5.4 fF a side, mostly li contacts beside the gate poly) as the cause. Moving the upper groups' gate
 wires off the drains changed it by 0.03 dB only, so the figure stands; the row (-8 dB) still holds.
+
+**Slow start-up on the drawn core.** With RVB at 1.9 k the drawn core's M1 current reached 1 % of its
+final value at 790 ns at ss_hot_rh, 10 ns inside the 800 ns at which func reads power. The vb node
+settles through the replica diode and RVB into CVB and both C_G, about 9 pF. RVB at 400 ohm brings it to
+662 ns (startup bench, extracted, ss_hot_rh, rdc 1.0), and NF at ss_hot does not move (3.507 dB).
