@@ -79,6 +79,8 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | netlist/ | the hand-written SPICE top level, tabrix |
 | benches/ | ngspice decks (ac, noise, stab, cmdm, ip3, func, op, startup), and the command benches headroom.py and loop.py, which write their own decks |
 | measure/ | Python measurement scripts that the benches call |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (tabrix.toml for the amplifier, core.toml for the drawn core), the locked limits and the pending list |
+| records/ | a record bench that probes devices by name, run on the schematic only |
+| crossings/ | the crossings run outside CI (`make crossings`, table in doc/crossings.md) |
 | tests/ | pytest tests of the measurement scripts, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance and the core netlist; planted faults in tests/faults/ |
-| doc/ | design notes, review results, the review table, plots |
+| doc/ | design notes, the review table with its runs and results, the bias loop, the layout, the crossings, plots |

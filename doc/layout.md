@@ -16,7 +16,7 @@ From the bottom up:
 | Middle, bottom | input pair M1A/M1B with the replica MR, inside a p+ guard ring |
 | Left and right of the pair | C_GA and C_GB, 45 um x 45 um each, mirrored |
 | Above the pair | loads R_LA/R_LB as A B B A strips (4 um x 44 um) between two dummies tied to vdd |
-| Above the capacitors | R_GA/R_GB (three 40 um strips), R_SA/R_SB (three 33.3 um strips), R_VB (two 20 um strips) on the left, R0 (one 2 um x 14 um strip) on the right |
+| Above the capacitors | R_GA/R_GB (three 40 um strips), R_SA/R_SB (three 33.3 um strips), R_VB (two 4 um strips) on the left, R0 (one 2 um x 14 um strip) on the right |
 | Above the loads | PMOS row on the vdd rail, ten m2 tracks for the bias nets, NMOS row under the vss rail |
 | Top | C_DD, C_VB, C_S and C_C on one vss bottom plate |
 
