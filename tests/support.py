@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -58,3 +59,19 @@ def write_wrdata(path, scale_name, scale, columns):
 
 def db20(ratio):
     return 20.0 * math.log10(ratio)
+
+
+def run_bench_on(standin, bench, folder, spiceinit=""):
+    """Runs benches/BENCH.sp with the stand-in file in place of the top netlist."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include ../netlist/tabrix.spice" in deck
+    (folder / f"{bench}.sp").write_text(deck.replace(".include ../netlist/tabrix.spice",
+                                                     f".include {standin}"))
+    if spiceinit:
+        (folder / ".spiceinit").write_text(spiceinit)
+    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done
+

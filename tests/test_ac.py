@@ -1,11 +1,9 @@
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from support import CASES, ROOT, db20
+from support import CASES, ROOT, db20, run_bench_on
 
 INPUT_OHMS = 60.0
 INPUT_FARADS = 1e-12
@@ -31,16 +29,9 @@ def gain_db(hertz):
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("ac")
     deck = (ROOT / "benches" / "ac.sp").read_text()
-    assert ".include ../netlist/tabrix.spice" in deck
     assert "cop outp 0 150f\ncon outn 0 150f\n" in deck
-    (folder / "ac.sp").write_text(deck.replace(".include ../netlist/tabrix.spice",
-                                               f".include {CASES / 'ac_standin.cir'}"))
-    done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = run_bench_on(CASES / "ac_standin.cir", "ac", tmp_path_factory.mktemp("ac"))
     values = {}
     for name, number in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
         assert name not in values, f"{name} printed twice"

@@ -1,23 +1,16 @@
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, run_bench_on
 
 
 def conversion(tmp_path, gain_p, gain_n):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     standin = tmp_path / "standin.cir"
     standin.write_text((CASES / "cmdm_standin.cir").read_text()
                        .replace(".param gain_p=0.5 gain_n=0.45", f".param gain_p={gain_p} gain_n={gain_n}"))
-    deck = (ROOT / "benches" / "cmdm.sp").read_text()
-    assert ".include ../netlist/tabrix.spice" in deck
-    (tmp_path / "cmdm.sp").write_text(deck.replace(".include ../netlist/tabrix.spice", f".include {standin}"))
-    done = subprocess.run(["ngspice", "-b", "cmdm.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = run_bench_on(standin, "cmdm", tmp_path)
     found = re.findall(r"(?m)^cm_to_dm_db\s*=\s*(\S+)", done.stdout)
     assert len(found) == 1, done.stdout
     return float(found[0])

@@ -1,10 +1,7 @@
-import shutil
-import subprocess
-
 import numpy as np
 import pytest
 
-from support import CASES, ROOT, figures, run
+from support import CASES, ROOT, figures, run, run_bench_on
 
 import wrdata
 
@@ -39,17 +36,10 @@ def mu(s):
 
 @pytest.fixture(scope="module")
 def stab(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("stab")
     deck = (ROOT / "benches" / "stab.sp").read_text()
-    assert ".include ../netlist/tabrix.spice" in deck
     assert "cop outp 0 150f\ncon outn 0 150f\n" in deck
-    (folder / "stab.sp").write_text(deck.replace(".include ../netlist/tabrix.spice",
-                                                 f".include {CASES / 'stab_standin.cir'}"))
-    (folder / ".spiceinit").write_text("set numdgt=12\n")
-    done = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    run_bench_on(CASES / "stab_standin.cir", "stab", folder, spiceinit="set numdgt=12\n")
     return folder
 
 
