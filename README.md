@@ -19,34 +19,46 @@ source-follower buffer drives the next stage, a passive mixer's switch gates, ta
 
 ## Results
 
-Every figure below is from the schematic and from one run:
-`signoff run signoff/tabrix.toml` on this commit, which CI repeats. The verdict of that run is
-SIGNOFF OPEN, because the model row has no bench yet (see signoff/pending).
+Each cell gives the schematic figure, then the figure with the drawn core extracted (the buffer and
+pads stay schematics). Both come from `signoff sim signoff/tabrix.toml BENCH --corner
+tt,ss_hot,ss_hot_rh,ss_cold,ff_cold`, with `--schematic` for the first, at this commit; the CI run
+(`signoff run`) judges the extracted ones. Where a row also runs at 0.3x and 1.0x of the coils' dc
+resistance, the cell holds the worse of the two.
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Gain, port to output, least over 1.0-2.5 GHz | >= 11 dB | 18.3 dB | 17.2 dB (ss_hot) |
-| Noise figure, most over 1.0-2.5 GHz | <= 4.0 dB | 3.03 dB | 3.96 dB (ss_hot) |
-| S11, most over 1.0-2.5 GHz | <= -8 dB | -10.1 dB | -9.0 dB (ss_cold) |
-| Stability factor mu, 10 MHz-20 GHz, DM and CM | >= 1 | 1.22 | 1.20 (ss_hot_rh) |
-| CM to DM at 2.4 GHz, worst of 300 mismatch samples | <= -30 dB | -37.6 dB | tt only |
-| IIP3, 2.40 and 2.44 GHz | >= -10 dBm | -3.3 dBm | tt only |
-| Power, settled transient, ibias included | <= 20 mW | 16.1 mW | tt only |
-| Function: 2.0 GHz gain in transient from a supply ramp | >= 11 dB | 19.3 dB | 18.1 dB (ss_hot) |
-| Headroom: least V_DS - V_DSsat under the IIP3 tones (own row) | >= 0.1 V | 0.31 V | 0.118 V (ss_cold) |
-| Model against transistors, gain at 2 GHz | <= 1 dB | not built | |
-| Noise figure at tt (stretch) | <= 3.0 dB | 3.03 dB, missed | |
-| IIP2 on the model (stretch) | >= +30 dBm | not built | |
+| Row | Limit | tt | ss_hot | ss_hot_rh | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Gain, port to output, least over 1.0-2.5 GHz | >= 11 dB | 17.67 / 17.78 | 16.40 / 16.45 | 18.35 / 18.38 | 19.46 / 19.48 | 17.04 / 17.23 |
+| Noise figure, most over 1.0-2.5 GHz | <= 4.0 dB | 2.73 / 2.68 | 3.51 / 3.48 | 3.27 / 3.24 | 2.06 / 2.04 | 2.12 / 2.05 |
+| S11, most over 1.0-2.5 GHz | <= -8 dB | -10.41 / -9.27 | -10.67 / -9.59 | -10.34 / -9.55 | -9.50 / -8.68 | -10.83 / -9.19 |
+| mu, 10 MHz-20 GHz, DM and CM | >= 1 | 1.44 / 1.45 | 1.40 / 1.40 | 1.35 / 1.36 | 1.44 / 1.45 | 1.58 / 1.58 |
+| Function: 2.0 GHz gain in transient from a supply ramp | >= 11 dB | 18.80 / 18.89 | 17.52 / 17.56 | 19.17 / 19.02 | 20.51 / 20.45 | 18.27 / 18.62 |
+| Headroom: least V_DS - V_DSsat under the IIP3 tones | >= 0.1 V | 0.30 / 0.30 | 0.18 / 0.19 | 0.13 / 0.13 | 0.22 / 0.22 | 0.40 / 0.39 |
+| Bias hold: M1 current change from 1.0x to 0.3x dc resistance | within +-10 % | 5.97 / 6.06 | 5.87 / 5.93 | 5.85 / 5.90 | 5.51 / 5.58 | 7.59 / 7.82 |
+| Bias loop phase margin | >= 45 deg | 93.3 / 92.5 | 94.6 / 94.0 | 93.8 / 93.2 | 92.6 / 91.8 | 93.1 / 92.2 |
+| Bias loop gain margin | >= 10 dB | 41.5 / 31.9 | 40.8 / 31.7 | 43.1 / 33.7 | 41.8 / 32.5 | 39.9 / 30.2 |
+| Start-up: M1 current settled to 1 % | <= 800 ns | 518 / 547 | 477 / 509 | 627 / 662 | 620 / 655 | 420 / 444 |
+| Start-up: supply current settled to 1 % | <= 800 ns | 535 / 560 | 487 / 514 | 653 / 682 | 645 / 674 | 431 / 452 |
+| Core NF, drawn core (signoff/core.toml) | <= 4.0 dB | - / 2.68 | - / 3.48 | - / 3.24 | - / 2.04 | - / 2.05 |
 
-The core is also drawn (doc/layout.md). `signoff run signoff/core.toml` passes on it: DRC, LVS and
-the core_nf row, whose worst figure on the extracted core is 3.48 dB at ss_hot (limit 4.0 dB). The rows
-above still simulate the schematic core.
+Rows held at tt alone:
+
+| Row | Limit | tt |
+|---|---|---|
+| CM to DM at 2.4 GHz, worst of 300 mismatch samples | <= -30 dB | -39.54 / -39.73 dB |
+| IIP3, 2.40 and 2.44 GHz at -30 dBm per tone | >= -10 dBm | -0.11 / +0.56 dBm |
+| Power, settled transient, ibias included | <= 20 mW | 16.66 / 16.65 mW |
+| Function, typical | >= 11 dB | 18.80 / 18.89 dB |
+| Noise figure (stretch) | <= 3.0 dB | 2.73 / 2.68 dB |
+| Model against transistors, gain at 2 GHz | <= 1 dB | not built |
+| IIP2 on the model (stretch) | >= +30 dBm | not built |
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
-ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). M1's current settles within
-1% about 0.59 us after the start of the supply ramp at tt and 0.74 us at the slowest corner (startup
-bench, schematic). doc/bias-loop.md gives the bias loop's margins and start-up at every corner. doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt (made by
-`make plots` from the tt runs of the ac and noise benches).
+ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
+specification's ranges meet every row they were run for (doc/crossings.md). The drawn core costs 0.8 to
+1.6 dB of S11, which at ss_cold misses the -9 dB budget for the extracted core but holds the row
+(doc/layout.md). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt,
+doc/plots/mu_corners.png mu against frequency at every corner, doc/plots/bias_loop_tt.png the bias
+loop and the start-up, and doc/plots/core_layout.png the layout (`make plots`, `make layout-plot`).
 
 ## Commands
 
@@ -57,7 +69,9 @@ bench, schematic). doc/bias-loop.md gives the bias loop's margins and start-up a
 `signoff` is a tool the project needs: it runs the benches at every corner and mismatch sample and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending. The other tools are ngspice 45, xschem,
-the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib for `make plots`).
+Magic, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib for `make plots`,
+the klayout module for `make layout-plot`). signoff/core.toml ends SIGNOFF PASS. signoff/tabrix.toml
+ends SIGNOFF OPEN while the model row stands in signoff/pending.
 .ci/run installs the Python packages and checks that the rest is on the machine.
 
 ## Ports
@@ -65,7 +79,7 @@ the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib f
 | Port | Direction | Description |
 |---|---|---|
 | rfp, rfn | in | RF input, package side of the bondwires, DC-blocked 50 ohm per side; sits near vss through L_P |
-| outp, outn | out | buffer outputs, about 0.66 V DC, for 150 fF per side |
+| outp, outn | out | buffer outputs, about 0.62 V DC at tt, for 150 fF per side |
 | ibias | in | 50 uA reference current into the replica |
 | vdd, vss | supply | 1.71-1.89 V |
 
