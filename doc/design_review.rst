@@ -26,7 +26,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        source. The sinks are now poly resistors (R12).
      - headroom command bench, own row (every MOS of the netlist, V_DS - V_DSsat >= 0.1 V under the
        two IIP3 tones), every corner in the CI run.
-     - R1_RESULT
+     - Met at every corner. Least 0.133 V extracted (0.132 V schematic) at ss_hot_rh, set by the PMOS
+       mirror output MP2; 0.30 V at tt. The extracted core has 162 transistors, all read.
    * - R2
      - Gain to x taken as R_L/Z_in leaves out the transformer's current gain 1/(1-n k), so a model
        written from it reads about 7 dB low.
@@ -40,7 +41,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - At L = 0.15 um, r_o near 500 ohm lowers R_in to about 77 ohm and S11 to about -9 dB.
      - M1 at 0.18 um; G_in includes g_ds.
      - ac prints Re(Z_in) at 1.6 GHz (rin_1g6_ohm) at every corner.
-     - R3_RESULT
+     - Schematic: tt 92.3, ss_hot 99.0, ss_hot_rh 91.3, ss_cold 80.9, ff_cold 90.1 ohm. Extracted: 83.9,
+       91.2, 83.6, 74.6 and 82.4 ohm (target 100 ohm).
    * - R4
      - Corners paired poly resistance the wrong way: ss, hot, res low has 2.4 dB less gain than the
        corner that was run.
@@ -55,14 +57,16 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - Every one of 300 samples must hold.
      - cm_to_dm row in the CI run; tests/test_cmdm.py runs the cmdm deck on a stand-in with known
        unequal gains (0.5 and 0.45 in both orders give -26.02 dB; opposite gains 0 dB).
-     - R5_RESULT
+     - Worst of 300 samples -39.5 dB on the schematic and -39.7 dB extracted (sim at tt, --samples 300).
+       The test passes.
    * - R6
      - L_S with the drain capacitance resonates near 4.7 GHz and raises the effective n k to about 0.9
        at ff_cold; mu and a 2 GHz bin both pass an oscillating circuit.
      - func kicks the amplifier in DM and CM and prints no gain on a slow ring-down or a spur above
        -40 dBc.
      - func bench at every corner in the CI run; tests/test_func.py on synthetic signals.
-     - R6_RESULT
+     - Extracted, every corner: DM ring-down 47.2-48.8 dB, CM 48.6-58.6 dB, worst spur -80.0 dBc
+       (ss_cold), gain printed.
    * - R7
      - Source resistors at the circuit temperature: at 85 C a true 4.0 dB reads 3.5 dB.
      - Source resistors noiseless in the bench, their noise added at 290 K in measure/nf.py.
@@ -93,7 +97,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        is held at the mean of V(sp) and V(sn) by an error amplifier (doc/bias-loop.md).
      - op bench and its bias_hold row (change of M1's current from 1.0x to 0.3x within 10 %) at every
        corner in the CI run; ac, noise and headroom at 0.3x and 1.0x at tt and ss_hot_rh (sim).
-     - bias_hold: +5.5 to +7.6 % over the five corners. M1 2.74-3.26 mA over corners and rdc. See the
+     - bias_hold: +5.5 to +7.6 % on the schematic and +5.6 to +7.8 % extracted over the five corners.
+       M1 draws 2.74-3.26 mA (schematic) and 2.61-3.43 mA (extracted) over corners and rdc. See the
        table below.
    * - R12
      - Buffer noise a third of F-1: the mirror sink added as much as the follower.
@@ -106,12 +111,17 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - The bias holds current, not g_m: at ss_hot g_m falls 13 % and F-1 rises 0.48 at 1 GHz.
      - Margin from R12 and from halving the gate-bias resistors' noise (RGA/RGB 5.8 k, RBA/RBB 7.7 k).
      - nf row at every corner in the CI run.
-     - R13_RESULT
+     - Worst NF 3.51 dB on the schematic and 3.48 dB extracted, both at ss_hot, against 3.96 dB in the
+       first cut and the 3.6 dB (schematic) and 3.8 dB (extracted) budgets.
    * - R14
      - Drawn capacitance eats the S11 margin: +20 fF on dp/dn costs 0.6 dB at ss_cold.
      - Drains strapped inside a cross-coupled quad; MIM bottom plate on sp/sn (doc/layout.md).
      - Every row on the extracted core in the CI run, beside the schematic figure (README).
-     - R14_RESULT
+     - Extracted dp and dn wiring 25.7 fF a side, against the 10 fF budget, 16.7 fF of it to the
+       device's own source (doc/layout.md). S11 loses 0.8-1.6 dB: ss_cold -8.68 dB extracted
+       against -9.50 dB on the schematic, which misses the -9 dB budget and holds the -8 dB row. Every
+       other row moves by less than 0.5 dB except the bias loop's gain margin (41.5 to 31.9 dB at tt,
+       through 9 fF between the eo and rs tracks).
    * - R15
      - mu's least value is the sweep's 20 GHz edge, where the lumped coils stop holding.
      - mu is shown against frequency at every corner.
@@ -142,12 +152,14 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - Benches probe nets only; headroom and loop are command benches that read every MOS of
        $SIGNOFF_NETLIST; op-point probes moved to records/gainx.sp.
      - Every bench on the extracted core in the CI run.
-     - R19_RESULT
+     - Every bench ran on the extracted core at every corner (sim) and in the CI run. records/gainx.sp
+       runs with --schematic only.
    * - R20
      - LVS fails on the core's ideal elements, so the layout fault could not be caught.
      - core.sch holds kit devices only: the wire-load capacitors and RGPA/RGPB are gone.
      - tests/test_core_netlist.py; lvs in signoff/core.toml; the fault gate_crossing_same_side.
-     - R20_RESULT
+     - The test passes; lvs matches 28 devices and 10 ports; with the patch the faults check reports
+       the fault caught by lvs.
    * - R21
      - Sense resistors carried the replica current: 51 uA through 5 kohm put the replica source 0.26 V
        above V(sp).
@@ -160,7 +172,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        rdc 0.3 and 1.0; func reads power from 800 ns (doc/bias-loop.md).
      - loop_pm, loop_gm, startup_settle and startup_supply_settle rows in the CI run;
        tests/test_loop.py (stand-in loop with a hand-derived T) and tests/test_startup.py.
-     - R22_RESULT
+     - Extracted, every corner and dc resistance: phase margin 91.8 deg at least, gain margin 30.2 dB
+       at least (ff_cold), crossover 3-19 MHz. M1 settles by 662 ns and the supply by 682 ns
+       (ss_hot_rh); func reads power from 800 ns. Both tests pass.
    * - R23
      - IIP2 on an odd-only model cannot fail.
      - a2 per half from a block bench; the IIP2 script fails at the floor.
@@ -173,7 +187,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - 1.75 um fingers contacted at both ends, about 0.65 ohm a side. It is carried by a recorded run.
      - noise at ss_hot with 0.65 ohm in series with each M1 gate (copy of the noise deck run by ngspice
        as signoff runs it).
-     - S1_RESULT
+     - ss_hot NF 3.511 to 3.520 dB on the schematic and 3.480 to 3.489 dB on the extracted core
+       (+0.009 dB), so the C-only netlist reads 0.009 dB low.
 
 Winding capacitance (R8)
 ------------------------
