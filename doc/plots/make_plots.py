@@ -41,7 +41,7 @@ def amplifier():
     axes[2].set_xlabel("frequency (GHz)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title("Tabrix at tt, schematic (dashed: specification limits)", fontsize=9)
+    axes[0].set_title("Tabrix at tt, extracted core (dashed: specification limits)", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_name("tabrix_tt.png"), dpi=80)
 
@@ -61,7 +61,7 @@ def plot_mu():
             axis.loglog(frequency, values, label=corner)
     for axis, mode in zip(axes, ["differential", "common mode"]):
         axis.axhline(1.0, color="gray", linestyle="--")
-        axis.set_title(f"mu, {mode}, schematic", fontsize=9)
+        axis.set_title(f"mu, {mode}, extracted core", fontsize=9)
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("mu")
@@ -93,7 +93,7 @@ def bias_loop():
     axes[2].set_xlabel("time from the start of the supply ramp (ns)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title("Bias loop at tt, schematic: loop gain at the gate of MJ, start-up",
+    axes[0].set_title("Bias loop at tt, extracted core: loop gain at the gate of MJ, start-up",
                       fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_name("bias_loop_tt.png"), dpi=80)

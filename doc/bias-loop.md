@@ -69,25 +69,27 @@ The two settling rows tie the start-up to the func bench, which reads power from
 
 ## Results
 
-Schematic, `signoff sim signoff/tabrix.toml loop --corner C` and the same for startup. rdc is the
+Schematic, `signoff sim signoff/tabrix.toml loop --corner C --schematic` and the same for startup. rdc is the
 primary's dc resistance as a fraction of its 2 GHz loss.
 
 | Corner | rdc | Phase margin | Gain margin | Crossover | dc loop gain | M1 current | M1 settles | Supply settles |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.0 | 92.6 deg | 41.3 dB | 16.2 MHz | 24.2 dB | 2.880 mA | 605 ns | 608 ns |
-| tt | 0.3 | 96.8 deg | 49.3 dB | 6.6 MHz | 19.1 dB | 3.052 mA | 573 ns | 585 ns |
-| ss_hot | 1.0 | 93.8 deg | 40.7 dB | 15.3 MHz | 21.6 dB | 2.944 mA | 549 ns | 547 ns |
-| ss_hot | 0.3 | 97.9 deg | 48.5 dB | 6.5 MHz | 17.8 dB | 3.115 mA | 518 ns | 525 ns |
-| ss_hot_rh | 1.0 | 93.2 deg | 42.9 dB | 12.1 MHz | 22.4 dB | 2.814 mA | 748 ns | 753 ns |
-| ss_hot_rh | 0.3 | 100.7 deg | 51.6 dB (at 20 GHz, no -180 crossing) | 3.7 MHz | 15.1 dB | 2.977 mA | 715 ns | 729 ns |
-| ss_cold | 1.0 | 91.9 deg | 41.6 dB | 16.4 MHz | 25.8 dB | 2.744 mA | 734 ns | 739 ns |
-| ss_cold | 0.3 | 96.0 deg | 50.2 dB | 6.3 MHz | 20.5 dB | 2.895 mA | 706 ns | 720 ns |
-| ff_cold | 1.0 | 92.2 deg | 39.7 dB | 22.5 MHz | 25.6 dB | 3.033 mA | 483 ns | 484 ns |
-| ff_cold | 0.3 | 94.3 deg | 45.5 dB | 11.8 MHz | 22.8 dB | 3.263 mA | 454 ns | 463 ns |
+| tt | 1.0 | 93.3 deg | 41.5 dB | 16.0 MHz | 24.2 dB | 2.880 mA | 518 ns | 535 ns |
+| tt | 0.3 | 97.0 deg | 49.3 dB | 6.5 MHz | 19.1 dB | 3.052 mA | 492 ns | 517 ns |
+| ss_hot | 1.0 | 94.6 deg | 40.8 dB | 15.1 MHz | 21.6 dB | 2.944 mA | 477 ns | 487 ns |
+| ss_hot | 0.3 | 98.1 deg | 48.5 dB | 6.4 MHz | 17.8 dB | 3.115 mA | 451 ns | 469 ns |
+| ss_hot_rh | 1.0 | 93.8 deg | 43.1 dB | 11.9 MHz | 22.4 dB | 2.814 mA | 627 ns | 653 ns |
+| ss_hot_rh | 0.3 | 100.8 deg | 51.6 dB (at 20 GHz, no -180 crossing) | 3.6 MHz | 15.1 dB | 2.977 mA | 602 ns | 635 ns |
+| ss_cold | 1.0 | 92.6 deg | 41.8 dB | 16.2 MHz | 25.8 dB | 2.744 mA | 620 ns | 645 ns |
+| ss_cold | 0.3 | 96.2 deg | 50.2 dB | 6.2 MHz | 20.5 dB | 2.895 mA | 603 ns | 634 ns |
+| ff_cold | 1.0 | 93.1 deg | 39.9 dB | 22.2 MHz | 25.6 dB | 3.033 mA | 420 ns | 431 ns |
+| ff_cold | 0.3 | 94.6 deg | 45.7 dB | 11.6 MHz | 22.8 dB | 3.263 mA | 395 ns | 415 ns |
 
-The least phase margin is 91.9 degrees and the least gain margin 39.7 dB, so the loop needs no
-further compensation. The phase crossing lies at 4-12 GHz, where the RF network around M1 sets the
-phase. M1's current spans 2.74-3.26 mA and rises 5.5-7.6 % from rdc 1.0 to 0.3 at each corner (op
+The least phase margin is 92.6 degrees and the least gain margin 39.9 dB, so the loop needs no
+further compensation. On the extracted core (same benches without --schematic) they are 91.8 degrees
+and 30.2 dB, both at ff_cold or ss_cold: the eo and rs tracks couple through about 9 fF, and M1 settles
+by 662 ns at ss_hot_rh. The phase crossing lies at 4-12 GHz, where the RF network around M1 sets the
+phase. M1's current spans 2.74-3.26 mA on the schematic and rises 5.5-7.6 % from rdc 1.0 to 0.3 at each corner (op
 bench, row bias_hold).
 
 The dc loop gain is modest (15-26 dB) because MJ drives R0 in parallel with MR's source, about
@@ -95,5 +97,5 @@ The dc loop gain is modest (15-26 dB) because MJ drives R0 in parallel with MR's
 which the bias_hold row judges through M1's current directly.
 
 The settling is not set by the loop, which crosses over at megahertz rates. It is the 50 uA reference
-charging the capacitance on vb and the M1 gates after the ramp, with a time constant of about 80 ns at
-tt. doc/plots/bias_loop_tt.png shows T(f) and the start-up at tt for both dc resistances.
+charging the capacitance on vb and both C_G (about 9 pF) after the ramp, which holds M1 off until about
+200 ns, and then the settling of that node through the replica diode and RVB. doc/plots/bias_loop_tt.png shows T(f) and the start-up at tt for both dc resistances.
