@@ -49,9 +49,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - Five corners: tt, ss_hot (res low), ss_hot_rh (res high), ss_cold, ff_cold. The other
        crossings run once outside CI.
      - The locked corners in the CI run; `make crossings` (doc/crossings.md), seven crossings with ac,
-       noise, stab, headroom and op on the schematic.
-     - Every crossing meets the gain, S11, NF, mu and headroom rows. Worst: NF 3.42 dB (ff, 1.71 V,
-       85 C, poly low), S11 -9.82 dB (fs), headroom 0.20 V (fs).
+       noise, stab, headroom and op on the extracted core.
+     - Every crossing meets the gain, S11, NF, mu and headroom rows. Worst: NF 3.33 dB (ff, 1.71 V,
+       85 C, poly low), S11 -8.94 dB (fs), headroom 0.21 V (fs).
    * - R5
      - CM-to-DM judged as mean + 3 sigma of dB values: one nearly perfect sample inflates sigma.
      - Every one of 300 samples must hold.
