@@ -4,8 +4,9 @@ The signed-off corners pair slow devices with a hot or cold die and a fixed poly
 cover the other crossings that the specification's ranges allow (1.71-1.89 V, -40 to 85 C, every
 process and poly corner): slow and cold with low poly, fast and hot at 1.71 V with low and high poly,
 poly against transistors at 27 C, and the skewed processes. Each is simulated with the drawn core
-extracted, with the short benches ac, noise, stab, headroom and op (`make crossings`, configuration crossings/crossings.toml); I(M1) is read at
-the nominal coil dc resistance, and its change at 0.3x of it.
+extracted, with the short benches ac, noise, stab, headroom and op. I(M1) is read at the nominal coil
+dc resistance, and its change at 0.3x of it. This page is written by crossings/run.py
+(`make crossings`, configuration crossings/crossings.toml).
 
 | Crossing | Process, supply, temperature, poly | Gain min (dB) | S11 max (dB) | NF max (dB) | mu min | Headroom (V) | I(M1) (mA) | I(M1) at 0.3x (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
