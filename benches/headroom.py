@@ -10,13 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import wrdata  # noqa: E402
+from command_bench import instance, required, run_ngspice  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 TOP = ROOT / "netlist" / "tabrix.spice"
 MOS_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.IGNORECASE)
-PARAMETERS = re.compile(r"\s+[A-Za-z_][\w.]*\s*=")
-ERROR_LINE = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted",
-                        re.IGNORECASE)
 
 STIMULUS = """\
 vdd vdd 0 {vdd}
@@ -80,14 +78,6 @@ def cards(path):
     return expanded
 
 
-def instance(card):
-    """(name, model) of an X card; the model is the last word before the parameters."""
-    positional = PARAMETERS.split(" " + card.text, maxsplit=1)[0].split()
-    if len(positional) < 3:
-        card.fail(f"cannot parse instance '{card.text[:60]}'")
-    return positional[0].lower(), positional[-1].lower()
-
-
 def subcircuits(paths):
     """{subcircuit: [Card]} over every file, in file order."""
     found = {}
@@ -132,7 +122,11 @@ def devices(found, top="tabrix", prefix="xdut"):
                 card.fail("bare MOS card; kit transistors are subcircuit instances")
             if letter != "x":
                 continue
-            instance_name, model = instance(card)
+            parsed = instance(card.text)
+            if parsed is None:
+                card.fail(f"cannot parse instance '{card.text[:60]}'")
+            instance_name, _, model = parsed
+            instance_name, model = instance_name.lower(), model.lower()
             if MOS_MODEL.fullmatch(model):
                 listed.append((f"@m.{path}.{instance_name}.m{model}", model))
             elif model in found:
@@ -169,23 +163,7 @@ def deck(header, netlist, probes, overrides):
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise InputError(f"{name} is not set (run under signoff)")
-    return value
-
-
-def simulate(folder, text):
-    (folder / "headroom.sp").write_text(text)
-    log = folder / "headroom.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, timeout=1800)
-    for line in log.read_text(errors="replace").splitlines():
-        if ERROR_LINE.search(line):
-            raise InputError(f"ngspice: {line.strip()} (see {log})")
-    if done.returncode != 0:
-        raise InputError(f"ngspice exited with {done.returncode} (see {log})")
+    return required(os.environ.get(name), name)
 
 
 def check_columns(path, probes):
@@ -206,7 +184,8 @@ def main():
 
     overrides = [(name, os.environ[f"SIGNOFF_{name.upper()}"]) for name in top_parameters(TOP)
                  if os.environ.get(f"SIGNOFF_{name.upper()}")]
-    simulate(folder, deck(header, netlist, probes, overrides))
+    (folder / "headroom.sp").write_text(deck(header, netlist, probes, overrides))
+    run_ngspice(folder, "headroom.sp", "headroom.log")
 
     record = folder / "headroom.txt"
     check_columns(record, probes)

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,45 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-import wrdata  # noqa: E402
+from command_bench import instance, join_continuations, required, run_ngspice  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 PROBE_NET = "eo_probe"
-SIMULATION_ERRORS = re.compile(
-    r"error|no such vector|not found|can't find|cannot find|unknown subckt|singular matrix"
-    r"|timestep too small|simulation\(s\) aborted|no convergence",
-    re.IGNORECASE)
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def terminals(line):
-    """Nodes and model of an instance line: every field before the first parameter."""
-    fields = line.split()
-    ends = len(fields)
-    for index, field in enumerate(fields):
-        if "=" in field:
-            ends = index - 1 if field.startswith("=") else index
-            break
-    head = fields[1:ends]
-    if len(head) < 2:
-        return [], ""
-    return head[:-1], head[-1]
-
 
 def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
     """Move the gates of every MOS gated by `gate` with a channel end on `channel` onto `net`,
     and put the probe between the two nets inside `cell`."""
-    lines = logical_lines(text)
+    lines = join_continuations(text)
     start = end = None
     for index, line in enumerate(lines):
         fields = line.lower().split()
@@ -64,8 +33,8 @@ def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
         raise InputError(f".subckt {cell} has no .ends")
 
     body = lines[start + 1:end]
-    elements = [line for line in body if line[:1].isalpha()]
-    used = {node.lower() for line in elements for node in terminals(line)[0]}
+    parsed = [instance(line) for line in body if line[:1].isalpha()]
+    used = {node.lower() for found in parsed if found for node in found[1]}
     used |= {node.lower() for node in lines[start].split()[2:]}
     if net in used:
         raise InputError(f"net {net} already exists in {cell}")
@@ -77,7 +46,10 @@ def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
         kind = line[:1].lower()
         if kind not in ("x", "m"):
             continue
-        nodes, model = terminals(line)
+        found = instance(line)
+        if found is None:
+            continue
+        _, nodes, model = found
         if len(nodes) != 4 or (kind == "x" and "fet" not in model.lower()):
             continue
         drain, gate_node, source = (node.lower() for node in nodes[:3])
@@ -112,29 +84,6 @@ def top_level(path, rdc):
     if rdc is not None and not found:
         raise InputError(f"{path}: no '.param rdc=' line to set")
     return "\n".join(lines) + "\n"
-
-
-def simulate(folder, deck):
-    log = folder / "loop.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=1800)
-    except FileNotFoundError:
-        raise InputError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise InputError("ngspice ran past 30 minutes") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise InputError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if SIMULATION_ERRORS.search(line):
-            raise InputError(f"ngspice: {line.strip()} (see {log})")
-
-
-def required(value, name):
-    if not value:
-        raise InputError(f"{name} is not set")
-    return value
 
 
 def main():
@@ -177,7 +126,7 @@ def main():
     deck.write_text(texts["deck"])
     print(f"probe: gates of {moved} MOS moved from eo to {PROBE_NET}")
 
-    simulate(folder, deck)
+    run_ngspice(folder, deck.name, "loop.log")
     frequency, loop = loopgain.read_probe(folder / "loop_probe.txt")
     loopgain.report(frequency, loop)
 
