@@ -16,16 +16,13 @@ rsn rfn an 50
 cbp ap 0 100n
 cbn an 0 100n
 
-* the primary's dc resistance, 29.845 ohm (its 2 GHz loss) times rdc, as a voltage
-vrp rp 0 {29.845*rdc}
-
 .control
-* M1's drain current leaves through the primary alone, so it is V(sp) over that resistance
+* M1's drain current leaves through the primary alone
 alterparam rdc = 1
 reset
 op
-let i1 = 1000 * v(xdut.sp) / v(rp)
-let i2 = 1000 * v(xdut.sn) / v(rp)
+let i1 = 1000 * i(l.xdut.xtp.lp)
+let i2 = 1000 * i(l.xdut.xtn.lp)
 let isup = -1000 * i(vdd)
 let pw = isup * v(vdd)
 echo "i_m1_ma = $&i1"
@@ -36,7 +33,7 @@ set keep = $&i1
 alterparam rdc = 0.3
 reset
 op
-let j1 = 1000 * v(xdut.sp) / v(rp)
+let j1 = 1000 * i(l.xdut.xtp.lp)
 let change = 100 * (j1 / $keep - 1)
 echo "i_m1_ma_rdc_0p3 = $&j1"
 echo "i_m1_rdc_change_pct = $&change"

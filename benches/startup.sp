@@ -17,15 +17,13 @@ rsn an 0 50
 cbp ap rfp 50p
 cbn an rfn 50p
 
-* the primary's dc resistance, 29.845 ohm (its 2 GHz loss) times rdc, as a voltage
-vrp rp 0 {29.845*rdc}
-
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.sp) v(xdut.sn) v(rp) i(vdd)
+* M1's dc current is the primary's
+save i(l.xdut.xtp.lp) i(l.xdut.xtn.lp) i(vdd)
 tran 1n 2u 0 1n
-linearize v(xdut.sp) v(xdut.sn) v(rp) i(vdd)
-wrdata startup.txt v(xdut.sp) v(xdut.sn) v(rp) i(vdd)
+linearize i(l.xdut.xtp.lp) i(l.xdut.xtn.lp) i(vdd)
+wrdata startup.txt i(l.xdut.xtp.lp) i(l.xdut.xtn.lp) i(vdd)
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 import wrdata
 from wrdata import InputError
 
-COLUMNS = ["v(xdut.sp)", "v(xdut.sn)", "v(rp)", "i(vdd)"]
+COLUMNS = ["i(l.xdut.xtp.lp)", "i(l.xdut.xtn.lp)", "i(vdd)"]
 FINAL_SHARE = 0.2
 
 
@@ -58,9 +58,6 @@ def main():
     path = arguments.file
     time, columns = wrdata.read(path, "time", COLUMNS)
     values = {name: wrdata.require_real(path, name, columns[name]) for name in COLUMNS}
-    resistance = values["v(rp)"]
-    if np.any(resistance <= 0) or np.ptp(resistance) > 1e-9 * np.max(resistance):
-        raise InputError(f"{path}: v(rp), the primary's dc resistance, is not a positive constant")
 
     def measure(signal, what):
         try:
@@ -69,8 +66,8 @@ def main():
         except InputError as error:
             raise InputError(f"{path}: {error}") from None
 
-    m1a, settle_a = measure(values["v(xdut.sp)"] / resistance, "M1A current")
-    m1b, settle_b = measure(values["v(xdut.sn)"] / resistance, "M1B current")
+    m1a, settle_a = measure(values["i(l.xdut.xtp.lp)"], "M1A current")
+    m1b, settle_b = measure(values["i(l.xdut.xtn.lp)"], "M1B current")
     supply, settle_supply = measure(-values["i(vdd)"], "supply current")
 
     wrdata.figure("i_m1_ma", m1a * 1e3)

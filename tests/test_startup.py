@@ -16,28 +16,26 @@ def rising(time, final, start, decay):
     return final * (1 - np.exp(-after / decay))
 
 
-def record(path, decay_a=80e-9, decay_b=80e-9, supply_decay=80e-9, current=3e-3, rdc=1.0,
+def record(path, decay_a=80e-9, decay_b=80e-9, supply_decay=80e-9, current=3e-3,
            end=END, drift=0.0, start_a=RAMP):
     time = np.arange(round(end / STEP) + 1) * STEP
-    resistance = 29.845 * rdc
     m1a = rising(time, current, start_a, decay_a) * (1 + drift * time / end)
     m1b = rising(time, current * 1.01, RAMP, decay_b)
     supply = rising(time, SUPPLY, RAMP, supply_decay)
     return write_wrdata(path, "time", time, [
-        ("v(xdut.sp)", m1a * resistance), ("v(xdut.sn)", m1b * resistance),
-        ("v(rp)", np.full_like(time, resistance)), ("i(vdd)", -supply)])
+        ("i(l.xdut.xtp.lp)", m1a), ("i(l.xdut.xtn.lp)", m1b), ("i(vdd)", -supply)])
 
 
 def settled_ns(decay):
     return (RAMP + decay * math.log(100)) * 1e9
 
 
-@pytest.mark.parametrize("rdc", [1.0, 0.3])
-def test_known_start_up(tmp_path, rdc):
+@pytest.mark.parametrize("current", [3e-3, 2e-3])
+def test_known_start_up(tmp_path, current):
     values = figures(run("startup", record(tmp_path / "startup.txt", supply_decay=60e-9,
-                                           rdc=rdc)))
-    assert values["i_m1_ma"] == pytest.approx(3.0, rel=1e-5)
-    assert values["i_m1b_ma"] == pytest.approx(3.03, rel=1e-5)
+                                           current=current)))
+    assert values["i_m1_ma"] == pytest.approx(current * 1e3, rel=1e-5)
+    assert values["i_m1b_ma"] == pytest.approx(current * 1.01e3, rel=1e-5)
     assert values["settle_ns"] == pytest.approx(settled_ns(80e-9), abs=0.5)
     assert values["supply_ma"] == pytest.approx(9.0, rel=1e-5)
     assert values["supply_settle_ns"] == pytest.approx(settled_ns(60e-9), abs=0.5)
@@ -80,15 +78,10 @@ def test_record_ending_outside_the_band_fails(tmp_path):
     assert_fails(run("startup", path), "supply current has not settled: outside the 1% band at the end")
 
 
-def test_zero_resistance_fails(tmp_path):
-    path = record(tmp_path / "startup.txt", rdc=0.0)
-    assert_fails(run("startup", path), "v(rp), the primary's dc resistance, is not a positive constant")
-
-
 @pytest.mark.parametrize("name, fragment", [
     ("absent.txt", "cannot read"),
-    ("startup_garbled.txt", "line 3 has 4 fields"),
-    ("startup_no_rp.txt", "no column 'v(rp)'"),
+    ("startup_garbled.txt", "line 3 has 3 fields"),
+    ("startup_no_primary.txt", "no column 'i(l.xdut.xtn.lp)'"),
 ])
 def test_bad_inputs(name, fragment):
     assert_fails(run("startup", CASES / name), fragment)

@@ -81,8 +81,8 @@ def bias_loop():
 
         startup_file = (RUNS / "tabrix.sim.startup" / "spec" / "startup" / f"tt_rdc_{rdc}"
                         / "startup.txt")
-        time, columns = wrdata.read(startup_file, "time", ["v(xdut.sp)", "v(rp)"])
-        axes[2].plot(time * 1e9, 1e3 * columns["v(xdut.sp)"] / columns["v(rp)"], color=color)
+        time, columns = wrdata.read(startup_file, "time", ["i(l.xdut.xtp.lp)"])
+        axes[2].plot(time * 1e9, 1e3 * columns["i(l.xdut.xtp.lp)"], color=color)
     axes[0].axhline(0, color="gray", linestyle="--")
     axes[0].set_ylabel("|T| (dB)")
     axes[0].legend(fontsize=8)

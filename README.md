@@ -33,10 +33,10 @@ resistance, the cell holds the worse of the two.
 | mu, 10 MHz-20 GHz, DM and CM | >= 1 | 1.44 / 1.45 | 1.40 / 1.40 | 1.35 / 1.36 | 1.44 / 1.45 | 1.58 / 1.58 |
 | Function: 2.0 GHz gain in transient from a supply ramp | >= 11 dB | 18.80 / 18.89 | 17.52 / 17.56 | 19.17 / 19.02 | 20.51 / 20.45 | 18.27 / 18.62 |
 | Headroom: least V_DS - V_DSsat under the IIP3 tones | >= 0.1 V | 0.30 / 0.30 | 0.18 / 0.19 | 0.13 / 0.13 | 0.22 / 0.22 | 0.40 / 0.39 |
-| Bias hold: M1 current change from 1.0x to 0.3x dc resistance | within +-10 % | 5.97 / 6.06 | 5.87 / 5.93 | 5.85 / 5.90 | 5.51 / 5.58 | 7.59 / 7.82 |
+| Bias hold: M1 current change from 1.0x to 0.3x dc resistance | within +-10 % | 5.97 / 6.06 | 5.87 / 5.93 | 5.84 / 5.90 | 5.51 / 5.57 | 7.58 / 7.82 |
 | Bias loop phase margin | >= 45 deg | 93.3 / 92.5 | 94.6 / 94.0 | 93.8 / 93.2 | 92.6 / 91.8 | 93.1 / 92.2 |
 | Bias loop gain margin | >= 10 dB | 41.5 / 31.9 | 40.8 / 31.7 | 43.1 / 33.7 | 41.8 / 32.5 | 39.9 / 30.2 |
-| Start-up: M1 current settled to 1 % | <= 800 ns | 518 / 547 | 477 / 509 | 627 / 662 | 620 / 655 | 420 / 444 |
+| Start-up: M1 current settled to 1 % | <= 800 ns | 518 / 547 | 477 / 509 | 628 / 662 | 621 / 655 | 420 / 444 |
 | Start-up: supply current settled to 1 % | <= 800 ns | 535 / 560 | 487 / 514 | 653 / 682 | 645 / 674 | 431 / 452 |
 | Core NF, drawn core (signoff/core.toml) | <= 4.0 dB | - / 2.68 | - / 3.48 | - / 3.24 | - / 2.04 | - / 2.05 |
 

@@ -49,8 +49,8 @@ written out by hand in the test, and the bench must reproduce it within 1% and i
 0.3 degrees and 0.1 dB.
 
 **startup.** The supply and ibias ramp up together in 100 ns, as in func, and the transient runs
-for 2 us. M1's dc current leaves through the primary alone, so the script takes it as
-V(sp)/(29.845 ohm x rdc). The final value is the mean over the last fifth of the record, and the
+for 2 us. M1's dc current leaves through the primary alone, so the deck records the current in
+each primary winding (i(l.xdut.xtp.lp) and i(l.xdut.xtn.lp)). The final value is the mean over the last fifth of the record, and the
 settling time is when the current enters the 1% band around it for the last time. The script fails
 when the current moves by more than 0.1% between the last two fifths of the record, or settles later
 than half way through it.
@@ -75,15 +75,15 @@ primary's dc resistance as a fraction of its 2 GHz loss.
 | Corner | rdc | Phase margin | Gain margin | Crossover | dc loop gain | M1 current | M1 settles | Supply settles |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.0 | 93.3 deg | 41.5 dB | 16.0 MHz | 24.2 dB | 2.880 mA | 518 ns | 535 ns |
-| tt | 0.3 | 97.0 deg | 49.3 dB | 6.5 MHz | 19.1 dB | 3.052 mA | 492 ns | 517 ns |
+| tt | 0.3 | 97.0 deg | 49.3 dB | 6.5 MHz | 19.1 dB | 3.052 mA | 494 ns | 517 ns |
 | ss_hot | 1.0 | 94.6 deg | 40.8 dB | 15.1 MHz | 21.6 dB | 2.944 mA | 477 ns | 487 ns |
-| ss_hot | 0.3 | 98.1 deg | 48.5 dB | 6.4 MHz | 17.8 dB | 3.115 mA | 451 ns | 469 ns |
-| ss_hot_rh | 1.0 | 93.8 deg | 43.1 dB | 11.9 MHz | 22.4 dB | 2.814 mA | 627 ns | 653 ns |
-| ss_hot_rh | 0.3 | 100.8 deg | 51.6 dB (at 20 GHz, no -180 crossing) | 3.6 MHz | 15.1 dB | 2.977 mA | 602 ns | 635 ns |
-| ss_cold | 1.0 | 92.6 deg | 41.8 dB | 16.2 MHz | 25.8 dB | 2.744 mA | 620 ns | 645 ns |
-| ss_cold | 0.3 | 96.2 deg | 50.2 dB | 6.2 MHz | 20.5 dB | 2.895 mA | 603 ns | 634 ns |
+| ss_hot | 0.3 | 98.1 deg | 48.5 dB | 6.4 MHz | 17.8 dB | 3.115 mA | 453 ns | 469 ns |
+| ss_hot_rh | 1.0 | 93.8 deg | 43.1 dB | 11.9 MHz | 22.4 dB | 2.814 mA | 628 ns | 653 ns |
+| ss_hot_rh | 0.3 | 100.8 deg | 51.6 dB (at 20 GHz, no -180 crossing) | 3.6 MHz | 15.1 dB | 2.977 mA | 603 ns | 635 ns |
+| ss_cold | 1.0 | 92.6 deg | 41.8 dB | 16.2 MHz | 25.8 dB | 2.744 mA | 621 ns | 645 ns |
+| ss_cold | 0.3 | 96.2 deg | 50.2 dB | 6.2 MHz | 20.5 dB | 2.895 mA | 604 ns | 634 ns |
 | ff_cold | 1.0 | 93.1 deg | 39.9 dB | 22.2 MHz | 25.6 dB | 3.033 mA | 420 ns | 431 ns |
-| ff_cold | 0.3 | 94.6 deg | 45.7 dB | 11.6 MHz | 22.8 dB | 3.263 mA | 395 ns | 415 ns |
+| ff_cold | 0.3 | 94.6 deg | 45.7 dB | 11.6 MHz | 22.8 dB | 3.263 mA | 397 ns | 415 ns |
 
 The least phase margin is 92.6 degrees and the least gain margin 39.9 dB, so the loop needs no
 further compensation. On the extracted core (same benches without --schematic) they are 91.8 degrees
