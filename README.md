@@ -54,9 +54,9 @@ Rows held at tt alone:
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
-specification's ranges meet every row they were run for (doc/crossings.md). The drawn core costs 0.8 to
-1.6 dB of S11, which at ss_cold misses the -9 dB budget for the extracted core but holds the row
-(doc/layout.md). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt,
+specification's ranges meet every row they were run for (`make crossings`, extracted core,
+doc/crossings.md). The drawn core costs 0.8 to 1.6 dB of S11 (the S11 row above), which at ss_cold
+misses the -9 dB budget for the extracted core but holds the row (doc/layout.md). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt,
 doc/plots/mu_corners.png mu against frequency at every corner, doc/plots/bias_loop_tt.png the bias
 loop and the start-up, and doc/plots/core_layout.png the layout (`make plots`, `make layout-plot`).
 
@@ -79,7 +79,7 @@ ends SIGNOFF OPEN while the model row stands in signoff/pending.
 | Port | Direction | Description |
 |---|---|---|
 | rfp, rfn | in | RF input, package side of the bondwires, DC-blocked 50 ohm per side; sits near vss through L_P |
-| outp, outn | out | buffer outputs, about 0.62 V DC at tt, for 150 fF per side |
+| outp, outn | out | buffer outputs, about 0.62 V DC at tt (operating point of benches/op.sp, schematic), for 150 fF per side |
 | ibias | in | 50 uA reference current into the replica |
 | vdd, vss | supply | 1.71-1.89 V |
 
