@@ -138,3 +138,8 @@ wires off the drains changed it by 0.03 dB only, so the figure stands; the row (
 final value at 790 ns at ss_hot_rh, 10 ns inside the 800 ns at which func reads power. The vb node
 settles through the replica diode and RVB into CVB and both C_G, about 9 pF. RVB at 400 ohm brings it to
 662 ns (startup bench, extracted, ss_hot_rh, rdc 1.0), and NF at ss_hot does not move (3.507 dB).
+
+**A loop whose phase never reaches -180 degrees.** At ss_hot_rh with 0.3x dc resistance the loop's
+phase stayed above -178 degrees up to 20 GHz, and the loop bench stopped with an error for want of a
+gain margin. measure/loopgain.py now reads the gain margin where the phase lags most and says so in a
+note (51.6 dB there on the schematic).
