@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import wrdata  # noqa: E402
-from command_bench import instance, required, run_ngspice  # noqa: E402
+from command_bench import cards, instance, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 TOP = ROOT / "netlist" / "tabrix.spice"
@@ -35,47 +35,6 @@ rsn srcn an 50
 cbp ap rfp 100n
 cbn an rfn 100n
 """
-
-
-class Card:
-    def __init__(self, path, number, text):
-        self.path = path
-        self.number = number
-        self.text = text
-
-    def fail(self, message):
-        raise InputError(f"{self.path}: line {self.number}: {message}")
-
-
-def cards(path):
-    """Logical lines of a netlist: continuations joined, comments dropped, .include followed."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise InputError(f"{path}: cannot read ({error.strerror})") from None
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = re.split(r";|\s\$\s", line, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not found:
-                raise InputError(f"{path}: line {number}: continuation with no card above")
-            found[-1].text += " " + stripped[1:].strip()
-            continue
-        found.append(Card(path, number, stripped))
-    expanded = []
-    for card in found:
-        words = card.text.split()
-        if words[0].lower() == ".include":
-            if len(words) != 2:
-                card.fail("cannot parse .include")
-            name = words[1].strip("'\"")
-            expanded += cards(Path(path).parent / name)
-        else:
-            expanded.append(card)
-    return expanded
 
 
 def subcircuits(paths):
@@ -136,21 +95,6 @@ def devices(found, top="tabrix", prefix="xdut"):
     return listed
 
 
-def top_parameters(path):
-    """Names of the .param lines at the top level of the top netlist (e.g. rdc, winding)."""
-    names = []
-    depth = 0
-    for card in cards(path):
-        keyword = card.text.split()[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-        elif keyword == ".param" and depth == 0:
-            names += [name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", card.text)]
-    return names
-
-
 def deck(header, netlist, probes, overrides):
     vectors = " ".join(f"{probe}[vds] {probe}[vdsat]" for probe, _ in probes)
     lines = ["* Tabrix headroom: every MOS under the two IIP3 tones", "",
@@ -182,8 +126,7 @@ def main():
     if not probes:
         raise InputError(f"no nfet or pfet instance below tabrix in {netlist}")
 
-    overrides = [(name, os.environ[f"SIGNOFF_{name.upper()}"]) for name in top_parameters(TOP)
-                 if os.environ.get(f"SIGNOFF_{name.upper()}")]
+    overrides = top_values(TOP)
     (folder / "headroom.sp").write_text(deck(header, netlist, probes, overrides))
     run_ngspice(folder, "headroom.sp", "headroom.log")
 

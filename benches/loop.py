@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-from command_bench import instance, join_continuations, required, run_ngspice  # noqa: E402
+from command_bench import instance, join_continuations, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 PROBE_NET = "eo_probe"
@@ -67,25 +66,6 @@ def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
     return "\n".join(lines[:start + 1] + body + probe_lines + lines[end:]) + "\n", moved
 
 
-def top_level(path, rdc):
-    """The top netlist with absolute includes and, when given, the primary's dc resistance."""
-    text = Path(path).read_text()
-    folder = Path(path).resolve().parent
-    lines = []
-    found = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".include" and len(fields) == 2:
-            line = f".include {(folder / fields[1].strip(chr(34))).resolve()}"
-        elif rdc is not None and re.match(r"\s*\.param\s+rdc\s*=", line, re.IGNORECASE):
-            line = f".param rdc={rdc}"
-            found = True
-        lines.append(line)
-    if rdc is not None and not found:
-        raise InputError(f"{path}: no '.param rdc=' line to set")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", default=str(ROOT / "benches" / "loop.sp"))
@@ -93,7 +73,7 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--top", default=str(ROOT / "netlist" / "tabrix.spice"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--rdc", default=os.environ.get("SIGNOFF_RDC"))
+    parser.add_argument("--rdc", help="the primary's dc resistance, over SIGNOFF_RDC")
     parser.add_argument("--cell", default="core")
     arguments = parser.parse_args()
 
@@ -110,18 +90,15 @@ def main():
             texts[name] = Path(path).read_text()
         except OSError as error:
             raise InputError(f"{path}: cannot read ({error.strerror})") from None
-    rdc = arguments.rdc
-    if rdc is not None:
-        try:
-            float(rdc)
-        except ValueError:
-            raise InputError(f"rdc '{rdc}' is not a number") from None
+    top = Path(sources["top"]).resolve()
+    values = top_values(top, {"rdc": arguments.rdc} if arguments.rdc is not None else None)
 
     folder.mkdir(parents=True, exist_ok=True)
     probed, moved = probe(texts["cells.spice"], cell=arguments.cell)
     (folder / "cells.spice").write_text(probed)
     (folder / "header.spice").write_text(texts["header.spice"])
-    (folder / "tabrix.spice").write_text(top_level(sources["top"], rdc))
+    (folder / "tabrix.spice").write_text(
+        f".include {top}\n" + "".join(f".param {name}={value}\n" for name, value in values))
     deck = folder / "loop.sp"
     deck.write_text(texts["deck"])
     print(f"probe: gates of {moved} MOS moved from eo to {PROBE_NET}")

@@ -1,7 +1,9 @@
 """Pieces that the command benches (benches/headroom.py, benches/loop.py) share."""
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 from wrdata import InputError
 
@@ -54,3 +56,77 @@ def run_ngspice(folder, deck, log):
             raise InputError(f"ngspice: {line.strip()} (see {folder / log})")
     if done.returncode != 0:
         raise InputError(f"ngspice exited with {done.returncode} (see {folder / log})")
+
+
+class Card:
+    def __init__(self, path, number, text):
+        self.path = path
+        self.number = number
+        self.text = text
+
+    def fail(self, message):
+        raise InputError(f"{self.path}: line {self.number}: {message}")
+
+
+def cards(path):
+    """Logical lines of a netlist: continuations joined, comments dropped, .include followed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = re.split(r";|\s\$\s", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not found:
+                raise InputError(f"{path}: line {number}: continuation with no card above")
+            found[-1].text += " " + stripped[1:].strip()
+            continue
+        found.append(Card(path, number, stripped))
+    expanded = []
+    for card in found:
+        words = card.text.split()
+        if words[0].lower() == ".include":
+            if len(words) != 2:
+                card.fail("cannot parse .include")
+            name = words[1].strip("'\"")
+            expanded += cards(Path(path).parent / name)
+        else:
+            expanded.append(card)
+    return expanded
+
+
+def top_parameters(path):
+    """Names of the .param lines at the top level of the top netlist (e.g. rdc, winding)."""
+    names = []
+    depth = 0
+    for card in cards(path):
+        keyword = card.text.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword == ".param" and depth == 0:
+            names += [name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", card.text)]
+    return names
+
+
+def top_values(top, given=None):
+    """[(name, value)] for the top netlist's .param lines: SIGNOFF_<NAME> where the run sets it,
+    then `given`. A given name that the top does not declare, or a value that is no number, fails."""
+    declared = top_parameters(top)
+    values = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in declared
+              if os.environ.get(f"SIGNOFF_{name.upper()}")}
+    for name, value in (given or {}).items():
+        if name not in declared:
+            raise InputError(f"{top}: no '.param {name}=' line to set")
+        values[name] = value
+    for name, value in values.items():
+        try:
+            float(value)
+        except ValueError:
+            raise InputError(f"{name} '{value}' is not a number") from None
+    return list(values.items())

@@ -16,6 +16,7 @@ TOP = ROOT / "netlist" / "tabrix.spice"
 spec = importlib.util.spec_from_file_location("headroom_bench", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+import command_bench  # noqa: E402  (on the path that the bench sets)
 
 NFET = "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8"
 FINGER = "@m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8"
@@ -64,11 +65,24 @@ def test_a_cell_placed_twice_is_probed_twice(tmp_path):
                       for pad in ("xpadp", "xpadn")]
 
 
-def test_top_parameters_can_be_set():
-    assert bench.top_parameters(TOP) == ["winding", "rdc"]
+def test_top_parameters_can_be_set(monkeypatch):
+    assert command_bench.top_parameters(TOP) == ["winding", "rdc"]
+    monkeypatch.setenv("SIGNOFF_RDC", "0.3")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert command_bench.top_values(TOP) == [("rdc", "0.3")]
+    assert command_bench.top_values(TOP, {"winding": "2"}) == [("rdc", "0.3"), ("winding", "2")]
     deck = bench.deck(KIT, CELLS, [(NFET, "sky130_fd_pr__nfet_01v8")], [("rdc", "0.3")])
     assert "\n.param rdc=0.3\n" in deck
     assert f"save {NFET}[vds] {NFET}[vdsat]\n" in deck
+
+
+@pytest.mark.parametrize("given, fragment", [
+    ({"lp": "19n"}, "no '.param lp=' line to set"),
+    ({"rdc": "low"}, "rdc 'low' is not a number"),
+])
+def test_top_values_refuse(given, fragment):
+    with pytest.raises(command_bench.InputError, match=fragment):
+        command_bench.top_values(TOP, given)
 
 
 @pytest.mark.parametrize("text, fragment", [
