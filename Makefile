@@ -8,9 +8,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plot benches plots crossings test pytest signoff pending clean
+.PHONY: all netlists layout model layout-plot benches plots crossings test pytest signoff pending clean
 
-all: netlists layout benches
+all: netlists layout model benches
 
 netlists: $(NETLISTS) build/include/buffer.spice build/include/esd_pad.spice
 
@@ -20,6 +20,12 @@ build/include/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
 layout: build/layout/core.mag
+
+model: build/model/tabrix.osdi
+
+build/model/tabrix.osdi: model/tabrix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/layout/core.mag: layout/core.tcl
 	@mkdir -p build/layout
@@ -32,7 +38,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-benches: netlists
+benches: netlists model
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 
 # needs the klayout Python module, which $(PYTHON_EXE) has on these machines
@@ -53,7 +59,7 @@ test: pytest signoff pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 pending:

@@ -130,3 +130,28 @@ def top_values(top, given=None):
         except ValueError:
             raise InputError(f"{name} '{value}' is not a number") from None
     return list(values.items())
+
+
+def measures(path, names):
+    """{name: value} of the 'name = value' lines that ngspice's meas prints into a log; a name
+    missing or printed twice fails, since a failed meas can leave an old value."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise InputError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise InputError(f"{path}: {name} = '{match.group(2)}' is not a number") from None
+    for name in names:
+        if name not in found:
+            raise InputError(f"{path}: no '{name} = ' line")
+    return found

@@ -1,0 +1,63 @@
+"""Tabrix IIP2 on the model: one mismatch sample's imbalance and second-order terms, two tones."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ip2  # noqa: E402
+import model as model_bench  # noqa: E402
+import modelfit  # noqa: E402
+import wrdata  # noqa: E402
+from command_bench import required  # noqa: E402
+from wrdata import InputError  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--model", default=str(ROOT / "model" / "tabrix.va"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+
+    folder = Path(required(arguments.dir, "SIGNOFF_DIR (or --dir)"))
+    texts = {}
+    for name in ("header", "netlist"):
+        path = required(getattr(arguments, name), f"SIGNOFF_{name.upper()} (or --{name})")
+        try:
+            texts[name] = Path(path).read_text()
+        except OSError as error:
+            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    osdi = model_bench.compile_model(Path(arguments.model), folder)
+
+    def run(name):
+        return model_bench.Run(folder / name, texts["header"], texts["netlist"], osdi)
+
+    # the header carries this sample's mismatch into both block benches
+    parameters, _ = model_bench.calibrate(run("blocks"), records=True)
+    card = modelfit.model_card(model_bench.CARD, parameters)
+    (folder / "model_card.spice").write_text(card)
+
+    two_tone = run("model")
+    two_tone.write("tabrix.spice", model_bench.MODEL_TOP.format(card=model_bench.CARD) + card)
+    two_tone.deck("model_ip3.sp")
+    figures = ip2.measure(two_tone.folder / "check_ip3.txt", 2.40e9, 2.44e9, -30.0, 2, 20.0)
+
+    for name, value in figures.items():
+        wrdata.figure(name, value)
+    mean_a2 = (parameters["a2p"] + parameters["a2n"]) / 2
+    wrdata.figure("da2", (parameters["a2p"] - parameters["a2n"]) / mean_a2)
+    for name in ("dgm", "drl", "dgb"):
+        wrdata.figure(name, parameters[name])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except InputError as error:
+        sys.exit(f"iip2: {error}")

@@ -1,0 +1,173 @@
+"""Tabrix model: calibrate model/tabrix.va from block benches, then set it against the transistors."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import ip3  # noqa: E402
+import modelfit  # noqa: E402
+import nf  # noqa: E402
+import wrdata  # noqa: E402
+from command_bench import measures, required, run_ngspice, top_values  # noqa: E402
+from wrdata import InputError  # noqa: E402
+
+BENCHES = ROOT / "benches"
+CARD = "tabrix_card"
+CHECK_FIGURES = ["gain_2g_db", "gain_min_db", "s11_max_db"]
+
+# The model's IM2 and IM3 lie 60-80 dB under the tones, so its runs are solved tighter.
+MODEL_TOP = """\
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+.subckt tabrix rfp rfn outp outn ibias vdd vss
+ndut rfp rfn outp outn vss {card}
+.ends tabrix
+"""
+
+
+def deck_parameters(path, names):
+    """Values of `.param name=value` lines in a deck, so that a script and its deck agree."""
+    text = Path(path).read_text()
+    values = {}
+    for name in names:
+        match = re.search(rf"^\.param\b.*\b{name}\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", text, re.MULTILINE)
+        if not match:
+            raise InputError(f"{path}: no '.param {name}=' line")
+        scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "g": 1e9, "meg": 1e6, "k": 1e3}
+        unit = match.group(2).lower()
+        if unit not in scale:
+            raise InputError(f"{path}: cannot read the unit '{unit}' of {name}")
+        values[name] = float(match.group(1)) * scale[unit]
+    return values
+
+
+def compile_model(source, folder):
+    """Compiles the Verilog-A model into the run folder, so that every run uses its own source."""
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "tabrix.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True,
+                              timeout=300)
+    except FileNotFoundError:
+        raise InputError("openvaf is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise InputError("openvaf ran past 5 minutes") from None
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise InputError(f"openvaf could not compile {source} (see {folder / 'openvaf.log'})")
+    return target
+
+
+class Run:
+    """One ngspice run folder with the signoff header, the cells and one deck."""
+
+    def __init__(self, folder, header, cells, osdi):
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(cells)
+        shutil.copyfile(osdi, folder / "tabrix.osdi")
+
+    def write(self, name, text):
+        (self.folder / name).write_text(text)
+
+    def deck(self, name):
+        shutil.copyfile(BENCHES / name, self.folder / name)
+        log = Path(name).stem + ".log"
+        run_ngspice(self.folder, name, log)
+        return self.folder / log
+
+
+def calibrate(run, records):
+    passives = "".join(f".include {ROOT / 'models' / name}\n" for name in ("xfmr.spice", "bondwire.spice"))
+    run.write("passives.spice", passives)
+    run.deck("model_blocks.sp")
+    core, residual = modelfit.core_parameters(run.folder)
+    buffer, buffer_output = modelfit.buffer_parameters(run.folder)
+    noise = modelfit.noise_parameters(run.folder, buffer_output)
+    parameters = {**core, **buffer, **noise}
+    if records:
+        tones = deck_parameters(BENCHES / "model_half.sp", ["tone", "btone", "f1", "f2", "window"])
+        run.deck("model_half.sp")
+        terms = modelfit.half_terms(run.folder / "half.txt", tones["f1"], tones["f2"], tones["tone"],
+                                    tones["window"], core["aneg"])
+        terms.update(modelfit.buffer_terms(run.folder / "buffer_tones.txt", tones["f1"], tones["f2"],
+                                           tones["btone"], tones["window"], buffer["gbo"], buffer["cbo"]))
+        parameters.update({name: terms[name] for name in ("a2p", "a2n", "a3p", "a3n", "b2p", "b2n", "b3p", "b3n")})
+    return parameters, residual
+
+
+def check(run, top_text, records):
+    """Gain, match and noise figure of one view (model or transistors); with records, IIP3 too."""
+    run.write("tabrix.spice", top_text)
+    log = run.deck("model_ac.sp")
+    figures = measures(log, CHECK_FIGURES)
+    frequency, columns = wrdata.read(run.folder / "check_noise.txt", "frequency", nf.COLUMNS)
+    noise_db = nf.noise_figure_db(columns["ndut"], columns["hp2"], columns["hn2"], 50.0, 290.0)
+    figures["nf_max_db"] = float(max(noise_db))
+    if records:
+        run.deck("model_ip3.sp")
+        figures["iip3_dbm"] = ip3.measure(run.folder / "check_ip3.txt", 2.40e9, 2.44e9, -30.0, 2)["iip3_dbm"]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--top", default=str(ROOT / "netlist" / "tabrix.spice"))
+    parser.add_argument("--model", default=str(ROOT / "model" / "tabrix.va"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--records", choices=["yes", "no"],
+                        help="also NF, S11 and IIP3 of both views (default: at the tt corner)")
+    arguments = parser.parse_args()
+
+    folder = Path(required(arguments.dir, "SIGNOFF_DIR (or --dir)"))
+    texts = {}
+    for name in ("header", "netlist"):
+        path = required(getattr(arguments, name), f"SIGNOFF_{name.upper()} (or --{name})")
+        try:
+            texts[name] = Path(path).read_text()
+        except OSError as error:
+            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    osdi = compile_model(Path(arguments.model), folder)
+    if arguments.records is None:
+        records = os.environ.get("SIGNOFF_CORNER") == "tt"
+    else:
+        records = arguments.records == "yes"
+
+    def run(name):
+        return Run(folder / name, texts["header"], texts["netlist"], osdi)
+
+    parameters, residual = calibrate(run("blocks"), records)
+    card = modelfit.model_card(CARD, parameters)
+    (folder / "model_card.spice").write_text(card)
+    model = check(run("model"), MODEL_TOP.format(card=CARD) + card, records)
+
+    top = Path(arguments.top).resolve()
+    values = top_values(top)
+    transistors = check(run("transistors"),
+                        f".include {top}\n" + "".join(f".param {name}={value}\n" for name, value in values),
+                        records)
+
+    wrdata.figure("gain_error_db", abs(model["gain_2g_db"] - transistors["gain_2g_db"]))
+    wrdata.figure("model_gain_2g_db", model["gain_2g_db"])
+    wrdata.figure("transistor_gain_2g_db", transistors["gain_2g_db"])
+    wrdata.figure("fit_residual_ms", residual * 1e3)
+    if records:
+        for name in ("gain_min_db", "s11_max_db", "nf_max_db", "iip3_dbm"):
+            wrdata.figure(f"model_{name}", model[name])
+            wrdata.figure(f"transistor_{name}", transistors[name])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except InputError as error:
+        sys.exit(f"model: {error}")

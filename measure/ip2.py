@@ -1,0 +1,97 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+import wrdata
+from ip3 import integer_hz
+from wrdata import InputError
+
+
+def products(f1_hz, f2_hz, order):
+    """Frequencies of every mixing product m f1 + n f2 up to |m| + |n| = order, DC included."""
+    found = set()
+    for m in range(-order, order + 1):
+        for n in range(-order, order + 1):
+            if abs(m) + abs(n) <= order:
+                found.add(abs(m * f1_hz + n * f2_hz))
+    return found
+
+
+def measure(path, f1, f2, pin_dbm, periods, floor_margin_db):
+    """IIP2 from the f2 - f1 product of the differential output over the last `periods` beat
+    periods. The IM2 bin must stand `floor_margin_db` over the median of the bins below f1 / 2
+    that hold no product up to fifth order, or it is the simulation's floor and no figure.
+    The floor is taken near IM2 because a run's error is largest at the low bins."""
+    f1_hz = integer_hz(f1, "--f1")
+    f2_hz = integer_hz(f2, "--f2")
+    if f1_hz >= f2_hz:
+        raise InputError("--f1 must be below --f2")
+    if periods < 1:
+        raise InputError("--periods must be at least 1")
+    beat_hz = math.gcd(f1_hz, f2_hz)
+
+    time, columns = wrdata.read(path, "time", ["v(outp)", "v(outn)"])
+    outp = wrdata.require_real(path, "v(outp)", columns["v(outp)"])
+    outn = wrdata.require_real(path, "v(outn)", columns["v(outn)"])
+    step = wrdata.uniform_step(path, time)
+    if 1.0 / step < 4.0 * (f1_hz + f2_hz):
+        raise InputError(f"{path}: sample rate {1.0 / step:.6g} Hz is below 4x (f1 + f2)")
+    duration = periods / beat_hz
+    count = wrdata.whole_samples(path, duration, step, "window")
+    if count + 1 > len(time):
+        raise InputError(f"{path}: window of {periods} beat period(s) does not fit in the record")
+
+    # window ends at the last sample, which duplicates the first and is left out
+    differential = (outp - outn)[-count - 1:-1]
+    spectrum = 2.0 * np.abs(np.fft.rfft(differential)) / count
+    def bin_of(frequency_hz):
+        return frequency_hz * periods // beat_hz
+
+    def level(frequency_hz):
+        return spectrum[bin_of(frequency_hz)]
+
+    occupied = {bin_of(frequency) for frequency in products(f1_hz, f2_hz, 5)}
+    free = [index for index in range(1, bin_of(f1_hz) // 2) if index not in occupied]
+    if len(free) < 10:
+        raise InputError(f"{path}: too few free bins to judge the floor")
+    floor = float(np.median(spectrum[free]))
+
+    fundamental = min(level(f1_hz), level(f2_hz))
+    im2 = level(f2_hz - f1_hz)
+    if fundamental <= 0.0:
+        raise InputError(f"{path}: no tone at the output")
+    margin_db = 20.0 * math.log10(im2 / floor) if im2 > 0 and floor > 0 else -math.inf
+    if margin_db < floor_margin_db:
+        raise InputError(
+            f"{path}: the IM2 bin at {f2_hz - f1_hz:.6g} Hz stands {margin_db:.1f} dB over the"
+            f" numerical floor, less than {floor_margin_db:g} dB: no IIP2 can be read")
+    im2_dbc = 20.0 * math.log10(im2 / fundamental)
+    return {
+        "iip2_dbm": pin_dbm - im2_dbc,
+        "im2_dbc": im2_dbc,
+        "im2_over_floor_db": margin_db,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Two-tone IIP2 (f2 - f1) from a transient record.")
+    parser.add_argument("file")
+    parser.add_argument("--f1", type=float, required=True)
+    parser.add_argument("--f2", type=float, required=True)
+    parser.add_argument("--pin-dbm", type=float, required=True, help="input power per tone")
+    parser.add_argument("--periods", type=int, default=1, help="beat periods in the window")
+    parser.add_argument("--floor-margin-db", type=float, default=20.0)
+    arguments = parser.parse_args()
+    figures = measure(arguments.file, arguments.f1, arguments.f2, arguments.pin_dbm,
+                      arguments.periods, arguments.floor_margin_db)
+    for name, value in figures.items():
+        wrdata.figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except InputError as error:
+        sys.exit(f"ip2: {error}")
