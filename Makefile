@@ -8,7 +8,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plot benches plots crossings test pytest signoff pending clean
+# core of the includable netlist: extracted (default) or schematic
+VIEW ?= extracted
+IP_CORE_extracted := build/extracted/core.spice
+IP_CORE_schematic := build/xschem/core.spice
+
+.PHONY: all netlists layout layout-plot benches plots crossings test pytest signoff pending clean ip example
 
 all: netlists layout benches
 
@@ -48,7 +53,28 @@ plots: benches
 crossings: netlists
 	python3 crossings/run.py
 
-test: pytest signoff pending
+# one includable netlist of the whole IP, for testbenches outside the project
+ip: $(NETLISTS) $(IP_CORE_$(VIEW))
+	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
+	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
+
+build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice
+	signoff extract signoff/core.toml
+	@test -s $@
+
+# the README's example on that netlist with plain ngspice; the gain must land in a sane window
+example: ip
+	rm -rf build/example
+	mkdir -p build/example
+	cp ip/example.sp build/ip/tabrix_ip.spice build/example/
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' >build/example/.spiceinit
+	cd build/example && PDK_ROOT=$(PDK_ROOT) ngspice -b example.sp >example.log 2>&1 \
+	  || { tail -20 example.log; exit 1; }
+	@awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
+	  END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
+	  build/example/example.log || { echo "example: no gain within 12-25 dB, see build/example/example.log" >&2; exit 1; }
+
+test: pytest example signoff pending
 
 pytest: netlists
 	python3 -m pytest -q tests

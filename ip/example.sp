@@ -1,0 +1,20 @@
+* Tabrix example: gain from the input port to the outputs at 2 GHz
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include tabrix_ip.spice
+xlna rfp rfn outp outn ibias vdd 0 tabrix
+vdd vdd 0 1.8
+ib vdd ibias 50u
+cop outp 0 150f
+con outn 0 150f
+vsp sp 0 ac 0.5
+vsn sn 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+cbp ap rfp 100n
+cbn an rfn 100n
+.control
+ac lin 1 2g 2g
+let gain_db = db((v(outp) - v(outn)) / (v(rfp) - v(rfn)))
+print gain_db
+.endc
+.end
