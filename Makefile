@@ -7,6 +7,7 @@ BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS := tt,ss_hot,ss_hot_rh,ss_cold,ff_cold
 
 # core of the includable netlist: extracted (default) or schematic
 VIEW ?= extracted
@@ -45,8 +46,9 @@ layout-plot: layout
 	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/core.gds doc/plots/core_layout.png
 
 # needs matplotlib, which CI does not install
-plots: benches
-	signoff sim signoff/tabrix.toml stab --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold
+plots: netlists layout
+	@for bench in ac noise stab; do signoff sim signoff/tabrix.toml $$bench --corner $(CORNERS) || exit 1; done
+	@for bench in ip3 loop startup; do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 	python3 doc/plots/make_plots.py
 
 # once, outside CI: the specification's other crossings, table in doc/crossings.md

@@ -1,5 +1,6 @@
-"""Writes the plots in doc/plots from the benches' runs (make plots runs them first)."""
+"""Writes the plots in doc/plots from the benches' runs (make plots runs them first), or the named ones."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
+import ip3
 import loopgain
 import mu
 import nf
@@ -22,28 +24,65 @@ CORNERS = ["tt", "ss_hot", "ss_hot_rh", "ss_cold", "ff_cold"]
 
 
 def amplifier():
-    ac_file = RUNS / "tabrix.sim.ac" / "spec" / "ac" / "tt" / "ac.txt"
-    noise_file = RUNS / "tabrix.sim.noise" / "spec" / "noise" / "tt" / "noise.txt"
-    frequency, ac = wrdata.read(ac_file, "frequency", ["gain", "s11"])
-    noise_frequency, noise = wrdata.read(noise_file, "frequency", nf.COLUMNS)
-    nf_db = nf.noise_figure_db(noise["ndut"], noise["hp2"], noise["hn2"], 50.0, 290.0)
-
-    figure, axes = plt.subplots(3, 1, figsize=(5, 6), sharex=True)
-    axes[0].plot(frequency / 1e9, ac["gain"], color="tab:blue")
-    axes[0].axhline(11, color="gray", linestyle="--")
-    axes[0].set_ylabel("gain (dB)")
-    axes[1].plot(noise_frequency / 1e9, nf_db, color="tab:red")
-    axes[1].axhline(4, color="gray", linestyle="--")
-    axes[1].set_ylabel("NF (dB)")
-    axes[2].plot(frequency / 1e9, ac["s11"], color="tab:green")
-    axes[2].axhline(-8, color="gray", linestyle="--")
-    axes[2].set_ylabel("S11 (dB)")
-    axes[2].set_xlabel("frequency (GHz)")
-    for axis in axes:
+    figure, axes = plt.subplots(3, 1, figsize=(5, 6.5), sharex=True)
+    for corner in CORNERS:
+        ac_file = RUNS / "tabrix.sim.ac" / "spec" / "ac" / corner / "ac.txt"
+        noise_file = RUNS / "tabrix.sim.noise" / "spec" / "noise" / corner / "noise.txt"
+        frequency, ac = wrdata.read(ac_file, "frequency", ["gain", "s11"])
+        noise_frequency, noise = wrdata.read(noise_file, "frequency", nf.COLUMNS)
+        nf_db = nf.noise_figure_db(noise["ndut"], noise["hp2"], noise["hn2"], 50.0, 290.0)
+        axes[0].plot(frequency / 1e9, ac["gain"], label=corner)
+        axes[1].plot(noise_frequency / 1e9, nf_db)
+        axes[2].plot(frequency / 1e9, ac["s11"])
+    for axis, limit, label in zip(axes, (11, 4, -8), ("gain (dB)", "NF (dB)", "S11 (dB)")):
+        axis.axhline(limit, color="gray", linestyle="--")
+        axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
-    axes[0].set_title("Tabrix at tt, extracted core (dashed: specification limits)", fontsize=9)
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[2].set_xlabel("frequency (GHz)")
+    axes[0].set_title("Tabrix at every corner, extracted core (dashed: specification limits)",
+                      fontsize=9)
     figure.tight_layout()
-    figure.savefig(Path(__file__).with_name("tabrix_tt.png"), dpi=80)
+    figure.savefig(Path(__file__).with_name("tabrix_corners.png"), dpi=80)
+
+
+def two_tones():
+    path = RUNS / "tabrix.sim.ip3" / "spec" / "ip3" / "tt" / "ip3.txt"
+    f1, f2, pin_dbm, periods = 2.40e9, 2.44e9, -30.0, 2
+    figures = ip3.measure(path, f1, f2, pin_dbm, periods)
+
+    # the window that measure/ip3.py reads: whole beat periods ending at the last sample
+    time, columns = wrdata.read(path, "time", ["v(outp)", "v(outn)"])
+    step = wrdata.uniform_step(path, time)
+    beat = math.gcd(round(f1), round(f2))
+    count = wrdata.whole_samples(path, periods / beat, step, "window")
+    differential = (columns["v(outp)"] - columns["v(outn)"])[-count - 1:-1]
+    spectrum = 2.0 * np.abs(np.fft.rfft(differential)) / count
+    frequency = np.fft.rfftfreq(count, step)
+    level = 20.0 * np.log10(np.maximum(spectrum, 1e-12))
+
+    marks = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
+    figure, axes = plt.subplots(2, 1, figsize=(5, 5.5))
+    wide = frequency <= 10e9
+    axes[0].plot(frequency[wide] / 1e9, level[wide], color="tab:blue", linewidth=0.8)
+    axes[0].set_xlabel("frequency (GHz)")
+    near = (frequency >= 2.26e9) & (frequency <= 2.58e9)
+    axes[1].vlines(frequency[near] / 1e9, -200, level[near], color="tab:blue")
+    for name, where in marks.items():
+        index = int(round(where / frequency[1]))
+        color = "tab:green" if name.startswith("f") else "tab:red"
+        axes[1].plot(frequency[index] / 1e9, level[index], "o", color=color)
+        axes[1].annotate(f"{name}\n{level[index]:.1f}", (frequency[index] / 1e9, level[index]),
+                         textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
+    axes[1].set_ylim(np.min(level[near]) - 5, np.max(level[near]) + 20)
+    axes[1].set_xlabel("frequency (GHz)")
+    for axis in axes:
+        axis.set_ylabel("outp - outn (dBV)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(f"Two tones of {pin_dbm:.0f} dBm at tt, extracted core: "
+                      f"IIP3 {figures['iip3_dbm']:+.2f} dBm", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).with_name("ip3_tt.png"), dpi=80)
 
 
 def mu_against_frequency(path):
@@ -99,10 +138,16 @@ def bias_loop():
     figure.savefig(Path(__file__).with_name("bias_loop_tt.png"), dpi=80)
 
 
+PLOTS = {"amplifier": amplifier, "mu": plot_mu, "bias_loop": bias_loop, "ip3": two_tones}
+
+
 def main():
-    amplifier()
-    bias_loop()
-    plot_mu()
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise wrdata.InputError(f"no plot named {', '.join(unknown)} (plots: {', '.join(PLOTS)})")
+    for name in names:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":

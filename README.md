@@ -56,9 +56,15 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 8
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
 specification's ranges meet every row they were run for (`make crossings`, extracted core,
 doc/crossings.md). The drawn core costs 0.8 to 1.6 dB of S11 (the S11 row above), which at ss_cold
-misses the -9 dB budget for the extracted core but holds the row (doc/layout.md). doc/plots/tabrix_tt.png shows gain, noise figure and S11 at tt,
-doc/plots/mu_corners.png mu against frequency at every corner, doc/plots/bias_loop_tt.png the bias
-loop and the start-up, and doc/plots/core_layout.png the layout (`make plots`, `make layout-plot`).
+misses the -9 dB budget for the extracted core but holds the row (doc/layout.md).
+
+The plots come from the extracted core. doc/plots/tabrix_corners.png shows gain, noise figure and S11
+at every corner, and doc/plots/mu_corners.png mu against frequency at every corner (`signoff sim
+signoff/tabrix.toml ac|noise|stab --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold`).
+doc/plots/ip3_tt.png is the output spectrum of the IIP3 bench at tt, taken over the same whole beat
+periods as measure/ip3.py, and doc/plots/bias_loop_tt.png the bias loop and the start-up at tt.
+doc/plots/core_layout.png is the drawn core. `make plots` runs these benches and redraws the plots,
+and `make layout-plot` the layout.
 
 ## Commands
 
