@@ -70,15 +70,37 @@ and `make layout-plot` the layout.
 
     make          # netlist the schematics, draw the core and run every bench at tt with signoff sim
     make layout   # draw the core with Magic into build/layout/core.mag
-    make test     # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+    make test     # pytest, the example, signoff run on each configuration in signoff/, signoff/pending
+    make ip       # the includable netlist build/ip/tabrix_ip.spice (VIEW=schematic for xschem's core)
+    make example  # the example testbench on that netlist, with plain ngspice
 
-`signoff` is a tool the project needs: it runs the benches at every corner and mismatch sample and
-holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in signoff/pending. The other tools are ngspice 45, xschem,
-Magic, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (matplotlib for `make plots`,
-the klayout module for `make layout-plot`). signoff/core.toml ends SIGNOFF PASS. signoff/tabrix.toml
+`signoff` (version 1.6c, `signoff --version`) is a tool the project needs: it runs the benches at
+every corner and mismatch sample and holds each figure to the specification. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The other tools are ngspice 45, xschem, Magic, the SKY130 kit (sky130A) under $PDK_ROOT (/opt/pdk
+unless set), and Python 3 with numpy and pytest (matplotlib for `make plots`, the klayout module for
+`make layout-plot`). signoff/core.toml ends SIGNOFF PASS. signoff/tabrix.toml
 ends SIGNOFF OPEN while the model row stands in signoff/pending.
 .ci/run installs the Python packages and checks that the rest is on the machine.
+
+## Where results land
+
+`signoff sim signoff/tabrix.toml BENCH --corner LIST` works in build/signoff/tabrix.sim.BENCH/ and
+empties it first. Each corner has its own folder, spec/BENCH/CORNER/ (for example spec/ac/ss_hot/, or
+spec/loop/tt_rdc_0.3/ where a row also runs at other parameter values), which holds the deck as run
+(run.sp), the cells it simulated (cells.spice), the logs and the data that the bench writes (ac.txt,
+noise.txt). spec/table.md and spec/values.csv hold the rows and figures of that run.
+
+`signoff run signoff/NAME.toml` works in build/signoff/NAME/ in the same way. report.json holds the
+verdict, every figure and every check, spec/table.md and spec/values.csv the specification's table,
+and spec/BENCH/CORNER/ each run. `signoff extract signoff/core.toml` writes the extracted core to
+build/extracted/core.spice.
+
+## Open items
+
+signoff/pending lists what is not met yet, one row each with its reason, and `make test` prints it.
+A row whose key has colons (tabrix:spec:model) names a check that `signoff run` still fails. A row
+with no colon (model, faults, datasheet) names a part of the specification that is not built yet.
 
 ## Ports
 
@@ -89,6 +111,55 @@ ends SIGNOFF OPEN while the model row stands in signoff/pending.
 | ibias | in | 50 uA reference current into the replica |
 | vdd, vss | supply | 1.71-1.89 V |
 
+## Using the IP
+
+`make ip` writes build/ip/tabrix_ip.spice, one netlist of the whole amplifier: the top subckt tabrix
+(ports above), the leaf cells core, buffer and esd_pad, and the lumped models xfmr and bondwire. It
+includes no other file, so a testbench needs only this netlist and the kit's model library. The core
+is the extracted layout (`signoff extract signoff/core.toml`, capacitance only), and `make ip
+VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both.
+ip/netlist.py writes the file, checks that the extracted core's ports are in the schematic's order
+and that every subckt it calls is in the file or the kit. The file is generated and not committed.
+
+The top level brings two global parameters, winding (scale of the coils' winding capacitance) and rdc
+(dc resistance of each winding as a fraction of its 2 GHz loss), both 1. A testbench can change them
+with a .param after the .include. Note that the transformer's winding capacitance returns to node 0,
+not to vss, so vss should be the testbench's ground.
+
+ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a 100 ohm
+differential source with a 100 nF block on each side, and 150 fF loads. It prints the gain from the
+input port (rfp, rfn) to the outputs at 2 GHz.
+
+```
+* Tabrix example: gain from the input port to the outputs at 2 GHz
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include tabrix_ip.spice
+xlna rfp rfn outp outn ibias vdd 0 tabrix
+vdd vdd 0 1.8
+ib vdd ibias 50u
+cop outp 0 150f
+con outn 0 150f
+vsp sp 0 ac 0.5
+vsn sn 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+cbp ap rfp 100n
+cbn an rfn 100n
+.control
+ac lin 1 2g 2g
+let gain_db = db((v(outp) - v(outn)) / (v(rfp) - v(rfn)))
+print gain_db
+.endc
+.end
+```
+
+ngspice takes PDK_ROOT from the environment and stops if it is not set. `make example` copies the
+testbench and the netlist into build/example/, runs `ngspice -b` there with a .spiceinit that sets
+ngbehavior=hsa and num_threads=1, and fails unless the gain lies within 12-25 dB. At this commit it
+printed gain_db = 18.84 dB with the extracted core and 18.76 dB with `VIEW=schematic`, in about 5 s.
+The ac bench reads 18.88 dB at 2 GHz (gain_2g_db) on the extracted core because its current source
+also has 1 Mohm across it. `make test` runs the example on the extracted core, so CI does too.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -97,10 +168,15 @@ ends SIGNOFF OPEN while the model row stands in signoff/pending.
 | layout/ | the Magic Tcl script that draws the core (doc/layout.md) |
 | models/ | lumped SPICE models of the transformer and the bondwire |
 | netlist/ | the hand-written SPICE top level, tabrix |
+| ip/ | the generator of the includable netlist (netlist.py) and the example testbench (example.sp) |
 | benches/ | ngspice decks (ac, noise, stab, cmdm, ip3, func, op, startup), and the command benches headroom.py and loop.py, which write their own decks |
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configurations (tabrix.toml for the amplifier, core.toml for the drawn core), the locked limits and the pending list |
 | records/ | a record bench that probes devices by name, run on the schematic only |
 | crossings/ | the crossings run outside CI (`make crossings`, table in doc/crossings.md) |
-| tests/ | pytest tests of the measurement scripts, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance and the core netlist; planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement scripts, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance, the core netlist and the includable netlist's generator; planted faults in tests/faults/ |
 | doc/ | design notes, the review table with its runs and results, the bias loop, the layout, the crossings, plots |
+
+## Licence
+
+Tabrix is released under the Apache License 2.0 (LICENSE), the licence of the SKY130 kit.
