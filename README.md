@@ -79,9 +79,9 @@ every corner and mismatch sample and holds each figure to the specification. Onl
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 The other tools are ngspice 45, xschem, Magic, the SKY130 kit (sky130A) under $PDK_ROOT (/opt/pdk
 unless set), and Python 3 with numpy and pytest (matplotlib for `make plots`, the klayout module for
-`make layout-plot`). signoff/core.toml ends SIGNOFF PASS. signoff/tabrix.toml
-ends SIGNOFF OPEN while the model row stands in signoff/pending.
-.ci/run installs the Python packages and checks that the rest is on the machine.
+`make layout-plot`). signoff/core.toml ends SIGNOFF PASS. signoff/tabrix.toml ends SIGNOFF OPEN
+while the model row stands in signoff/pending. .ci/run installs the Python packages and checks that
+the rest is on the machine.
 
 ## Where results land
 
@@ -118,8 +118,8 @@ with no colon (model, faults, datasheet) names a part of the specification that 
 includes no other file, so a testbench needs only this netlist and the kit's model library. The core
 is the extracted layout (`signoff extract signoff/core.toml`, capacitance only), and `make ip
 VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both.
-ip/netlist.py writes the file, checks that the extracted core's ports are in the schematic's order
-and that every subckt it calls is in the file or the kit. The file is generated and not committed.
+ip/netlist.py writes the file. It checks that every leaf's ports are in the schematic's order and
+that every subckt called is in the file or the kit. The file is generated and not committed.
 
 The top level brings two global parameters, winding (scale of the coils' winding capacitance) and rdc
 (dc resistance of each winding as a fraction of its 2 GHz loss), both 1. A testbench can change them
@@ -127,8 +127,8 @@ with a .param after the .include. Note that the transformer's winding capacitanc
 not to vss, so vss should be the testbench's ground.
 
 ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a 100 ohm
-differential source with a 100 nF block on each side, and 150 fF loads. It prints the gain from the
-input port (rfp, rfn) to the outputs at 2 GHz.
+differential source with a 100 nF block on each side, and 150 fF loads. With tabrix_ip.spice beside
+it, it prints the gain from the input port (rfp, rfn) to the outputs at 2 GHz.
 
 ```
 * Tabrix example: gain from the input port to the outputs at 2 GHz
