@@ -1,0 +1,97 @@
+"""Writes doc/plots/changes_tt.png and doc/plots/p1db_tt.png from the record runs at tt."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import nf
+import p1db
+import wrdata
+
+RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+VARIANTS = [
+    ("wide", "Tabrix", "black"),
+    ("wide_lossless_dc", "coils at Q = 1000, dc kept", "tab:blue"),
+    ("wide_nopads", "no input pads", "tab:green"),
+    ("wide_papercoils", "paper's coils (5.5/5.3 nH)", "tab:red"),
+]
+
+
+def run_folder(bench):
+    return RUNS / f"records.sim.{bench}" / "spec" / bench / "tt"
+
+
+def changes():
+    figure, axes = plt.subplots(3, 1, figsize=(5.5, 7), sharex=True)
+    for bench, label, color in VARIANTS:
+        folder = run_folder(bench)
+        frequency, ac = wrdata.read(folder / "wide.txt", "frequency", ["gain", "insertion", "s11"])
+        noise_frequency, noise = wrdata.read(folder / "noise.txt", "frequency", nf.COLUMNS)
+        nf_db = nf.noise_figure_db(noise["ndut"], noise["hp2"], noise["hn2"], 50.0, 290.0)
+        axes[0].plot(frequency / 1e9, ac["insertion"], color=color, label=label)
+        if bench == "wide":
+            axes[0].plot(frequency / 1e9, ac["gain"], color=color, linestyle=":",
+                         label="Tabrix, port to output")
+        axes[1].plot(frequency / 1e9, ac["s11"], color=color)
+        axes[2].plot(noise_frequency / 1e9, nf_db, color=color)
+    axes[0].set_ylabel("gain (dB)")
+    axes[0].set_ylim(5, 22)
+    axes[0].legend(fontsize=7, loc="lower center")
+    axes[1].axhline(-8, color="gray", linestyle="--")
+    axes[1].set_ylabel("S11 (dB)")
+    axes[1].set_ylim(-30, 0)
+    axes[2].axhline(4, color="gray", linestyle="--")
+    axes[2].set_ylabel("NF (dB)")
+    axes[2].set_ylim(0, 8)
+    axes[2].set_xlabel("frequency (GHz)")
+    axes[2].set_xlim(0.2, 6)
+    for axis in axes:
+        axis.axvspan(1.0, 2.5, color="gray", alpha=0.12)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title("tt, extracted core; gain from the EMF, 2 V(out)/V(EMF), unless dotted",
+                      fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "changes_tt.png", dpi=80)
+
+
+def compression():
+    folder = run_folder("p1db")
+    files = sorted(folder.glob("p1db*.txt"))
+    levels = sorted(p1db.level(path, 2e9, 10, 100.0) for path in files)
+    small, point = p1db.compression_point(levels, 1.0)
+    power = np.array([level[0] for level in levels])
+    gain = np.array([level[1] for level in levels])
+
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot(power, gain, "o-", color="tab:blue")
+    axis.axhline(small - 1.0, color="gray", linestyle="--")
+    axis.axvline(point, color="gray", linestyle=":")
+    axis.annotate(f"{point:.1f} dBm", (point, small - 1.0), textcoords="offset points",
+                  xytext=(6, 6), fontsize=8)
+    axis.set_xlabel("available input power at 2.0 GHz (dBm)")
+    axis.set_ylabel("V(out)/V(EMF) (dB)")
+    axis.set_title("1 dB compression, tt, extracted core", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "p1db_tt.png", dpi=80)
+
+
+def main():
+    changes()
+    compression()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except wrdata.InputError as error:
+        sys.exit(f"plots: {error}")
