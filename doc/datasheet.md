@@ -1,0 +1,302 @@
+# Tabrix datasheet
+
+Tabrix is a differential common-gate low-noise amplifier for the receive path of a 1.0-2.5 GHz
+multi-standard radio, built on SKY130 with its 1.8 V devices. It ports CG LNA-1 of "Two CMOS
+Dual-Feedback Common-Gate Low-Noise Amplifiers With Wideband Input and Noise Matching" (IEEE
+Transactions on Microwave Theory and Techniques, 2013). The input pair is matched to a 100 ohm
+differential source through two feedback loops, which lets us pick M1's g_m for noise rather than for
+the match. A source-follower buffer drives the next stage, the switch gates of a passive mixer, which
+we take as 150 fF per side.
+
+## Design
+
+```
+ rfp ─ bondwire ─ esd_pad ─ sp ─┬──────────── S  M1A  D ─ dp ─ xfmr s1→s2 ─ xp ─┬─ R_LA ─ vdd
+                                xfmr p1→p2    G ← R_GA ← vb                     ├─ C_BA ─ follower A ─ outp ─ 150 fF
+                                (to vss)      G of M1A ← C_GA ← sn (cross-coupling)
+ rfn ─ mirror image: sn, M1B (gate from sp through C_GB), dn, xn, R_LB, C_BB, outn
+ ibias ─ PMOS mirror ─ replica of one M1 finger, its source held at mean(sp, sn) by an error amplifier ─ vb
+ ibias ─ PMOS mirror ─ vbg ─ follower replica in the buffer ─ follower gates; sinks are 400 ohm poly
+```
+
+The signal enters at the sources of M1A and M1B. Each input sees the primary of its transformer
+(L_P to vss, which carries M1's bias current) in parallel with the source of M1, so the input
+admittance is that of eq. (4) of the paper:
+
+    Y_in = g_m (1 + A)(1 - n k) + s C_gs + 1 / (s L_P)
+
+**Capacitor cross-coupling (negative feedback).** The gate of M1A is driven from sn, the opposite
+input, through C_GA, and the gate of M1B from sp through C_GB. The gate then swings against the
+source, so V_GS is (1 + A) times the input and the pair's transconductance is boosted to g_m (1 + A).
+With C_G about 40 times C_gg, A is 0.87 at 1.6 GHz (record gainx, schematic). The boost also divides
+M1's share of the noise factor by (1 + A), eq. (5). R_GA and R_GB bring the dc gate bias from vb.
+
+**Transformer feedback (positive, shunt-series).** M1's drain current flows through the secondary
+L_S on its way to the load R_L, and the secondary is coupled to the primary at the source with the
+dots at sp and dp. The drain current therefore induces a voltage at the source that adds to the input,
+which scales the input conductance by (1 - n k) and the noise terms of eq. (5) by (1 - n k) and
+(1 - n k)^2. Here n = sqrt(L_S / L_P) = sqrt(14 / 19) = 0.86 and k = 0.65, so n k = 0.56. It must stay
+below one for stability, and since it comes from the coil geometry it does not move with process,
+supply or temperature. Per side, g_m (1 + A)(1 - n k) = 25.0 mS x 1.87 x 0.44 = 20.7 mS, close to the
+20 mS of a 50 ohm half-circuit. Reversing the dots gives (1 + n k), which is the planted fault
+`xfmr_dots_reversed` (caught by the S11 row).
+
+**Series peaking.** L_S also sits between M1's drain capacitance and the load node x, where R_L and
+the buffer's input capacitance hang. With them it forms the third-order response Z_N(s) of eq. (6),
+which lifts the gain towards the top of the band. On the extracted core the gain from the port to the
+output rises from 17.8 dB at 1.0 GHz to a peak of 20.7 dB at 3.6 GHz (record wide).
+
+L_P resonates with the capacitance at sp (C_gs, the pad, the winding) in the lower part of the band,
+and S11 has its null at 1.2 GHz. The bias holds M1's current whatever the primary's dc resistance. A replica
+finger of M1 is fed 50 uA, and an error amplifier holds its source at the mean of V(sp) and V(sn),
+sensed through 9.6 k poly resistors that draw no dc current (doc/bias-loop.md).
+
+### Sizes
+
+| Element | Tabrix | CG LNA-1 (paper, Table I) |
+|---|---|---|
+| M1A, M1B | nfet_01v8, 60 fingers x 1.75 um = 105 um, L = 0.18 um; 2.88 mA, g_m 25.0 mS | 80 um / 0.18 um; 6 mA for the pair, g_m 30 mS |
+| C_GA, C_GB | cap_mim_m3_1, 45 um x 45 um (about 4 pF) | 6 pF |
+| R_GA, R_GB | res_generic_po, 1 um x 120 um (about 5.8 kohm) | 3 kohm |
+| R_LA, R_LB | res_generic_po, 8 um x 44 um (267 ohm at tt) | 180 ohm |
+| L_P, L_S, k | 19 nH, 14 nH, 0.65; Q = 8 at 2 GHz (29.8 and 22.0 ohm) | 5.5 nH, 5.3 nH, 0.65 |
+| Winding capacitance | 5 fF/nH to substrate, 20 fF between windings | from EM simulation |
+| Bondwire | 1.0 nH, Q = 8 at 2 GHz | about 0.8 nH |
+| Input pad | 200 fF per side (kit ESD diodes and pad metal) | not given |
+| C_BA, C_BB | cap_mim_m3_1, 22 um x 22 um (about 1 pF) | 4 pF |
+| Followers | nfet_01v8_lvt, 30 fingers x 4 um, L = 0.15 um, body on source | buffer M3A-M6A, 40 um and 55 um / 0.18 um, 4 mA |
+| Follower sinks | res_generic_po, 4 um x 33 um (about 400 ohm) | |
+| Bias | 50 uA reference, replica of one M1 finger, error amplifier, PMOS mirrors | not shown |
+
+The pair takes 2 x 2.88 mA, and the remaining 3.5 mA of the 9.25 mA supply current feeds the
+followers and the bias (record dc). The transformer and the bondwire are lumped models in
+models/, whose loss resistors make noise, and they are kept outside the drawn core.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply, vdd | 1.71 | 1.80 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current into ibias | | 50 | | uA |
+| Source | | 100 ohm differential, dc-blocked | | |
+| Load on each output | | 150 fF | | |
+| Primary's dc resistance, as a fraction of its 2 GHz loss (29.8 ohm) | 0.3 | | 1.0 | |
+
+The inputs must be dc-blocked, because each one sits on its primary at M1's current times the
+primary's dc resistance. Over 0.3x to 1.0x of that resistance the bias holds M1's current within
+10 % (the bias_hold row). Far below the range the loop runs out. With the coils made lossless (record
+wide_lossless, below) the primary drops 0.8 mV, while the replica's source cannot go below 50 uA
+times R0 and stays at 17 mV, so M1's current rises by 19 %.
+
+## Pins
+
+DC levels come from the operating point of the extracted core (record dc), at tt and as the least
+and largest values over the five corners (tt, ss_hot, ss_hot_rh, ss_cold, ff_cold).
+
+| Pin | Direction | DC at tt | Over the corners | Description |
+|---|---|---|---|---|
+| rfp, rfn | in | 0.086 V | 0.078-0.095 V | RF input, package side of the bondwires; dc-blocked 50 ohm per side |
+| outp, outn | out | 0.623 V | 0.535-0.733 V | follower outputs, for 150 fF per side |
+| ibias | in | 0.955 V | 0.933-0.981 V | 50 uA reference current into a diode-connected nmos |
+| vdd | supply | 1.80 V | 1.71-1.89 V | 9.25 mA at tt, 8.45-10.09 mA over the corners |
+| vss | supply | 0 V | | ground |
+
+Inner nodes, from the same runs:
+
+| Node | DC at tt | Over the corners | Description |
+|---|---|---|---|
+| sp, sn | 0.086 V | 0.078-0.095 V | sources of M1A, M1B (equal to rfp, rfn at dc) |
+| dp, dn | 0.963 V | 0.761-1.119 V | drains of M1A, M1B |
+| xp, xn | 1.026 V | 0.821-1.189 V | load nodes, inputs of the buffer |
+| vb | 0.985 V | 0.974-1.029 V | gate bias of the pair |
+| vbg | 1.280 V | 1.149-1.426 V | gate bias of the followers |
+| M1 current | 2.88 mA | 2.61-3.18 mA | per side |
+| Supply power | 16.66 mW | 14.45-19.06 mW | ibias included |
+
+## Results at the corners
+
+RESULTS_TABLE_PLACEHOLDER
+
+## Further figures at tt
+
+Every figure here is from the extracted core (the buffer and the pads stay schematics, the coils and
+bondwires lumped models), at tt, from the runs listed under Runs.
+
+We give the gain two ways. The ac bench's figure is the ratio of the output voltage to the voltage
+at the input port, V(outp,outn)/V(rfp,rfn). Into 150 fF there is no power gain to quote, so beside it
+we give the gain from the source EMF, 2 V(outp,outn)/V_EMF, with the 100 ohm source. It reads the
+same as S21 would if the output were loaded by the reference impedance, and it equals the port ratio
+when the input is matched. It is the figure we compare with the paper's S21.
+
+| Figure | Value | Run |
+|---|---|---|
+| Gain, port to output, 1.0-2.5 GHz | 17.79 to 19.61 dB, 18.88 dB at 2.0 GHz | ac |
+| Gain from the EMF, 2 V(out)/V_EMF, 1.0-2.5 GHz | 16.40 to 17.99 dB, 17.20 dB at 2.0 GHz | wide |
+| 3-dB band of the gain from the EMF | 0.38-3.39 GHz, peak 17.99 dB at 1.2 GHz | wide |
+| S11 at or below -10 dB | 0.58-2.35 GHz | wide |
+| Noise figure, 1.0-2.5 GHz | 2.07 to 2.68 dB | wide, noise |
+| Input 1 dB compression at 2.0 GHz | -10.1 dBm | p1db |
+| IIP3, 2.40 and 2.44 GHz | +0.56 dBm | ip3 |
+| Output impedance, differential, unloaded | 87.0 + j4.6 ohm at 1.0 GHz, 91.7 + j0.4 ohm at 2.0 GHz, 91.0 - j2.7 ohm at 2.5 GHz | zout |
+| S22 against 100 ohm, 1.0-2.5 GHz | -27.3 to -22.6 dB | zout |
+| Supply power, ibias included | 16.66 mW | dc |
+
+**Compression.** A single 2.0 GHz tone is swept from -30 to -6 dBm of available power, and each
+level is its own transient from the operating point (40 ns, gain read by a DFT over the last ten
+periods, measure/p1db.py). The gain from the EMF is 11.17 dB at small signal (17.20 dB less the 6 dB
+of the definition above) and falls by 1 dB at -10.1 dBm. At -6 dBm it has fallen by 3.1 dB. We stop
+there because transients from about -4 dBm up end with "timestep too small" at the bondwire node.
+Note that 40 ns is short against the 100 nF dc blocks and the bias loop, so this is the compression
+of a burst, not of a tone held for microseconds.
+
+![compression at 2 GHz](plots/p1db_tt.png)
+
+**Output.** The output impedance is that of the two followers alone, with the 150 fF load taken off
+and the input terminated in the source (record zout). Across the band its real part stays between
+87 and 92 ohm and its reactance within 5 ohm.
+
+**Figure of merit.** Eq. (18) of the paper is FoM = Gain[linear] x BW_3dB[GHz] / ((F - 1) x
+P_dc[mW]), with gain and F each the average, in dB, of the largest and least values in the band, and
+the gain as an amplitude ratio. With these readings measure/fom.py gives 5.37 and 7.48 for the two
+rows of the paper's Table III, which prints 5.4 and 7.5. We take the gain from the EMF and the whole
+supply power, and evaluate the FoM both over the specification's band and over the measured 3-dB
+band.
+
+| | CG LNA-1 (paper, Table III) | Tabrix, 1.0-2.5 GHz | Tabrix, 3-dB band |
+|---|---|---|---|
+| Band | 1-8 GHz (3-dB) | 1.0-2.5 GHz | 0.38-3.39 GHz |
+| Gain | 13.5-16.5 dB (S21) | 16.40-17.99 dB | 14.99-17.99 dB |
+| NF | 1.9-2.6 dB | 2.07-2.68 dB | 2.07-5.35 dB |
+| IIP3 | -2 to 3 dBm | +0.56 dBm at 2.4 GHz | |
+| Power | 10.8 mW | 16.66 mW | 16.66 mW |
+| FoM | 5.4 | 0.90 | 0.89 |
+
+The band accounts for most of the gap. The paper's 10.8 mW is 1.8 V times the 6 mA of its input
+pair (Table I), without its 4 mA measurement buffer. Counted the same way, Tabrix draws 10.36 mW
+(2 x 2.88 mA at 1.8 V) and its FoM over 1.0-2.5 GHz becomes 1.44. Over the 3-dB band the noise
+figure at the low edge (5.35 dB at 0.38 GHz) pulls the FoM down, since the input is matched only
+from 0.58 GHz.
+
+## What changed from CG LNA-1, and why
+
+Each change below is shown by a record that includes a copy of the top netlist with that change
+(records/tabrix_*.spice) in a copy of the wide deck. Figures are at tt on the extracted core
+unless a table says schematic. "Most" and "least" are over 1.0-2.5 GHz.
+
+![what changed](plots/changes_tt.png)
+
+### The 1.8 V devices
+
+The paper's CG LNA-1 was built in a 0.18 um 1P6M CMOS process at 1.8 V, with M1 at 80 um / 0.18 um
+and 6 mA for the pair, with g_m = 30 mS (Section III-A and Table I). Tabrix uses the kit's nfet_01v8, whose
+shortest channel is 0.15 um. We kept M1 at 0.18 um, because the design review (R3) expected r_o at
+0.15 um to pull the input resistance below the match. At 2.88 mA the 105 um device gives 25.0 mS, so
+g_m/I_D is 8.7 per volt against the paper's 10. Headroom does not limit M1 on the 1.8 V supply, since
+it keeps 0.74 V of V_DS above V_DSsat at tt (record m1).
+
+The record with M1 and its replica at 0.15 um (records/core_short.spice) needs a copy of the core, so
+it runs on the schematic, beside the schematic of Tabrix:
+
+| Figure, schematic | L = 0.18 um (Tabrix) | L = 0.15 um |
+|---|---|---|
+| g_m, r_o, C_gg of M1A at tt | 25.0 mS, 940 ohm, 100 fF | 27.5 mS, 638 ohm, 79 fF |
+| f_T = g_m / (2 pi C_gg) at tt | 40 GHz | 55 GHz |
+| V_DS - V_DSsat of M1A at tt | 0.74 V | 0.75 V |
+| Port gain, least: tt, ss_hot, ss_cold | 17.67, 16.41, 19.46 dB | 17.51, 16.29, 18.91 dB |
+| S11, most: tt, ss_hot, ss_cold | -10.41, -10.67, -9.50 dB | -10.77, -11.00, -9.84 dB |
+| NF, most: tt, ss_hot, ss_cold | 2.73, 3.51, 2.06 dB | 2.62, 3.36, 2.01 dB |
+| 3-dB band of the gain from the EMF at tt | 0.41-3.91 GHz | 0.41-4.11 GHz |
+
+The longer channel costs 15 GHz of f_T and moves the upper edge of the band down by 0.2 GHz. At the
+present sizes the record does not bear out R3. The 0.15 um device would be 0.05-0.15 dB better on NF
+and 0.3 dB better on S11 at all three corners, for up to 0.55 dB less gain. It was not carried through
+the layout, the mismatch run, the headroom or the stability benches, and M1 stays at 0.18 um.
+
+### The lower band
+
+The paper covers 1-8 GHz with coils of 5.5 nH and 5.3 nH. The specification's band is 1.0-2.5 GHz,
+so the primary must resonate with the source node within it. We raised L_P to 19 nH
+(from 15 nH in the first cut, doc/design-notes.md) to bring the noise figure at 1 GHz down, and
+chose L_S = 14 nH for n k = 0.56 and the match at the corners.
+
+| Figure | Tabrix, 19 nH / 14 nH | Paper's coils, 5.5 nH / 5.3 nH |
+|---|---|---|
+| n k | 0.56 | 0.64 |
+| M1 current | 2.88 mA | 3.05 mA |
+| S11 at or below -10 dB | 0.58-2.35 GHz | 1.35-3.25 GHz |
+| S11, most | -9.27 dB | -6.35 dB |
+| NF, most / least | 2.68 / 2.07 dB | 4.69 / 2.20 dB |
+| 3-dB band of the gain from the EMF | 0.38-3.39 GHz | 0.78-3.67 GHz |
+
+With the paper's coils the match moves up and misses the lower half of the band, and the noise
+figure at 1 GHz rises by 2 dB. The upper edge of the gain moves by only 0.3 GHz, so the paper's 8 GHz
+would not follow from its coils alone on this process and load. M1's current rises by 6 % because the
+smaller primary has less dc resistance (8.6 ohm).
+
+### The lossy coils
+
+The specification fixes the transformer and the bondwire as lumped models with Q = 8 at 2 GHz. The
+records raise Q to 1000 in every winding and both bondwires. Lossless windings would also take away
+the primary's dc drop, which moves M1's bias (see Operating conditions), so the main record keeps the
+windings' dc resistance with a resistor bypassed by 1 nF (wide_lossless_dc). The plain one
+(wide_lossless) is given beside it.
+
+| Figure | Q = 8 (Tabrix) | Q = 1000, dc kept | Q = 1000 |
+|---|---|---|---|
+| M1 current | 2.88 mA | 2.88 mA | 3.43 mA |
+| NF, most / least | 2.68 / 2.07 dB | 2.05 / 1.84 dB | 1.93 / 1.74 dB |
+| Port gain, least | 17.79 dB | 18.52 dB | 19.11 dB |
+| Gain from the EMF | 16.40-17.99 dB | 16.85-18.72 dB | 17.08-19.00 dB |
+| S11, most | -9.27 dB | -8.22 dB | -7.82 dB |
+| S11 at or below -10 dB | 0.58-2.35 GHz | 0.50-2.10 GHz | 0.48-2.01 GHz |
+| Supply power | 16.66 mW | 16.66 mW | 18.29 mW |
+
+At the same bias the coils' loss costs 0.63 dB of NF at 1.0 GHz, the worst point of the band, and
+0.7 dB of gain. Without it the match moves down and S11 at 2.5 GHz is 1.0 dB worse, so the sizes
+would have to be chosen again for lossless coils. The paper's transformer is drawn on a 2.34 um top
+metal (Section III-A) and its Q is not given, though the paper puts the fall of its measured S21 at
+high frequencies down to the secondary's low Q (Section III-B).
+
+### The input pads
+
+Each input carries 200 fF of pad and ESD diodes at sp, in parallel with the source of M1. The record
+takes both pads out (wide_nopads).
+
+| Figure | With pads (Tabrix) | Without pads |
+|---|---|---|
+| S11, most | -9.27 dB | -10.95 dB |
+| S11 at or below -10 dB | 0.58-2.35 GHz | 0.61-2.70 GHz |
+| NF, most / least | 2.68 / 2.07 dB | 2.71 / 1.98 dB |
+| Port gain, least | 17.79 dB | 17.72 dB |
+| 3-dB band of the gain from the EMF | 0.38-3.39 GHz | 0.39-3.70 GHz |
+
+The pads cost 1.7 dB of S11 and 0.1 dB of NF at 2.5 GHz, the top of the band. At 1.0 GHz the noise
+figure is 0.03 dB lower with them, since their capacitance pulls the input resonance down.
+
+## Runs
+
+Every run is at this commit after `make netlists layout`. The core is extracted unless the command
+has `--schematic`.
+
+| Run | Command |
+|---|---|
+| ac | `signoff sim signoff/tabrix.toml ac --corner tt` |
+| noise | `signoff sim signoff/tabrix.toml noise --corner tt` |
+| ip3 | `signoff sim signoff/tabrix.toml ip3 --corner tt` |
+| gainx | `signoff sim records/records.toml gainx --corner tt --schematic` |
+| dc | `signoff sim records/records.toml dc --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold` |
+| wide | `signoff sim records/records.toml wide --corner tt` |
+| p1db | `signoff sim records/records.toml p1db --corner tt` |
+| zout | `signoff sim records/records.toml zout --corner tt` |
+| m1, m1_short | `signoff sim records/records.toml m1 --corner tt --schematic`, the same for m1_short |
+| wide and wide_short, schematic | `signoff sim records/records.toml wide --corner tt,ss_hot,ss_cold --schematic`, the same for wide_short |
+| wide_papercoils | `signoff sim records/records.toml wide_papercoils --corner tt` |
+| wide_lossless_dc, wide_lossless | `signoff sim records/records.toml wide_lossless_dc --corner tt`, the same for wide_lossless |
+| wide_nopads | `signoff sim records/records.toml wide_nopads --corner tt` |
+
+The plots come from `python3 records/plots.py` after the extracted runs of wide, wide_lossless_dc,
+wide_nopads, wide_papercoils and p1db. The FoM and the 3-dB band are printed by the wide runs
+(measure/fom.py), the S11 band by measure/band.py, and the compression point by measure/p1db.py.
+
+The whole CI run (`signoff run` on every configuration) takes CI_TIME_PLACEHOLDER.
