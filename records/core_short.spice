@@ -1,4 +1,4 @@
-* Tabrix core with M1A, M1B and the replica MR at L = 0.15 um: a copy of the core netlist from cells/core.sch, renamed core_short
+* Tabrix core_short: xschem's netlist of cells/core.sch, copied by hand, with M1A, M1B and the replica MR at L = 0.15 um
 .subckt core_short sp sn dp dn xp xn vbg ibias vdd vss
 XM1A dp ga sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=105 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -96,7 +96,7 @@ and largest values over the five corners (tt, ss_hot, ss_hot_rh, ss_cold, ff_col
 
 | Pin | Direction | DC at tt | Over the corners | Description |
 |---|---|---|---|---|
-| rfp, rfn | in | 0.086 V | 0.078-0.095 V | RF input, package side of the bondwires; dc-blocked 50 ohm per side |
+| rfp, rfn | in | 0.086 V | 0.078-0.095 V | RF input at the package side of the bondwires, from 50 ohm per side through dc blocks |
 | outp, outn | out | 0.623 V | 0.535-0.733 V | follower outputs, for 150 fF per side |
 | ibias | in | 0.955 V | 0.933-0.981 V | 50 uA reference current into a diode-connected nmos |
 | vdd | supply | 1.80 V | 1.71-1.89 V | 9.25 mA at tt, 8.45-10.09 mA over the corners |
