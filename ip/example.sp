@@ -6,12 +6,9 @@ vdd vdd 0 1.8
 ib vdd ibias 50u
 cop outp 0 150f
 con outn 0 150f
-vsp sp 0 ac 0.5
-vsn sn 0 ac 0.5 180
-rsp sp ap 50
-rsn sn an 50
-cbp ap rfp 100n
-cbn an rfn 100n
+vs ap an ac 1
+rsp ap rfp 50
+rsn an rfn 50
 .control
 ac lin 1 2g 2g
 let gain_db = db((v(outp) - v(outn)) / (v(rfp) - v(rfn)))

@@ -126,8 +126,9 @@ The top level brings two global parameters, winding (scale of the coils' winding
 with a .param after the .include. Note that the transformer's winding capacitance returns to node 0,
 not to vss, so vss should be the testbench's ground.
 
-ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a 100 ohm
-differential source with a 100 nF block on each side, and 150 fF loads. With tabrix_ip.spice beside
+ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a floating
+100 ohm differential source (it carries no dc, so the inputs need no blocking capacitors), and 150 fF
+loads. With tabrix_ip.spice beside
 it, it prints the gain from the input port (rfp, rfn) to the outputs at 2 GHz.
 
 ```
@@ -139,12 +140,9 @@ vdd vdd 0 1.8
 ib vdd ibias 50u
 cop outp 0 150f
 con outn 0 150f
-vsp sp 0 ac 0.5
-vsn sn 0 ac 0.5 180
-rsp sp ap 50
-rsn sn an 50
-cbp ap rfp 100n
-cbn an rfn 100n
+vs ap an ac 1
+rsp ap rfp 50
+rsn an rfn 50
 .control
 ac lin 1 2g 2g
 let gain_db = db((v(outp) - v(outn)) / (v(rfp) - v(rfn)))
