@@ -19,11 +19,19 @@ def products(f1_hz, f2_hz, order):
     return found
 
 
+def spectrum_of(signal, count):
+    return 2.0 * np.abs(np.fft.rfft(signal[-count - 1:-1])) / count
+
+
 def measure(path, f1, f2, pin_dbm, periods, floor_margin_db):
     """IIP2 from the f2 - f1 product of the differential output over the last `periods` beat
-    periods. The IM2 bin must stand `floor_margin_db` over the median of the bins below f1 / 2
-    that hold no product up to fifth order, or it is the simulation's floor and no figure.
-    The floor is taken near IM2 because a run's error is largest at the low bins."""
+    periods, against the weaker tone.
+
+    Each output alone must carry an IM2 bin `floor_margin_db` over the simulation's floor (the
+    median of the bins below f1 / 2 that hold no product up to fifth order, where a run's error is
+    largest), or the circuit makes no second-order product and no IIP2 can be read. Where the
+    halves cancel so well that the differential IM2 bin sits under that margin, the figure is the
+    bound that the floor sets, and im2_below_floor says so."""
     f1_hz = integer_hz(f1, "--f1")
     f2_hz = integer_hz(f2, "--f2")
     if f1_hz >= f2_hz:
@@ -43,36 +51,41 @@ def measure(path, f1, f2, pin_dbm, periods, floor_margin_db):
     if count + 1 > len(time):
         raise InputError(f"{path}: window of {periods} beat period(s) does not fit in the record")
 
-    # window ends at the last sample, which duplicates the first and is left out
-    differential = (outp - outn)[-count - 1:-1]
-    spectrum = 2.0 * np.abs(np.fft.rfft(differential)) / count
     def bin_of(frequency_hz):
         return frequency_hz * periods // beat_hz
-
-    def level(frequency_hz):
-        return spectrum[bin_of(frequency_hz)]
 
     occupied = {bin_of(frequency) for frequency in products(f1_hz, f2_hz, 5)}
     free = [index for index in range(1, bin_of(f1_hz) // 2) if index not in occupied]
     if len(free) < 10:
         raise InputError(f"{path}: too few free bins to judge the floor")
-    floor = float(np.median(spectrum[free]))
 
-    fundamental = min(level(f1_hz), level(f2_hz))
-    im2 = level(f2_hz - f1_hz)
+    def over_floor_db(spectrum):
+        floor = float(np.median(spectrum[free]))
+        im2 = spectrum[bin_of(f2_hz - f1_hz)]
+        if floor <= 0.0:
+            raise InputError(f"{path}: the record has no floor to judge (an exact zero)")
+        return 20.0 * math.log10(im2 / floor) if im2 > 0 else -math.inf, floor
+
+    # window ends at the last sample, which duplicates the first and is left out
+    for name, single in (("outp", outp), ("outn", outn)):
+        margin_db, _ = over_floor_db(spectrum_of(single, count))
+        if margin_db < floor_margin_db:
+            raise InputError(
+                f"{path}: the IM2 bin of {name} stands {margin_db:.1f} dB over the numerical floor, less"
+                f" than {floor_margin_db:g} dB: the circuit makes no second-order product, no IIP2 can be read")
+
+    differential = spectrum_of(outp - outn, count)
+    fundamental = min(differential[bin_of(f1_hz)], differential[bin_of(f2_hz)])
     if fundamental <= 0.0:
         raise InputError(f"{path}: no tone at the output")
-    margin_db = 20.0 * math.log10(im2 / floor) if im2 > 0 and floor > 0 else -math.inf
-    if margin_db < floor_margin_db:
-        raise InputError(
-            f"{path}: the IM2 bin at {f2_hz - f1_hz:.6g} Hz stands {margin_db:.1f} dB over the"
-            f" numerical floor, less than {floor_margin_db:g} dB: no IIP2 can be read")
+    margin_db, floor = over_floor_db(differential)
+    below = margin_db < floor_margin_db
+    im2 = floor * 10 ** (floor_margin_db / 20) if below else differential[bin_of(f2_hz - f1_hz)]
     im2_dbc = 20.0 * math.log10(im2 / fundamental)
-    return {
-        "iip2_dbm": pin_dbm - im2_dbc,
-        "im2_dbc": im2_dbc,
-        "im2_over_floor_db": margin_db,
-    }
+    figures = {"iip2_dbm": pin_dbm - im2_dbc, "im2_dbc": im2_dbc, "im2_below_floor": 1.0 if below else 0.0}
+    if not below:
+        figures["im2_over_floor_db"] = margin_db
+    return figures
 
 
 def main():
