@@ -39,7 +39,7 @@ def main():
         return model_bench.Run(folder / name, texts["header"], texts["netlist"], osdi)
 
     # the header carries this sample's mismatch into both block benches
-    parameters, _ = model_bench.calibrate(run("blocks"), records=True)
+    parameters, _ = model_bench.calibrate(run("blocks"))
     card = modelfit.model_card(model_bench.CARD, parameters)
     (folder / "model_card.spice").write_text(card)
 

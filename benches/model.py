@@ -84,7 +84,7 @@ class Run:
         return self.folder / log
 
 
-def calibrate(run, records):
+def calibrate(run):
     passives = "".join(f".include {ROOT / 'models' / name}\n" for name in ("xfmr.spice", "bondwire.spice"))
     run.write("passives.spice", passives)
     run.deck("model_blocks.sp")
@@ -92,14 +92,13 @@ def calibrate(run, records):
     buffer, buffer_output = modelfit.buffer_parameters(run.folder)
     noise = modelfit.noise_parameters(run.folder, buffer_output)
     parameters = {**core, **buffer, **noise}
-    if records:
-        tones = deck_parameters(BENCHES / "model_half.sp", ["tone", "btone", "f1", "f2", "window"])
-        run.deck("model_half.sp")
-        terms = modelfit.half_terms(run.folder / "half.txt", tones["f1"], tones["f2"], tones["tone"],
-                                    tones["window"], core["aneg"])
-        terms.update(modelfit.buffer_terms(run.folder / "buffer_tones.txt", tones["f1"], tones["f2"],
-                                           tones["btone"], tones["window"], buffer["gbo"], buffer["cbo"]))
-        parameters.update({name: terms[name] for name in ("a2p", "a2n", "a3p", "a3n", "b2p", "b2n", "b3p", "b3n")})
+    tones = deck_parameters(BENCHES / "model_half.sp", ["tone", "btone", "f1", "f2", "window"])
+    run.deck("model_half.sp")
+    terms = modelfit.half_terms(run.folder / "half.txt", tones["f1"], tones["f2"], tones["tone"],
+                                tones["window"], core["aneg"])
+    terms.update(modelfit.buffer_terms(run.folder / "buffer_tones.txt", tones["f1"], tones["f2"],
+                                       tones["btone"], tones["window"], buffer["gbo"], buffer["cbo"]))
+    parameters.update({name: terms[name] for name in ("a2p", "a2n", "a3p", "a3n", "b2p", "b2n", "b3p", "b3n")})
     return parameters, residual
 
 
@@ -145,7 +144,7 @@ def main():
     def run(name):
         return Run(folder / name, texts["header"], texts["netlist"], osdi)
 
-    parameters, residual = calibrate(run("blocks"), records)
+    parameters, residual = calibrate(run("blocks"))
     card = modelfit.model_card(CARD, parameters)
     (folder / "model_card.spice").write_text(card)
     model = check(run("model"), MODEL_TOP.format(card=CARD) + card, records)

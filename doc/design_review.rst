@@ -31,12 +31,15 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
    * - R2
      - Gain to x taken as R_L/Z_in leaves out the transformer's current gain 1/(1-n k), so a model
        written from it reads about 7 dB low.
-     - Gain to x is g_m(1+A) R_L Z_N; R_L chosen again.
+     - Gain to x is g_m(1+A) R_L Z_N; R_L chosen again. The model carries the coupled windings, so
+       the (1-n k) of the input and the current into x follow from its elements.
      - record gainx: gain to x at 1.6 GHz beside g_m(1+A) R_L from M1's operating point.
-     - Not within 1 dB: 20.1 against 21.9 dB at tt, 1.1 to 2.8 dB apart over the corners (ss_hot
-       19.0/20.1, ss_hot_rh 20.5/22.4, ss_cold 21.6/23.5, ff_cold 19.7/22.5). The estimate leaves out
-       g_ds, the secondary's loss and the pad and bondwire network, so the model must carry them. The
-       model's known-answer test comes with the model.
+       tests/test_model.py: the compiled model with 24 mS, A 0.85, n k 0.55 and 300 ohm.
+     - The record is not within 1 dB: 20.1 against 21.9 dB at tt, 1.1 to 2.8 dB apart over the
+       corners (ss_hot 19.0/20.1, ss_hot_rh 20.5/22.4, ss_cold 21.6/23.5, ff_cold 19.7/22.5). The
+       estimate leaves out g_ds, the secondary's loss and the pad and bondwire network, which the
+       model carries. The known-answer test passes: 22.49 dB to x and 100.1 ohm differential input,
+       as computed by hand.
    * - R3
      - At L = 0.15 um, r_o near 500 ohm lowers R_in to about 77 ohm and S11 to about -9 dB.
      - M1 at 0.18 um; G_in includes g_ds.
@@ -144,9 +147,11 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        slope is 3.1:1; at -35 dBm the IM3 bin nears the simulation's floor and reads high.
    * - R18
      - The IP cannot be instantiated outside signoff.
-     - An includable netlist and an example testbench.
-     - Belongs to the model and datasheet work.
-     - Not built yet (build/include/ holds includable copies of buffer and esd_pad for core_noise).
+     - `make ip` writes build/ip/tabrix_ip.spice, every leaf as a subckt (extracted core by default,
+       VIEW=schematic for xschem's), with no include left; ip/example.sp is the README's testbench.
+     - `make example`, part of `make test` and so of CI; tests/test_ip_netlist.py.
+     - The example prints gain_db = 18.84 dB at 2 GHz at tt on the extracted core (the ac bench reads
+       18.88 dB with 1 Mohm beside its bias source), inside the 12-25 dB that the target demands.
    * - R19
      - Extraction renames devices, so probes of @m...[gm] void the benches.
      - Benches probe nets only; headroom and loop are command benches that read every MOS of
@@ -177,9 +182,15 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        (ss_hot_rh); func reads power from 800 ns. Both tests pass.
    * - R23
      - IIP2 on an odd-only model cannot fail.
-     - a2 per half from a block bench; the IIP2 script fails at the floor.
-     - Belongs to the model work.
-     - Not built yet.
+     - Each half of the model carries a2 and a3 in its channel current and b2 and b3 in its
+       follower, from a two-tone block bench of the core and buffer at the same corner
+       (benches/model_half.sp). measure/ip2.py fails when either output alone has no IM2 bin 20 dB
+       over the simulation's floor.
+     - tests/test_model.py: the compiled model with a2 of 0.11 and 0.09 A/V^2 (both orders) and of
+       0.12 and 0.08 against the hand-computed IIP2, and an odd-only model; tests/test_ip2.py.
+       iip2 bench, 300 mismatch samples at tt in the CI run.
+     - The hand figure is met within 0.2 dB (14.18 against 14.36 dBm); the odd-only model fails as
+       it must. IIP2_RESULT
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
