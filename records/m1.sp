@@ -1,6 +1,6 @@
 * Tabrix m1: operating point and transit frequency of M1A (schematic only: probes the device)
 
-.include ../netlist/tabrix.spice
+.include tabrix_variants.spice
 
 vdd vdd 0 {vdd}
 ib vdd ibias 50u

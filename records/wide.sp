@@ -1,6 +1,6 @@
 * Tabrix wide: gain at the port and from the source EMF, S11 and noise, 25 MHz-20 GHz
 
-.include ../netlist/tabrix.spice
+.include tabrix_variants.spice
 
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
