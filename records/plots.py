@@ -18,11 +18,13 @@ import wrdata
 
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
+
+# each from `signoff sim records/records.toml wide --corner tt ... --out build/records/NAME`
 VARIANTS = [
-    ("wide", "Tabrix", "black"),
-    ("wide_lossless_dc", "coils at Q = 1000, dc kept", "tab:blue"),
-    ("wide_nopads", "no input pads", "tab:green"),
-    ("wide_papercoils", "paper's coils (5.5/5.3 nH)", "tab:red"),
+    ("tabrix", "Tabrix", "black"),
+    ("lossless_dc", "coils at Q = 1000, dc kept", "tab:blue"),
+    ("nopads", "no input pads", "tab:green"),
+    ("papercoils", "paper's coils (5.5/5.3 nH)", "tab:red"),
 ]
 
 
@@ -30,15 +32,24 @@ def run_folder(bench):
     return RUNS / f"records.sim.{bench}" / "spec" / bench / "tt"
 
 
+def variant_folder(name):
+    """The one tt run of wide under build/records/NAME, whatever --at named its folder."""
+    folders = sorted((ROOT / "build" / "records" / name / "spec" / "wide").glob("tt*"))
+    if len(folders) != 1:
+        raise wrdata.InputError(f"build/records/{name} holds {len(folders)} tt runs of wide, "
+                                "not one")
+    return folders[0]
+
+
 def changes():
     figure, axes = plt.subplots(3, 1, figsize=(5.5, 7), sharex=True)
-    for bench, label, color in VARIANTS:
-        folder = run_folder(bench)
+    for name, label, color in VARIANTS:
+        folder = variant_folder(name)
         frequency, ac = wrdata.read(folder / "wide.txt", "frequency", ["gain", "insertion", "s11"])
         noise_frequency, noise = wrdata.read(folder / "noise.txt", "frequency", nf.COLUMNS)
         nf_db = nf.noise_figure_db(noise["ndut"], noise["hp2"], noise["hn2"], 50.0, 290.0)
         axes[0].plot(frequency / 1e9, ac["insertion"], color=color, label=label)
-        if bench == "wide":
+        if name == "tabrix":
             axes[0].plot(frequency / 1e9, ac["gain"], color=color, linestyle=":",
                          label="Tabrix, port to output")
         axes[1].plot(frequency / 1e9, ac["s11"], color=color)
