@@ -170,7 +170,7 @@ also has 1 Mohm across it. `make test` runs the example on the extracted core, s
 | benches/ | ngspice decks (ac, noise, stab, cmdm, ip3, func, op, startup), and the command benches headroom.py and loop.py, which write their own decks |
 | measure/ | Python measurement scripts that the benches call |
 | signoff/ | sign-off configurations (tabrix.toml for the amplifier, core.toml for the drawn core), the locked limits and the pending list |
-| records/ | a record bench that probes devices by name, run on the schematic only |
+| records/ | the record benches that doc/datasheet.md quotes (records.toml). gainx and m1 probe devices by name and run on the schematic only, as does every record with M1 at L = 0.15 um (core_short.spice, written by core_short.py). dc, p1db, zout and wide run on the extracted core, and wide on the schematic too. wide and m1 take the changes from CG LNA-1 as parameters of the record top tabrix_variants.spice |
 | crossings/ | the crossings run outside CI (`make crossings`, table in doc/crossings.md) |
 | tests/ | pytest tests of the measurement scripts, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance, the core netlist and the includable netlist's generator; planted faults in tests/faults/ |
 | doc/ | design notes, the review table with its runs and results, the bias loop, the layout, the crossings, plots |

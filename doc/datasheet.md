@@ -180,9 +180,10 @@ from 0.58 GHz.
 
 ## What changed from CG LNA-1, and why
 
-Each change below is shown by a record that includes a copy of the top netlist with that change
-(records/tabrix_*.spice) in a copy of the wide deck. Figures are at tt on the extracted core
-unless a table says schematic. "Most" and "least" are over 1.0-2.5 GHz.
+Each change below is shown by the wide record, whose top netlist (records/tabrix_variants.spice)
+is Tabrix's at its defaults. The coils' Q and values are its parameters (`--at`), and the pads
+and M1's length change by putting another netlist in place of a cell (`-D`). The commands are
+under Runs. Figures are at tt on the extracted core unless a table says schematic. "Most" and "least" are over 1.0-2.5 GHz.
 
 ![what changed](plots/changes_tt.png)
 
@@ -195,8 +196,10 @@ shortest channel is 0.15 um. We kept M1 at 0.18 um, because the design review (R
 g_m/I_D is 8.7 per volt against the paper's 10. Headroom does not limit M1 on the 1.8 V supply, since
 it keeps 0.74 V of V_DS above V_DSsat at tt (record m1).
 
-The record with M1 and its replica at 0.15 um (records/core_short.spice) needs a copy of the core, so
-it runs on the schematic, beside the schematic of Tabrix:
+The records with M1 and its replica at 0.15 um (m1_short, wide_short) put records/core_short.spice
+in place of the core's schematic. records/core_short.py writes that netlist from xschem's, with
+only the three lengths changed, so these records run on the schematic, beside the schematic of
+Tabrix:
 
 | Figure, schematic | L = 0.18 um (Tabrix) | L = 0.15 um |
 |---|---|---|
@@ -289,14 +292,16 @@ has `--schematic`.
 | wide | `signoff sim records/records.toml wide --corner tt` |
 | p1db | `signoff sim records/records.toml p1db --corner tt` |
 | zout | `signoff sim records/records.toml zout --corner tt` |
-| m1, m1_short | `signoff sim records/records.toml m1 --corner tt --schematic`, the same for m1_short |
-| wide and wide_short, schematic | `signoff sim records/records.toml wide --corner tt,ss_hot,ss_cold --schematic`, the same for wide_short |
-| wide_papercoils | `signoff sim records/records.toml wide_papercoils --corner tt` |
-| wide_lossless_dc, wide_lossless | `signoff sim records/records.toml wide_lossless_dc --corner tt`, the same for wide_lossless |
-| wide_nopads | `signoff sim records/records.toml wide_nopads --corner tt` |
+| m1, m1_short | `signoff sim records/records.toml m1 --corner tt --schematic`, with `-D core=records/core_short.spice` for m1_short |
+| wide and wide_short, schematic | `signoff sim records/records.toml wide --corner tt,ss_hot,ss_cold --schematic`, with `-D core=records/core_short.spice` for wide_short |
+| wide_papercoils | `signoff sim records/records.toml wide --corner tt --at primary=5.5n --at secondary=5.3n` |
+| wide_lossless_dc, wide_lossless | `signoff sim records/records.toml wide --corner tt --at coil_q=1000 --at dc_kept=1`, without `--at dc_kept=1` for wide_lossless |
+| wide_nopads | `signoff sim records/records.toml wide --corner tt -D esd_pad=records/esd_pad_none.spice` |
 
-The plots come from `python3 records/plots.py` after the extracted runs of wide, wide_lossless_dc,
-wide_nopads, wide_papercoils and p1db. The FoM and the 3-dB band are printed by the wide runs
+The plots come from `python3 records/plots.py` after the extracted runs of p1db and of wide,
+wide_lossless_dc, wide_nopads and wide_papercoils. Each of the last four is given `--out
+build/records/NAME` (tabrix, lossless_dc, nopads, papercoils), because every run of a bench
+empties that bench's folder. The FoM and the 3-dB band are printed by the wide runs
 (measure/fom.py), the S11 band by measure/band.py, and the compression point by measure/p1db.py.
 
 The whole CI run (`signoff run` on every configuration) takes CI_TIME_PLACEHOLDER.
