@@ -1,7 +1,6 @@
 """Tabrix IIP2 on the model: one mismatch sample's imbalance and second-order terms, two tones."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,30 +12,13 @@ import ip2  # noqa: E402
 import model as model_bench  # noqa: E402
 import modelfit  # noqa: E402
 import wrdata  # noqa: E402
-from command_bench import required  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--model", default=str(ROOT / "model" / "tabrix.va"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-
-    folder = Path(required(arguments.dir, "SIGNOFF_DIR (or --dir)"))
-    texts = {}
-    for name in ("header", "netlist"):
-        path = required(getattr(arguments, name), f"SIGNOFF_{name.upper()} (or --{name})")
-        try:
-            texts[name] = Path(path).read_text()
-        except OSError as error:
-            raise InputError(f"{path}: cannot read ({error.strerror})") from None
-    osdi = model_bench.compile_model(Path(arguments.model), folder)
-
-    def run(name):
-        return model_bench.Run(folder / name, texts["header"], texts["netlist"], osdi)
+    model_bench.add_run_arguments(parser)
+    folder, run = model_bench.run_factory(parser.parse_args())
 
     # the header carries this sample's mismatch into both block benches
     parameters, _ = model_bench.calibrate(run("blocks"))

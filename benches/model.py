@@ -116,17 +116,16 @@ def check(run, top_text, records):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def add_run_arguments(parser):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--top", default=str(ROOT / "netlist" / "tabrix.spice"))
     parser.add_argument("--model", default=str(ROOT / "model" / "tabrix.va"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--records", choices=["yes", "no"],
-                        help="also NF, S11 and IIP3 of both views (default: at the tt corner)")
-    arguments = parser.parse_args()
 
+
+def run_factory(arguments):
+    """(folder, run) where run(name) makes a run folder with the header, the cells and the
+    model compiled once for this bench."""
     folder = Path(required(arguments.dir, "SIGNOFF_DIR (or --dir)"))
     texts = {}
     for name in ("header", "netlist"):
@@ -136,13 +135,26 @@ def main():
         except OSError as error:
             raise InputError(f"{path}: cannot read ({error.strerror})") from None
     osdi = compile_model(Path(arguments.model), folder)
+
+    def run(name):
+        return Run(folder / name, texts["header"], texts["netlist"], osdi)
+
+    return folder, run
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    add_run_arguments(parser)
+    parser.add_argument("--top", default=str(ROOT / "netlist" / "tabrix.spice"))
+    parser.add_argument("--records", choices=["yes", "no"],
+                        help="also NF, S11 and IIP3 of both views (default: at the tt corner)")
+    arguments = parser.parse_args()
+
+    folder, run = run_factory(arguments)
     if arguments.records is None:
         records = os.environ.get("SIGNOFF_CORNER") == "tt"
     else:
         records = arguments.records == "yes"
-
-    def run(name):
-        return Run(folder / name, texts["header"], texts["netlist"], osdi)
 
     parameters, residual = calibrate(run("blocks"))
     card = modelfit.model_card(CARD, parameters)

@@ -128,8 +128,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
    * - R15
      - mu's least value is the sweep's 20 GHz edge, where the lumped coils stop holding.
      - mu is shown against frequency at every corner.
-     - `make plots`: doc/plots/mu_corners.png from the stab runs at every corner (schematic).
-     - mu falls steadily above the band in DM and CM at every corner. Least values at 20 GHz: 1.35
+     - `make plots`: doc/plots/mu_corners.png from the stab runs at every corner (extracted core).
+     - mu falls steadily above the band in DM and CM at every corner. Least values at 20 GHz: 1.36
        (ss_hot_rh) to 1.58 (ff_cold); in the band mu stays above 3.
    * - R16
      - CM-to-DM samples only device mismatch, while the coils, bondwires and pads are identical lumps.
@@ -190,7 +190,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        0.12 and 0.08 against the hand-computed IIP2, and an odd-only model; tests/test_ip2.py.
        iip2 bench, 300 mismatch samples at tt in the CI run.
      - The hand figure is met within 0.2 dB (14.18 against 14.36 dBm); the odd-only model fails as
-       it must. IIP2_RESULT
+       it must. CI run: the least IIP2 of the 300 samples is +33.7 dBm (stretch
+       row, at least +30 dBm). In 11 samples the halves cancel and the figure is the floor's bound,
+       above +60 dBm.
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to

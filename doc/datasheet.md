@@ -116,7 +116,40 @@ Inner nodes, from the same runs:
 
 ## Results at the corners
 
-RESULTS_TABLE_PLACEHOLDER
+Every figure below is from the CI run, `signoff run signoff/tabrix.toml` (and signoff/core.toml for
+core NF) on a clean clone of this commit. The core is the extracted layout (capacitance only), the
+buffer and pads are schematics and the coils and bondwires lumped models. signoff's table labels these
+rows "met on the schematic", because the configuration is of kind models, while the cells it
+simulates (cells.spice in each run folder) hold Magic's extracted core. Where a row also runs at 0.3x
+and 1.0x of the coils' dc resistance, the cell holds the worse of the two.
+
+| Row | Limit | tt | ss_hot | ss_hot_rh | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Gain, port to output, least over 1.0-2.5 GHz (dB) | >= 11 | 17.78 | 16.45 | 18.38 | 19.48 | 17.23 |
+| Noise figure, most over 1.0-2.5 GHz (dB) | <= 4.0 | 2.68 | 3.48 | 3.24 | 2.04 | 2.05 |
+| S11, most over 1.0-2.5 GHz (dB) | <= -8 | -9.27 | -9.59 | -9.55 | -8.68 | -9.19 |
+| mu, 10 MHz-20 GHz, DM and CM | >= 1 | 1.45 | 1.40 | 1.36 | 1.45 | 1.58 |
+| Function: 2.0 GHz gain in transient from a supply ramp (dB) | >= 11 | 18.89 | 17.56 | 19.02 | 20.45 | 18.62 |
+| Headroom: least V_DS - V_DSsat under the IIP3 tones (V) | >= 0.1 | 0.30 | 0.19 | 0.13 | 0.22 | 0.39 |
+| Bias hold: M1 current change from 1.0x to 0.3x dc resistance (%) | within +-10 | 6.06 | 5.93 | 5.90 | 5.57 | 7.82 |
+| Bias loop phase margin (deg) | >= 45 | 92.5 | 94.0 | 93.2 | 91.8 | 92.2 |
+| Bias loop gain margin (dB) | >= 10 | 31.9 | 31.7 | 33.7 | 32.5 | 30.2 |
+| Start-up: M1 current settled to 1 % (ns) | <= 800 | 547 | 509 | 662 | 655 | 444 |
+| Start-up: supply current settled to 1 % (ns) | <= 800 | 560 | 514 | 682 | 674 | 452 |
+| Core NF, drawn core alone (signoff/core.toml, dB) | <= 4.0 | 2.68 | 3.48 | 3.24 | 2.04 | 2.05 |
+| Model against transistors, gain error at 2 GHz (dB) | <= 1 | 0.04 | 0.04 | 0.05 | 0.05 | 0.02 |
+
+Rows held at tt alone:
+
+| Row | Limit | tt | Source |
+|---|---|---|---|
+| CM to DM at 2.4 GHz, worst of 300 mismatch samples | <= -30 dB | -39.73 dB | extracted |
+| IIP3, 2.40 and 2.44 GHz at -30 dBm a tone | >= -10 dBm | +0.56 dBm | extracted (-0.11 dBm on the schematic) |
+| Power, settled transient, ibias included | <= 20 mW | 16.65 mW | extracted |
+| Noise figure (stretch) | <= 3.0 dB | 2.68 dB | extracted |
+| IIP2 (stretch), worst of 300 mismatch samples | >= +30 dBm | +33.7 dBm | model, calibrated on the extracted core |
+
+The schematic figures of every row are in the README beside these.
 
 ## Further figures at tt
 
@@ -177,6 +210,79 @@ pair (Table I), without its 4 mA measurement buffer. Counted the same way, Tabri
 (2 x 2.88 mA at 1.8 V) and its FoM over 1.0-2.5 GHz becomes 1.44. Over the 3-dB band the noise
 figure at the low edge (5.35 dB at 0.38 GHz) pulls the FoM down, since the input is matched only
 from 0.58 GHz.
+
+## Behavioural model
+
+model/tabrix.va is a Verilog-A model of the whole amplifier for system simulation, compiled by
+OpenVAF (`make model` writes build/model/tabrix.osdi). Its module tabrix_model has the terminals
+rfp, rfn, outp, outn and vss. It models the signal about the operating point only, so there is no
+supply, bias or dc level in it, and its outputs sit at 0 V. Each half is written as the circuit
+reads:
+
+- the bondwire (L_b with its Q) and the pad (G_pad, C_pad) at the source node s,
+- the coupled windings, primary from s to vss and secondary from the drain node d to the load node
+  x, each with its loss and its winding capacitance. The drain current through the secondary puts
+  s M i_d on the source, so the source sees g_m(1+A)(1-n k) + sC + 1/(sL_P) as in eq. (4), and the
+  leakage L_S(1-k^2) series-peaks x as in eq. (6),
+- the input pair as i_d = g_m u + a2 u^2 + a3 u^3 + g_ds v_ds, with u = A v_s(other side) - v_s,
+  since each gate follows the other side's source through C_G,
+- the core's remaining port capacitances and transcapacitances, own side and other side,
+- R_L and C_x at x,
+- the follower as a Norton source, b1 v_x + b2 v_x^2 + b3 v_x^3 into its own output admittance,
+  with its input admittance at x,
+- white noise currents for the channel, the load and the follower, and the thermal noise of every
+  loss resistor.
+
+Half-to-half imbalance enters as dgm, drl and dgb (side p gets 1 + d/2, side n 1 - d/2), and the
+second- and third-order terms are given per side. The passives take their design values (19 nH and
+14 nH, k 0.65, Q 8, 1 nH bondwire). Everything else comes from block benches of the transistor
+cells at the same corner, inside the model command bench (benches/model.py):
+
+- benches/model_blocks.sp holds each port pair of the core (sources, drains, loads) in
+  differential and in common mode behind 1 uF, with the coils and pads in place for the bias, and
+  reads the port currents at 2 GHz. The same deck drives the buffer at its input and at its output,
+  and gives the short-circuit noise of each port pair and the buffer's output noise.
+- benches/model_half.sp puts two tones (2.4 and 2.6 GHz, 7.07 mV each) on the sources with the
+  drains held, and two tones of 70 mV on the buffer's inputs, and reads a2, a3, b2 and b3 from the
+  IM2 and IM3 bins over the last 10 ns of a 45 ns run. The followers' gates settle through R_B in
+  about 10 ns, and a 7.5 ns run read b3 30 % low.
+
+The whole amplifier's gain is never used for the fit. The bench then runs the same check deck
+(benches/model_ac.sp, model_ip3.sp) on the model and on the transistors. The parameters at each
+corner are in model/cards/ (generated by `make model-cards`). To use them, load the model with
+`pre_osdi tabrix.osdi`, include a card and write `ndut rfp rfn outp outn 0 tabrix_tt`.
+
+| Model against transistors, extracted core | tt | ss_hot | ss_hot_rh | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gain at 2 GHz, model / transistors (dB) | 18.92 / 18.88 | 17.59 / 17.55 | 19.07 / 19.01 | 20.49 / 20.44 | 18.63 / 18.61 |
+| Gain error (row model, at most 1 dB) | 0.04 dB | 0.04 dB | 0.05 dB | 0.05 dB | 0.02 dB |
+
+At tt the bench also reads the other figures on both:
+
+| Figure at tt | Model | Transistors |
+|---|---|---|
+| Port gain, least over 1.0-2.5 GHz | 17.93 dB | 17.79 dB |
+| S11, most | -9.22 dB | -9.27 dB |
+| NF, most | 2.52 dB | 2.68 dB |
+| IIP3, 2.40 and 2.44 GHz at -30 dBm | +0.34 dBm | +0.56 dBm |
+
+The noise sources are white and sized at 2 GHz, so the model's NF reads 0.16 dB low at the band
+edge. Before the follower carried its own terms the model's IIP3 read +6.9 dBm. On the transistors the
+IM3 at x alone gives +4.6 dBm (a copy of the check deck that also saves x, run at tt), so the buffer
+sets most of the amplifier's IM3.
+
+**IIP2.** The iip2 bench (benches/iip2.py) runs the block benches once for each of 300 mismatch
+samples at tt, so each sample's dgm, drl, dgb, a2 and b2 come from its own transistors. It then runs
+the model with the two IIP3 tones and reads the f2 - f1 product of the differential output
+(measure/ip2.py). The least IIP2 of the 300 is +33.7 dBm, against the specification's +30 dBm
+(stretch). Each output alone must show an IM2 bin 20 dB over the run's floor, so a model without
+second-order terms gives no figure. In 11 samples the halves cancel and the differential IM2 bin
+sits at the floor, about 117 dB under the tones, so the figure is the bound that the floor sets
+(above +60 dBm) and im2_below_floor reads 1.
+
+Figures in this section come from `signoff sim signoff/tabrix.toml model --corner
+tt,ss_hot,ss_hot_rh,ss_cold,ff_cold` and `signoff sim signoff/tabrix.toml iip2 --corner tt
+--samples 300`, on the extracted core.
 
 ## What changed from CG LNA-1, and why
 
@@ -304,4 +410,6 @@ build/records/NAME` (tabrix, lossless_dc, nopads, papercoils), because every run
 empties that bench's folder. The FoM and the 3-dB band are printed by the wide runs
 (measure/fom.py), the S11 band by measure/band.py, and the compression point by measure/p1db.py.
 
-The whole CI run (`signoff run` on every configuration) takes CI_TIME_PLACEHOLDER.
+The whole of CI (`.ci/run`: the builds from source, 220 pytest tests, the example, `signoff run` on
+both configurations with the three planted faults) took 13 min 9 s on a clean clone with an empty
+HOME on an 8-core machine. The iip2 bench's 300 mismatch samples take most of it.

@@ -143,3 +143,26 @@ settles through the replica diode and RVB into CVB and both C_G, about 9 pF. RVB
 phase stayed above -178 degrees up to 20 GHz, and the loop bench stopped with an error for want of a
 gain margin. measure/loopgain.py now reads the gain margin where the phase lags most and says so in a
 note (51.6 dB there on the schematic).
+
+## Model
+
+**The input shorted by a branch shared with a contribution.** The first model drew the primary's
+feedback as a current n k i_S into the node between the loss and L_P, on the same node pair as the
+inductor's voltage branch. OpenVAF took both as one branch, and the input read 2.5e-5 ohm. The
+windings are now written as coupled inductors (L ddt(I) + M ddt(I) of the other winding) on branches
+that carry no other contribution. The known-answer deck then read 22.49 dB and 100.1 ohm, as by hand.
+
+**IIP3 from the core alone.** With second- and third-order terms in the input pair only, the model
+read +6.9 dBm against +0.56 dBm on the transistors at tt. A copy of the check deck that also saves x
+gave +4.6 dBm at x, so the followers set most of the IM3. The follower got its own terms from a
+two-tone block bench, and the model now reads +0.34 dBm.
+
+**An unsettled follower.** A 7.5 ns two-tone run read b3 30 % low and b2 4 % apart between two
+identical halves, which alone would have set the nominal IIP2 near +39 dBm. The followers' gates
+shift their dc through R_B with a time constant near 10 ns. The run is now 45 ns at a 4 ps step,
+read over the last 10 ns, where b2 matches between halves within 0.1 %.
+
+**Halves that cancel.** The first IIP2 script failed whenever the differential IM2 bin sat near the
+floor, so 11 of 300 mismatch samples gave no figure, although each came from halves that cancel
+rather than from a model without a2. The script now asks for the IM2 at each output alone, where an
+odd-only model shows none, and gives the floor's bound where the halves cancel.
