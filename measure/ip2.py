@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import wrdata
-from ip3 import integer_hz
+from ip3 import add_tone_arguments, integer_hz
 from wrdata import InputError
 
 
@@ -90,11 +90,7 @@ def measure(path, f1, f2, pin_dbm, periods, floor_margin_db):
 
 def main():
     parser = argparse.ArgumentParser(description="Two-tone IIP2 (f2 - f1) from a transient record.")
-    parser.add_argument("file")
-    parser.add_argument("--f1", type=float, required=True)
-    parser.add_argument("--f2", type=float, required=True)
-    parser.add_argument("--pin-dbm", type=float, required=True, help="input power per tone")
-    parser.add_argument("--periods", type=int, default=1, help="beat periods in the window")
+    add_tone_arguments(parser)
     parser.add_argument("--floor-margin-db", type=float, default=20.0)
     arguments = parser.parse_args()
     figures = measure(arguments.file, arguments.f1, arguments.f2, arguments.pin_dbm,

@@ -72,13 +72,17 @@ def measure(path, f1, f2, pin_dbm, periods):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Two-tone IIP3 from a transient record.")
+def add_tone_arguments(parser):
     parser.add_argument("file")
     parser.add_argument("--f1", type=float, required=True)
     parser.add_argument("--f2", type=float, required=True)
     parser.add_argument("--pin-dbm", type=float, required=True, help="input power per tone")
     parser.add_argument("--periods", type=int, default=1, help="beat periods in the window")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 from a transient record.")
+    add_tone_arguments(parser)
     arguments = parser.parse_args()
     figures = measure(arguments.file, arguments.f1, arguments.f2, arguments.pin_dbm,
                       arguments.periods)
