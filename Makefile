@@ -1,6 +1,7 @@
 # Tabrix: build the views from source, run the benches, run the sign-off
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := core buffer esd_pad
 BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
