@@ -411,5 +411,5 @@ empties that bench's folder. The FoM and the 3-dB band are printed by the wide r
 (measure/fom.py), the S11 band by measure/band.py, and the compression point by measure/p1db.py.
 
 The whole of CI (`.ci/run`: the builds from source, 220 pytest tests, the example, `signoff run` on
-both configurations with the three planted faults) took 13 min 9 s on a clean clone with an empty
-HOME on an 8-core machine. The iip2 bench's 300 mismatch samples take most of it.
+both configurations with the three planted faults) took 13 min 25 s on a clean clone with an empty
+HOME on an 8-core machine (13 min 9 s on an earlier run with the same benches). The iip2 bench's 300 mismatch samples take most of it.
