@@ -25,10 +25,9 @@ def main():
     card = modelfit.model_card(model_bench.CARD, parameters)
     (folder / "model_card.spice").write_text(card)
 
-    two_tone = run("model")
-    two_tone.write("tabrix.spice", model_bench.MODEL_TOP.format(card=model_bench.CARD) + card)
-    two_tone.deck("model_ip3.sp")
-    figures = ip2.measure(two_tone.folder / "check_ip3.txt", 2.40e9, 2.44e9, -30.0, 2, 20.0)
+    model = run("model")
+    model.write("tabrix.spice", model_bench.MODEL_TOP.format(card=model_bench.CARD) + card)
+    figures = ip2.measure(model.two_tone(), 2.40e9, 2.44e9, -30.0, 2, 20.0)
 
     for name, value in figures.items():
         wrdata.figure(name, value)

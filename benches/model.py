@@ -19,6 +19,7 @@ from command_bench import measures, required, run_ngspice, top_values  # noqa: E
 from wrdata import InputError  # noqa: E402
 
 BENCHES = ROOT / "benches"
+TOP_INCLUDES = ".include header.spice\n.include cells.spice\n.include tabrix.spice\n"
 CARD = "tabrix_card"
 CHECK_FIGURES = ["gain_2g_db", "gain_min_db", "s11_max_db"]
 
@@ -77,11 +78,23 @@ class Run:
     def write(self, name, text):
         (self.folder / name).write_text(text)
 
-    def deck(self, name):
-        shutil.copyfile(BENCHES / name, self.folder / name)
+    def deck(self, name, text=None):
+        (self.folder / name).write_text((BENCHES / name).read_text() if text is None else text)
         log = Path(name).stem + ".log"
         run_ngspice(self.folder, name, log)
         return self.folder / log
+
+    def two_tone(self):
+        """benches/ip3.sp on this folder's tabrix.spice (model or transistors); writes ip3.txt."""
+        text = (BENCHES / "ip3.sp").read_text()
+        edits = ((".include ../netlist/tabrix.spice\n", TOP_INCLUDES),
+                 (".control\n", ".control\npre_osdi tabrix.osdi\n"))
+        for old, new in edits:
+            if text.count(old) != 1:
+                raise InputError(f"benches/ip3.sp: expected one '{old.strip()}' line")
+            text = text.replace(old, new)
+        self.deck("ip3.sp", text)
+        return self.folder / "ip3.txt"
 
 
 def calibrate(run):
@@ -111,8 +124,7 @@ def check(run, top_text, records):
     noise_db = nf.noise_figure_db(columns["ndut"], columns["hp2"], columns["hn2"], 50.0, 290.0)
     figures["nf_max_db"] = float(max(noise_db))
     if records:
-        run.deck("model_ip3.sp")
-        figures["iip3_dbm"] = ip3.measure(run.folder / "check_ip3.txt", 2.40e9, 2.44e9, -30.0, 2)["iip3_dbm"]
+        figures["iip3_dbm"] = ip3.measure(run.two_tone(), 2.40e9, 2.44e9, -30.0, 2)["iip3_dbm"]
     return figures
 
 

@@ -45,7 +45,11 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - M1 at 0.18 um; G_in includes g_ds.
      - ac prints Re(Z_in) at 1.6 GHz (rin_1g6_ohm) at every corner.
      - Schematic: tt 92.3, ss_hot 99.0, ss_hot_rh 91.3, ss_cold 80.9, ff_cold 90.1 ohm. Extracted: 83.9,
-       91.2, 83.6, 74.6 and 82.4 ohm (target 100 ohm).
+       91.2, 83.6, 74.6 and 82.4 ohm (target 100 ohm). The model carries g_ds from the drain port
+       (1.21 mS a side at tt, benches/model.py). The datasheet's record with M1 at 0.15 um (wide with
+       the generated core_short, schematic, tt, ss_hot, ss_cold) reads S11 0.3 dB and NF 0.05-0.15 dB
+       better, for up to 0.55 dB less gain, so at the present sizes the feared loss of match does not
+       appear; M1 stays at 0.18 um, which was carried through layout, mismatch and stability.
    * - R4
      - Corners paired poly resistance the wrong way: ss, hot, res low has 2.4 dB less gain than the
        corner that was run.
@@ -158,7 +162,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        $SIGNOFF_NETLIST; op-point probes moved to records/gainx.sp.
      - Every bench on the extracted core in the CI run.
      - Every bench ran on the extracted core at every corner (sim) and in the CI run. records/gainx.sp
-       runs with --schematic only.
+       runs with --schematic only. The model bench calibrates from port currents and nets of the
+       block benches only (benches/model_blocks.sp, model_half.sp), so it runs on the extracted core.
    * - R20
      - LVS fails on the core's ideal elements, so the layout fault could not be caught.
      - core.sch holds kit devices only: the wire-load capacitors and RGPA/RGPB are gone.
