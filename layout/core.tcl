@@ -118,11 +118,11 @@ proc tap {type x1 y1 x2 y2 {metal 0}} {
     }
 }
 
-proc tap_ring {type x1 y1 x2 y2} {
-    tap $type $x1 $y1 $x2 [expr {$y1 + 0.45}]
-    tap $type $x1 [expr {$y2 - 0.45}] $x2 $y2
-    tap $type $x1 $y1 [expr {$x1 + 0.45}] $y2
-    tap $type [expr {$x2 - 0.45}] $y1 $x2 $y2
+proc tap_ring {type x1 y1 x2 y2 {metal 0}} {
+    tap $type $x1 $y1 $x2 [expr {$y1 + 0.45}] $metal
+    tap $type $x1 [expr {$y2 - 0.45}] $x2 $y2 $metal
+    tap $type $x1 $y1 [expr {$x1 + 0.45}] $y2 $metal
+    tap $type [expr {$x2 - 0.45}] $y1 $x2 $y2 $metal
 }
 
 # MIM capacitor: capm of w x l with its lower left corner at (x, y); the m3
@@ -152,80 +152,187 @@ proc res {name x y w l} {
     set pin($name,T) [list [expr {$x + 0.04}] [expr {$y2 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 + 0.56}]]
 }
 
+# Input pair group: nf fingers of 1.75 um between two dummies, whose gates
+# and outer columns sit on the source. Sources leave on side `sside` (-1
+# below, 1 above) and drains on the other, each column through a via at its
+# own end onto m2, so no m1 crosses a gate strap. Each strap carries an m1
+# bus contacted at every finger; frames join the buses at both ends.
+proc pair {name x0 y0 nf sside} {
+    global sd pin
+    set l 0.18
+    set w 1.75
+    set pitch [expr {$l + $sd}]
+    set ya $y0
+    set yb [expr {$y0 + $w}]
+    set x1 [expr {$x0 + ($nf + 2) * $pitch + $sd}]
+    rect ndiff $x0 $ya $x1 $yb
+
+    # fingers; the first and last are the dummies
+    for {set i 1} {$i <= $nf} {incr i} {
+        set gx [expr {$x0 + $sd + $i * $pitch}]
+        rect poly $gx [expr {$ya - 0.49}] [expr {$gx + $l}] [expr {$yb + 0.49}]
+    }
+    foreach gx [list [expr {$x0 + $sd}] [expr {$x1 - $sd - $l}]] {
+        set cx [expr {$gx + $l / 2.0}]
+        if {$sside < 0} {
+            set p1 [expr {$ya - 1.06}]
+            rect poly $gx $p1 [expr {$gx + $l}] [expr {$yb + 0.13}]
+        } else {
+            set p1 [expr {$yb + 0.73}]
+            rect poly $gx [expr {$ya - 0.13}] [expr {$gx + $l}] [expr {$p1 + 0.33}]
+        }
+        set p2 [expr {$p1 + 0.33}]
+        set pm [expr {$p1 + 0.165}]
+        rect poly [expr {$cx - 0.135}] $p1 [expr {$cx + 0.135}] $p2
+        rect pc [expr {$cx - 0.085}] [expr {$pm - 0.085}] [expr {$cx + 0.085}] [expr {$pm + 0.085}]
+        rect li [expr {$cx - 0.135}] $p1 [expr {$cx + 0.135}] $p2
+        rect mcon [expr {$cx - 0.085}] [expr {$pm - 0.085}] [expr {$cx + 0.085}] [expr {$pm + 0.085}]
+        rect m1 [expr {$cx - 0.15}] [expr {$p1 - 0.03}] [expr {$cx + 0.15}] [expr {$p2 + 0.03}]
+        rect via [expr {$cx - 0.13}] [expr {$pm - 0.13}] [expr {$cx + 0.13}] [expr {$pm + 0.13}]
+        rect m2 [expr {$cx - 0.13}] [expr {$pm - 0.16}] [expr {$cx + 0.13}] [expr {$pm + 0.16}]
+    }
+
+    # gate straps and buses
+    set gl [expr {$x0 + $sd + $pitch}]
+    set gr [expr {$x1 - $sd - $pitch}]
+    set fl [expr {$x0 - 0.85}]
+    set fr [expr {$x1 + 0.85}]
+    foreach {ys1 ys2} [list [expr {$ya - 0.49}] [expr {$ya - 0.16}] [expr {$yb + 0.16}] [expr {$yb + 0.49}]] {
+        rect poly $gl $ys1 $gr $ys2
+        rect pc [expr {$gl + 0.05}] [expr {$ys1 + 0.08}] [expr {$gr - 0.05}] [expr {$ys2 - 0.08}]
+        rect li $gl $ys1 $gr $ys2
+        rect mcon [expr {$gl + 0.05}] [expr {$ys1 + 0.08}] [expr {$gr - 0.05}] [expr {$ys2 - 0.08}]
+        rect m1 $fl $ys1 $fr $ys2
+    }
+    set pin($name,GL) [list $fl [expr {$ya - 0.49}] [expr {$fl + 0.5}] [expr {$yb + 0.49}]]
+    set pin($name,GR) [list [expr {$fr - 0.5}] [expr {$ya - 0.49}] $fr [expr {$yb + 0.49}]]
+    rect m1 {*}$pin($name,GL)
+    rect m1 {*}$pin($name,GR)
+
+    # contact columns: sources on the odd columns and the two outer ones
+    set drains {}
+    for {set c 0} {$c <= $nf + 2} {incr c} {
+        set cx [expr {$x0 + $c * $pitch + 0.06}]
+        rect ndc $cx [expr {$ya + 0.1}] [expr {$cx + 0.17}] [expr {$yb - 0.1}]
+        rect li $cx [expr {$ya + 0.02}] [expr {$cx + 0.17}] [expr {$yb - 0.02}]
+        rect mcon $cx [expr {$ya + 0.1}] [expr {$cx + 0.17}] [expr {$yb - 0.1}]
+        set mx1 [expr {$cx - 0.045}]
+        set mx2 [expr {$cx + 0.215}]
+        rect m1 $mx1 [expr {$ya + 0.04}] $mx2 [expr {$yb - 0.04}]
+        set source [expr {$c == 0 || $c == $nf + 2 || $c % 2}]
+        set side [expr {$source ? $sside : -$sside}]
+        set vy [expr {$side < 0 ? $ya + 0.07 : $yb - 0.33}]
+        rect via $mx1 $vy $mx2 [expr {$vy + 0.26}]
+        rect m2 $mx1 [expr {$vy - 0.03}] $mx2 [expr {$vy + 0.29}]
+        if {!$source} {lappend drains [list $mx1 $mx2 $vy]}
+    }
+    set pin($name,drains) $drains
+    set pin($name,x) [list $x0 $x1]
+}
+
+# inner nets are labelled too, because benches and the wiring check find them by name
+proc label_net {name layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    label $name c $layer
+}
+
 # ---------------------------------------------------------------------------
 # Input pair: a cross-coupled quad of 30-finger groups, B A over A B. Drains
-# meet in the channel between the rows, sources leave above and below.
+# meet in m2 in the channel between the rows. The lower groups send their
+# sources across on m3 tracks below the quad and their gates straight out on
+# m4; the upper groups send their sources straight out on m3 and their gates
+# across on m4 tracks above the quad.
 
 set wf 1.75
-set group [expr {30 * 0.47 + $sd}]
-set gap 1.5
-set top 4.95
+set nf 30
+set group [expr {($nf + 2) * 0.47 + $sd}]
+set gap 1.9
+set low -0.65
+set top 3.85
 
-mos M1A_low n [expr {-$gap - $group}] 0 $wf 0.18 30 down left 1.8 0.6
-mos M1B_low n $gap 0 $wf 0.18 30 down right 1.8 0.6
-mos M1B_high n [expr {-$gap - $group}] $top $wf 0.18 30 up right 0.6 0.6
-mos M1A_high n $gap $top $wf 0.18 30 up left 0.6 0.6
+pair M1A_low [expr {-$gap - $group}] $low $nf -1
+pair M1B_low $gap $low $nf -1
+pair M1B_high [expr {-$gap - $group}] $top $nf 1
+pair M1A_high $gap $top $nf 1
 
-# drains: dp joins lower left to upper right in m1, dn crosses over in m2
-rect m1 -1.6 2.45 0.3 3.05
-rect m1 -0.3 3.65 1.6 4.25
-rect m1 -0.3 2.45 0.3 4.25
-stack -2.1 3.65 -1.6 4.25 1 2
-stack 1.6 2.45 2.1 3.05 1 2
-rect m2 -2.1 3.65 2.1 4.25
-rect m2 1.6 2.45 2.1 4.25
-label_port dp m1 -0.3 3.1 0.3 3.6
-label_port dn m2 -1.0 3.7 1.0 4.2
-
-# sources below: sp and sn tracks in m2 over both bars, out to the m3 risers
-rect m2 -15.86 -1.35 19.6 -0.75
-rect m2 -19.6 -2.45 15.86 -1.85
-for {set x -15.5} {$x < -2} {set x [expr {$x + 1.0}]} {
-    stack $x -1.35 [expr {$x + 0.5}] -0.75 1 2
-    stack [expr {-$x - 0.5}] -2.45 [expr {-$x}] -1.85 1 2
-}
-stack 18.6 -1.35 19.6 -0.75 2 3
-stack -19.6 -2.45 -18.6 -1.85 2 3
-
-# sources above: each bar strapped in m2 to the riser on its own side
-rect m2 1.53 7.4 19.6 8.0
-rect m2 -19.6 7.4 -1.53 8.0
-for {set x 2.0} {$x < 15.5} {set x [expr {$x + 1.0}]} {
-    stack $x 7.4 [expr {$x + 0.5}] 8.0 1 2
-    stack [expr {-$x - 0.5}] 7.4 [expr {-$x}] 8.0 1 2
-}
-stack 18.6 7.4 19.6 8.0 2 3
-stack -19.6 7.4 -18.6 8.0 2 3
-rect m3 18.6 -2.45 19.6 8.0
-rect m3 -19.6 -2.45 -18.6 8.0
-rect m3 18.6 2.0 21.2 5.0
-rect m3 -21.2 2.0 -18.6 5.0
-
-# gates: the lower groups go out to an m4 stack beside the quad and on to
-# their own capacitor; the upper groups are joined on the inner side and cross
-# over on m4 above the quad, so that no gate wire runs over a drain
-foreach {name side} {M1A_low -1 M1B_low 1} {
-    lassign $pin($name,G) x1 y1 x2 y2
-    set ym [expr {($y1 + $y2) / 2.0}]
-    if {$side > 0} {
-        rect m1 $x1 $y1 17.9 $y2
-        stack 17.3 [expr {$ym - 0.3}] 17.9 [expr {$ym + 0.3}] 1 4
-        rect m4 17.3 [expr {$ym - 0.3}] 21.6 [expr {$ym + 0.3}]
-    } else {
-        rect m1 -17.9 $y1 $x2 $y2
-        stack -17.9 [expr {$ym - 0.3}] -17.3 [expr {$ym + 0.3}] 1 4
-        rect m4 -21.6 [expr {$ym - 0.3}] -17.3 [expr {$ym + 0.3}]
+# drain columns cross their inner bus on m2 to a bar in the channel
+set bar(low) [list 1.8 2.25]
+set bar(high) [list 2.7 3.15]
+foreach {name row} {M1A_low low M1B_low low M1B_high high M1A_high high} {
+    lassign $bar($row) b1 b2
+    foreach drain $pin($name,drains) {
+        lassign $drain x1 x2 vy
+        if {$row eq "low"} {
+            rect m2 $x1 $vy $x2 $b2
+        } else {
+            rect m2 $x1 $b1 $x2 [expr {$vy + 0.29}]
+        }
     }
 }
+set xl [expr {-$gap - $group}]
+set xr [expr {$gap + $group}]
 
-lassign $pin(M1A_high,G) x1 y1 x2 y2
-rect m1 $x1 $y1 $x2 9.4
-stack 0.95 8.8 1.45 9.4 1 4
-rect m4 -21.6 8.8 1.45 9.4
-lassign $pin(M1B_high,G) x1 y1 x2 y2
-rect m1 $x1 $y1 $x2 10.4
-stack -1.45 9.8 -0.95 10.4 1 4
-rect m4 -1.45 9.8 21.6 10.4
+# dp joins lower left to upper right in m2 at the axis, dn crosses over in m3
+rect m2 $xl 1.8 0.3 2.25
+rect m2 -0.3 2.7 $xr 3.15
+rect m2 -0.3 1.8 0.3 3.15
+rect m2 0.8 1.8 $xr 2.25
+rect m2 $xl 2.7 -0.8 3.15
+stack 0.8 1.8 1.4 2.25 2 3
+stack -1.4 2.7 -0.8 3.15 2 3
+rect m3 0.8 1.8 1.4 3.15
+rect m3 -1.4 2.7 1.4 3.15
+label_port dp m2 -0.3 2.3 0.3 2.65
+label_port dn m3 -0.5 2.75 0.5 3.1
+
+# sources: an m2 bar over each outer bus, an m3 strap over it with vias all
+# along; the lower straps cross below the quad to the riser on the far side
+set lb [expr {$low + 0.36}]
+set ub [expr {$top + 1.39}]
+rect m2 [expr {$xl + 0.015}] -5.1 [expr {-$gap - 0.015}] $lb
+rect m2 [expr {$gap + 0.015}] -8.5 [expr {$xr - 0.015}] $lb
+rect m2 [expr {$xl + 0.015}] $ub [expr {-$gap - 0.015}] 6.75
+rect m2 [expr {$gap + 0.015}] $ub [expr {$xr - 0.015}] 6.75
+rect m3 -17.0 -5.1 21.14 -2.1
+rect m3 -21.14 -8.5 17.0 -5.5
+rect m3 -21.14 $ub [expr {-$gap - 0.015}] 6.75
+rect m3 [expr {$gap + 0.015}] $ub 21.14 6.75
+rect m3 18.5 -5.1 21.14 6.75
+rect m3 -21.14 -8.5 -18.5 6.75
+for {set x -16.6} {$x < -2.6} {set x [expr {$x + 0.8}]} {
+    stack $x -4.9 [expr {$x + 0.5}] -2.3 2 3
+    stack [expr {-$x - 0.5}] -8.3 [expr {-$x}] -5.7 2 3
+    stack $x [expr {$ub + 0.1}] [expr {$x + 0.5}] 6.55 2 3
+    stack [expr {-$x - 0.5}] [expr {$ub + 0.1}] [expr {-$x}] 6.55 2 3
+}
+label_port sp m3 19.0 -2.0 20.6 1.0
+label_port sn m3 -20.6 -2.0 -19.0 1.0
+
+# gates: each frame rises to m4; the lower groups run straight out to their
+# own capacitor, the upper ones on the two m4 tracks above the quad
+# Each stack is as long as its frame allows: a single cut per level is 11 ohm.
+foreach {name side} {M1A_low -1 M1B_low 1} {
+    foreach end {GL GR} {
+        lassign $pin($name,$end) x1 y1 x2 y2
+        stack $x1 -1.0 $x2 1.45 1 4
+    }
+    if {$side < 0} {
+        rect m4 -21.6 -5.0 [lindex $pin($name,GR) 2] -0.3
+    } else {
+        rect m4 [lindex $pin($name,GL) 0] -5.0 21.6 -0.3
+    }
+}
+foreach {name y1 y2} {M1A_high 7.1 8.6 M1B_high 9.0 10.3} {
+    foreach end {GL GR} {
+        lassign $pin($name,$end) x1 b1 x2 b2
+        rect m1 $x1 $b2 $x2 $y2
+        stack $x1 $y1 $x2 $y2 1 4
+    }
+}
+rect m4 -21.6 7.1 [lindex $pin(M1A_high,GR) 2] 8.6
+rect m4 [lindex $pin(M1B_high,GL) 0] 9.0 21.6 10.3
+label_net ga m4 -21.0 -0.9 -20.0 -0.4
+label_net gb m4 20.0 -0.9 21.0 -0.4
 
 # replica finger in the middle of the upper row, drain tied to its gate in li
 mos MR n -0.38 $top $wf 0.18 1 up left 0 0
@@ -235,14 +342,12 @@ rect m1 0.12 [expr {$top + 1.6}] 0.35 8.0
 stack -0.5 7.6 -0.12 7.98 1 2
 stack 0.12 7.6 0.5 7.98 1 2
 
-# guard ring
-tap_ring p -17.15 -3.35 17.15 11.05
+# guard ring, strapped in m1 all round
+tap_ring p -18.9 -9.4 18.9 11.05 1
 
 # cross-coupling capacitors, bottom plate on the source
 mim -66.14 -19.86 45 45
 mim 21.14 -19.86 45 45
-label_port sp m3 18.6 -2.0 19.6 1.0
-label_port sn m3 -19.6 -2.0 -18.6 1.0
 
 # ---------------------------------------------------------------------------
 # Loads: two 4 um strips each, A B B A between dummies tied to vdd
@@ -337,17 +442,10 @@ foreach net {vbg ibias} {
     label_port $net m2 -37.5 $y1 -36.5 $y2
 }
 
-# inner nets are labelled too, because the loop bench finds eo and rs by name
-proc label_net {name layer x1 y1 x2 y2} {
-    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
-    label $name c $layer
-}
 foreach net {pg vbr et ed eo rs sense vb} {
     lassign $track($net) y1 y2
     label_net $net m2 -37.5 $y1 -36.5 $y2
 }
-label_net ga m4 -21.0 0.575 -20.0 1.175
-label_net gb m4 20.0 0.575 21.0 1.175
 
 # An m1 riser from y to the track of net, with its via
 proc drop {net x1 x2 y} {
