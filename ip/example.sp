@@ -1,7 +1,7 @@
 * Tabrix example: gain from the input port to the outputs at 2 GHz
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include tabrix_ip.spice
-xlna rfp rfn outp outn ibias vdd 0 tabrix
+xlna rfp rfn outp outn ibias vdd 0 tabrix winding=1 rdc=1
 vdd vdd 0 1.8
 ib vdd ibias 50u
 cop outp 0 150f

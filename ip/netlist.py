@@ -8,6 +8,8 @@ from pathlib import Path
 KIT = "sky130_fd_pr__"
 PARAMETER = re.compile(r"\s+[A-Za-z_][\w.]*\s*=")
 TOP = "tabrix"
+PREFIX = "tabrix_"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?"
 
 
 class NetlistError(Exception):
@@ -57,18 +59,24 @@ def leaf(path):
     return lines
 
 
-def cards(lines):
-    """Logical lines without comments, continuations joined."""
-    joined = []
-    for line in lines:
+def spans(lines):
+    """[(first, last, card)]: each logical line with the range of lines it takes, comments dropped
+    and continuations joined."""
+    found = []
+    for number, line in enumerate(lines):
         line = re.split(r";|\s\$\s", line, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
+        if line.startswith("+") and found:
+            first, _, card = found[-1]
+            found[-1] = (first, number, card + " " + line[1:].strip())
         else:
-            joined.append(line)
-    return joined
+            found.append((number, number, line))
+    return found
+
+
+def cards(lines):
+    return [card for _, _, card in spans(lines)]
 
 
 def positional(card):
@@ -114,9 +122,126 @@ def check_instances(lines, defined):
                                f"which has {len(defined[model])} ports")
 
 
+def split_card(card):
+    """(positional words, the name=value tail) of a card."""
+    match = PARAMETER.search(" " + card)
+    cut = match.start() if match else len(card) + 1
+    return (" " + card)[:cut].split(), (" " + card)[cut:]
+
+
+def declared(card):
+    """Parameter names that a .subckt or .param card declares."""
+    return [name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", split_card(card)[1]
+                                                 if keyword(card) == ".subckt" else card[6:])]
+
+
+def global_values(card):
+    """[(name, value)] of a .param card outside every subckt, each value a plain number."""
+    rest = card[len(".param"):]
+    if not re.fullmatch(rf"(\s*[A-Za-z_]\w*\s*=\s*{NUMBER})+\s*", rest, re.IGNORECASE):
+        raise NetlistError(f"'{card}' is not a plain number, so it cannot become a parameter of {TOP}")
+    return [(name.lower(), value) for name, value in
+            re.findall(rf"([A-Za-z_]\w*)\s*=\s*({NUMBER})", rest, re.IGNORECASE)]
+
+
+def rename(lines):
+    """Lines with every subckt but the top renamed tabrix_NAME and every global .param made a
+    parameter of the top, so that none of the netlist's names can meet a testbench's."""
+    found = spans(lines)
+
+    # subckts, what sits in each, and the global parameters
+    owner = []
+    scope = {}
+    values = {}
+    current = None
+    for _, _, card in found:
+        word = keyword(card)
+        if word == ".subckt":
+            words = positional(card)
+            if current is not None:
+                raise NetlistError(f"subckt {words[1]} is defined inside subckt {current}")
+            current = words[1].lower()
+            if current in scope:
+                raise NetlistError(f"subckt {current} is defined twice")
+            scope[current] = set(declared(card))
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"'{card}' closes no subckt")
+        elif word == ".param" and current is None:
+            for name, value in global_values(card):
+                if name in values:
+                    raise NetlistError(f"global parameter {name} is set twice")
+                values[name] = value
+        elif word == ".param":
+            scope[current] |= set(declared(card))
+        elif word.startswith("."):
+            raise NetlistError(f"'{card}' cannot be renamed safely")
+        elif current is None:
+            raise NetlistError(f"'{card}' lies outside every subckt")
+        owner.append(current)
+        if word == ".ends":
+            current = None
+    if current is not None:
+        raise NetlistError(f"subckt {current} has no .ends")
+    if TOP not in scope:
+        raise NetlistError(f"the netlist defines no subckt {TOP}")
+
+    # new names
+    names = {}
+    for name in scope:
+        if name.startswith(KIT):
+            raise NetlistError(f"subckt {name} takes a name of the kit")
+        names[name] = name if name == TOP or name.startswith(PREFIX) else PREFIX + name
+    for name, new in names.items():
+        if new != name and new in scope:
+            raise NetlistError(f"subckt {name} would become {new}, which the netlist defines too")
+
+    # The global values can move into the top only if no other subckt reads them.
+    for name in values:
+        if name in scope[TOP]:
+            raise NetlistError(f"global parameter {name} is also a parameter of subckt {TOP}")
+        for (_, _, card), cell in zip(found, owner):
+            if cell not in (None, TOP) and name not in scope[cell] and \
+                    re.search(rf"(?<!\w){name}(?!\w)", card, re.IGNORECASE):
+                raise NetlistError(f"subckt {cell} reads global parameter {name}, which can only "
+                                   f"become a parameter of {TOP}")
+
+    # rewrite the cards that change
+    replaced = {}
+    for (first, last, card), cell in zip(found, owner):
+        word = keyword(card)
+        words, tail = split_card(card)
+        if word == ".subckt":
+            words[1] = names[words[1].lower()]
+            if words[1] == TOP:
+                tail += "".join(f" {name}={value}" for name, value in values.items())
+        elif word == ".ends" and len(words) > 1:
+            words[1] = names.get(words[1].lower(), words[1])
+        elif word == ".param" and cell is None:
+            replaced[first] = last, [f"* {name}={value} is a parameter of subckt {TOP}"
+                                     for name, value in global_values(card)]
+            continue
+        elif card[0] in "xX" and words[-1].lower() in names:
+            words[-1] = names[words[-1].lower()]
+        else:
+            continue
+        text = " ".join(words) + tail
+        if text != card:
+            replaced[first] = last, [text]
+
+    renamed = []
+    skip = -1
+    for number, line in enumerate(lines):
+        if number in replaced:
+            skip, new = replaced[number]
+            renamed += new
+        elif number > skip:
+            renamed.append(line)
+    return renamed
+
+
 def build(top, cells, schematics, view):
-    lines = [f"* Tabrix IP, {view} core: generated by ip/netlist.py (make ip), do not edit",
-             "* Include it after the SKY130 model library, e.g. .lib .../sky130.lib.spice tt", ""]
+    lines = []
     for path in cells:
         found = leaf(path)
         if not subcircuits(found):
@@ -128,12 +253,21 @@ def build(top, cells, schematics, view):
                                    f"the schematic's ({' '.join(expected)})")
         lines += found + [""]
     lines += inline(top)
-
-    defined = subcircuits(lines)
-    if TOP not in defined:
+    if TOP not in subcircuits(lines):
         raise NetlistError(f"{top} defines no subckt {TOP}")
-    check_instances(lines, defined)
-    return "\n".join(lines) + "\n"
+    check_instances(lines, subcircuits(lines))
+
+    lines = rename(lines)
+    check_instances(lines, subcircuits(lines))
+
+    call = next(card for card in cards(lines)
+                if keyword(card) == ".subckt" and positional(card)[1].lower() == TOP)
+    words, tail = split_card(call)
+    header = [f"* Tabrix IP, {view} core: generated by ip/netlist.py (make ip), do not edit",
+              "* Include it after the SKY130 model library, e.g. .lib .../sky130.lib.spice tt",
+              f"* Call: x1 {' '.join(words[2:])} {TOP}{tail}",
+              f"* Every other subckt here is named {PREFIX}*", ""]
+    return "\n".join(header + lines) + "\n"
 
 
 def main():
