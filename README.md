@@ -114,34 +114,67 @@ yet. At this commit the list is empty.
 |---|---|---|
 | rfp, rfn | in | RF input, package side of the bondwires, DC-blocked 50 ohm per side; sits near vss through L_P |
 | outp, outn | out | buffer outputs, about 0.62 V DC at tt (operating point of benches/op.sp, schematic), for 150 fF per side |
-| ibias | in | 50 uA reference current into the replica |
-| vdd, vss | supply | 1.71-1.89 V |
+| ibias | in | 50 uA reference current into the replica, pin at about 0.93-0.98 V |
+| vdd | supply | 1.71-1.89 V |
+| vss | ground | the testbench's node 0 |
 
 ## Using the IP
 
-`make ip` writes build/ip/tabrix_ip.spice, one netlist of the whole amplifier: the top subckt tabrix
-(ports above), the leaf cells core, buffer and esd_pad, and the lumped models xfmr and bondwire. It
-includes no other file, so a testbench needs only this netlist and the kit's model library. The core
-is the extracted layout (`signoff extract signoff/core.toml`, capacitance only), and `make ip
-VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both.
-ip/netlist.py writes the file. It checks that every leaf's ports are in the schematic's order and
-that every subckt called is in the file or the kit. The file is generated and not committed.
+`make ip` writes build/ip/tabrix_ip.spice, one netlist of the whole amplifier: the top subckt tabrix,
+its leaf cells tabrix_core, tabrix_buffer and tabrix_esd_pad, and the lumped models tabrix_xfmr and
+tabrix_bondwire. It includes no other file and defines no global parameter, so a testbench needs only
+this netlist and the kit's model library. A testbench's own subckts can take any name but tabrix and
+tabrix_*, and its own parameters any name, since the models' internal .param lines are local to
+them. The core is the extracted layout as `signoff extract signoff/core.toml` writes it, and `make ip
+VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both. The
+file is generated and not committed.
 
-The top level brings two global parameters, winding (scale of the coils' winding capacitance) and rdc
-(dc resistance of each winding as a fraction of its 2 GHz loss), both 1. A testbench can change them
-with a .param after the .include. Note that the transformer's winding capacitance returns to node 0,
-not to vss, so vss should be the testbench's ground.
+An instance takes the pins in this order, and both parameters default to 1:
+
+    xlna rfp rfn outp outn ibias vdd vss tabrix winding=1 rdc=1
+
+| Parameter | Default | Description |
+|---|---|---|
+| winding | 1 | scale of the coils' winding capacitance (5 fF/nH to ground, 20 fF between windings) |
+| rdc | 1 | dc resistance of each winding as a fraction of its 2 GHz loss, 0.3 to 1 |
+
+Each instance keeps its own values, and a testbench's own `.param rdc` does not reach them. The
+project's benches include netlist/tabrix.spice instead, where winding and rdc are global parameters
+set by a .param after the include (tests/test_top_rdc.py checks that a bench's rdc reaches the
+coils). ip/netlist.py moves them into the tabrix subckt and prefixes every other subckt name. It
+stops with a message on anything it cannot rename safely (for example a global parameter given as an
+expression or read by a model, a .model card, or an element outside every subckt). It also checks
+that every leaf's ports are in the schematic's order and that every subckt called is in the file or
+the kit.
+
+Three things must hold in the testbench:
+
+- vss is the testbench's ground. The transformer's winding capacitance returns to node 0, not to
+  vss, so with vss anywhere but node 0 the coils load the wrong node.
+- rfp and rfn sit near 0.09 V dc through the bondwires and the primaries (0.086 V at tt, 0.078-0.095 V
+  over the corners, doc/datasheet.md). The source must be floating or dc-blocked.
+- ibias takes its 50 uA into a diode-connected nmos. The pin sits at 0.955 V at tt and 0.933-0.981 V
+  over the corners (doc/datasheet.md), so the reference must hold its current with up to 0.98 V at
+  its output. A reference from vdd has about 0.73 V of headroom at 1.71 V.
+
+The testbench's own .spiceinit must set `ngbehavior=hsa`, as signoff does for every bench of the
+project. Without it, ngspice reads the kit's 30-finger followers differently. We ran the example
+below on the extracted core at tt with an `op` added and the hsa line taken out of its .spiceinit.
+The followers' threshold (`@m.xlna.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[vth]`) fell from 0.544 V
+to 0.501 V, the outputs rose from 0.615 V to 0.626 V and the supply current from 9.14 mA to 9.20 mA,
+while the gain at 2 GHz read 18.83 dB against 18.84 dB. The other figures have not been taken
+without hsa.
 
 ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a floating
 100 ohm differential source (it carries no dc, so the inputs need no blocking capacitors), and 150 fF
-loads. With tabrix_ip.spice beside
-it, it prints the gain from the input port (rfp, rfn) to the outputs at 2 GHz.
+loads. With tabrix_ip.spice beside it, it prints the gain from the input port (rfp, rfn) to the
+outputs at 2 GHz.
 
 ```
 * Tabrix example: gain from the input port to the outputs at 2 GHz
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include tabrix_ip.spice
-xlna rfp rfn outp outn ibias vdd 0 tabrix
+xlna rfp rfn outp outn ibias vdd 0 tabrix winding=1 rdc=1
 vdd vdd 0 1.8
 ib vdd ibias 50u
 cop outp 0 150f
@@ -163,6 +196,14 @@ ngbehavior=hsa and num_threads=1, and fails unless the gain lies within 12-25 dB
 printed gain_db = 18.84 dB with the extracted core and 18.76 dB with `VIEW=schematic`, in about 5 s.
 The ac bench reads 18.88 dB at 2 GHz (gain_2g_db) on the extracted core because its current source
 also has 1 Mohm across it. `make test` runs the example on the extracted core, so CI does too.
+
+The gain in the results tables, and in the example, is the port voltage ratio
+V(outp,outn)/V(rfp,rfn). The gain from the source EMF, 2 V(outp,outn)/V_EMF with the 100 ohm source,
+reads about 1.7 dB lower (17.20 dB against 18.88 dB at 2.0 GHz, extracted core at tt, doc/datasheet.md
+under "Further figures at tt"). The noise figure in the tables counts the source's noise at 290 K
+(benches/noise.sp), while ngspice's own .noise takes a source resistor at the circuit temperature
+(300 K at tt). A testbench that reads NF from .noise therefore gets F - 1 smaller by 290/300, which
+by our estimate is about 0.07 dB at an NF of 2.7 dB.
 
 ## Layout of the repository
 

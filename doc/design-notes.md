@@ -166,3 +166,14 @@ read over the last 10 ns, where b2 matches between halves within 0.1 %.
 floor, so 11 of 300 mismatch samples gave no figure, although each came from halves that cancel
 rather than from a model without a2. The script now asks for the IM2 at each output alone, where an
 odd-only model shows none, and gives the floor's bound where the halves cancel.
+
+## Includable netlist
+
+**Names that a testbench can take.** The first build/ip/tabrix_ip.spice kept the project's subckt
+names (core, buffer, esd_pad, xfmr, bondwire) and the global parameters winding and rdc. A testbench
+with its own `buffer` and `core` kept its own and ngspice only warned of the redefinition. With the
+testbench's cells on other ports (tests/cases/ip_clash.sp) the run then stopped with "incomplete or
+empty netlist". A global `.param rdc` in a testbench changed the coils. ip/netlist.py now prefixes every
+subckt but tabrix with `tabrix_` and makes the global parameters parameters of tabrix. The project's
+top keeps them global, since every bench sets rdc by a .param after the include, and a subckt
+parameter's default would have hidden that value from the coils.
