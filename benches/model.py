@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import ip3  # noqa: E402
 import modelfit  # noqa: E402
 import nf  # noqa: E402
+import viewband  # noqa: E402
 import wrdata  # noqa: E402
 from command_bench import measures, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
@@ -171,18 +172,23 @@ def main():
     parameters, residual = calibrate(run("blocks"))
     card = modelfit.model_card(CARD, parameters)
     (folder / "model_card.spice").write_text(card)
-    model = check(run("model"), MODEL_TOP.format(card=CARD) + card, records)
+    model_run = run("model")
+    model = check(model_run, MODEL_TOP.format(card=CARD) + card, records)
 
     top = Path(arguments.top).resolve()
     values = top_values(top)
-    transistors = check(run("transistors"),
+    transistor_run = run("transistors")
+    transistors = check(transistor_run,
                         f".include {top}\n" + "".join(f".param {name}={value}\n" for name, value in values),
                         records)
+    band = viewband.band_errors(model_run.folder, transistor_run.folder)
 
     wrdata.figure("gain_error_db", abs(model["gain_2g_db"] - transistors["gain_2g_db"]))
     wrdata.figure("model_gain_2g_db", model["gain_2g_db"])
     wrdata.figure("transistor_gain_2g_db", transistors["gain_2g_db"])
     wrdata.figure("fit_residual_ms", residual * 1e3)
+    for name, value in band.items():
+        wrdata.figure(name, value)
     if records:
         for name in ("gain_min_db", "s11_max_db", "nf_max_db", "iip3_dbm"):
             wrdata.figure(f"model_{name}", model[name])
