@@ -198,6 +198,21 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        it must. CI run: the least IIP2 of the 300 samples is +33.7 dBm (stretch
        row, at least +30 dBm). In 11 samples the halves cancel and the figure is the floor's bound,
        above +60 dBm.
+   * - R25
+     - The model row agrees by construction: it compares gain at 2 GHz, where the model's port
+       parameters are read (0.04 dB). Over the band the least gain differs by 0.14 dB and NF by
+       0.16 dB.
+     - Two rows of the project's on the model bench, at every corner: the largest gain difference
+       between model and transistors over 1.0-2.5 GHz at most 0.5 dB (model_band_gain), and the
+       largest NF difference at most 0.3 dB (model_band_nf), on one frequency grid
+       (measure/viewband.py).
+     - sim model at each corner, core on its capacitance-only extraction. tests/test_viewband.py:
+       known curves in both orders, NF compared in dB, unequal grids, a sweep short of the band, a
+       missing column, file or garbled line.
+     - Met at every corner, the largest difference at 1 GHz each time. model_band_gain: 0.14 dB at
+       tt, 0.15 ss_hot, 0.21 ss_hot_rh, 0.16 ss_cold, 0.09 ff_cold. model_band_nf: 0.16 dB at tt,
+       0.16 ss_hot, 0.15 ss_hot_rh, 0.13 ss_cold, 0.19 ff_cold. The model carries the 2 GHz values
+       of the follower's input conductance and the channel noise (doc/datasheet.md). The tests pass.
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
