@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring
 
 all: netlists layout model benches
 
@@ -76,9 +76,13 @@ ip: $(NETLISTS) $(IP_CORE_$(VIEW))
 	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
 	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
 
-build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice
+build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signoff/core.toml
 	signoff extract signoff/core.toml
 	@test -s $@
+
+# gate and source wiring and dp-ga coupling of the input pair; needs parasitics = "rc" on the core
+wiring: build/extracted/core.spice
+	python3 measure/wiring.py build/extracted/core.spice
 
 # the README's example on that netlist with plain ngspice; the gain must land in a sane window
 example: ip

@@ -1,0 +1,189 @@
+import argparse
+import sys
+from collections import defaultdict
+
+import numpy as np
+
+import wrdata
+from wrdata import InputError
+
+
+class Netlist:
+    def __init__(self):
+        self.resistors = []
+        self.capacitors = []
+        self.transistors = []
+        self.nodes = set()
+
+
+def net_of(node):
+    return node.split("__", 1)[0]
+
+
+def number(path, line_number, field):
+    try:
+        return float(field)
+    except ValueError:
+        raise InputError(f"{path}: line {line_number}: value {field!r} is not a number") from None
+
+
+def joined_lines(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise InputError(f"{path}: line {line_number}: continuation with no line before it")
+            lines[-1][1].extend(line[1:].split())
+        else:
+            lines.append((line_number, line.split()))
+    return lines
+
+
+def read_netlist(path):
+    netlist = Netlist()
+    for line_number, fields in joined_lines(path):
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword in (".subckt", ".ends", ".end"):
+            continue
+        if keyword[0] in "rc" and len(fields) == 4:
+            value = number(path, line_number, fields[3])
+            if value < 0 or (keyword[0] == "r" and value == 0):
+                raise InputError(f"{path}: line {line_number}: {fields[0]} has value {fields[3]}")
+            elements = netlist.resistors if keyword[0] == "r" else netlist.capacitors
+            elements.append((fields[1], fields[2], value))
+            netlist.nodes.update(fields[1:3])
+            continue
+        if keyword[0] == "x":
+            plain = [field for field in fields[1:] if "=" not in field]
+            if len(plain) < 2 or any("=" not in field for field in fields[len(plain) + 1:]):
+                raise InputError(f"{path}: line {line_number}: cannot read device {fields[0]}")
+            terminals, model = plain[:-1], plain[-1]
+            netlist.nodes.update(terminals)
+            if "fet" in model:
+                if len(terminals) != 4:
+                    raise InputError(f"{path}: line {line_number}: {fields[0]} ({model}) "
+                                     f"has {len(terminals)} terminals, not 4")
+                netlist.transistors.append(terminals)
+            continue
+        raise InputError(f"{path}: line {line_number}: cannot read {' '.join(fields)[:60]!r}")
+    return netlist
+
+
+def side_terminals(netlist, gate_net, source_net, kind):
+    """Gate or source terminals of the MOS fingers with their gate on gate_net and a source on source_net."""
+    terminals = []
+    for drain, gate, source, _ in netlist.transistors:
+        if net_of(gate) != gate_net:
+            continue
+        on_source = [node for node in (drain, source) if net_of(node) == source_net]
+        if not on_source:
+            continue
+        terminals.extend([gate] if kind == "gate" else on_source)
+    if not terminals:
+        raise InputError(f"no MOS device has its gate on {gate_net} and a source on {source_net}")
+    return terminals
+
+
+def fingers(netlist, gate_net, source_net):
+    return sum(1 for drain, gate, source, _ in netlist.transistors
+               if net_of(gate) == gate_net and source_net in (net_of(drain), net_of(source)))
+
+
+def resistance_to_terminals(netlist, port, terminals):
+    if port not in netlist.nodes:
+        raise InputError(f"no port node {port!r} in the netlist")
+    if not any(net_of(node) == port for resistor in netlist.resistors for node in resistor[:2]):
+        raise InputError(f'no resistor on net {port}: extract with parasitics = "rc"')
+    terminals = set(terminals)
+    if port in terminals:
+        return 0.0
+
+    # connected piece of the port
+    neighbours = defaultdict(list)
+    for first, second, _ in netlist.resistors:
+        neighbours[first].append(second)
+        neighbours[second].append(first)
+    reached = {port}
+    frontier = [port]
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours[node]:
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    stranded = sorted(terminals - reached)
+    if stranded:
+        raise InputError(f"{len(stranded)} of {len(terminals)} terminals have no resistor path "
+                         f"to {port}, e.g. {stranded[0]}")
+
+    # terminals shorted together as the reference node
+    free = sorted(reached - terminals)
+    index = {node: position for position, node in enumerate(free)}
+    conductance = np.zeros((len(free), len(free)))
+    for first, second, ohms in netlist.resistors:
+        if first not in reached:
+            continue
+        ends = [index.get(first), index.get(second)]
+        for end in ends:
+            if end is not None:
+                conductance[end, end] += 1.0 / ohms
+        if None not in ends and ends[0] != ends[1]:
+            conductance[ends[0], ends[1]] -= 1.0 / ohms
+            conductance[ends[1], ends[0]] -= 1.0 / ohms
+    current = np.zeros(len(free))
+    current[index[port]] = 1.0
+    try:
+        voltage = np.linalg.solve(conductance, current)
+    except np.linalg.LinAlgError:
+        raise InputError(f"the resistor network of {port} cannot be solved") from None
+    return float(voltage[index[port]])
+
+
+def coupling(netlist, first_net, second_net):
+    total = 0.0
+    for first, second, farads in netlist.capacitors:
+        nets = {net_of(first), net_of(second)}
+        if nets == {first_net, second_net}:
+            total += farads
+    return total
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Gate and source wiring resistance and drain-gate coupling of the core's "
+                    "input pair, from Magic's RC netlist.")
+    parser.add_argument("netlist")
+    parser.add_argument("--gate", nargs=2, default=["ga", "gb"], metavar=("A", "B"))
+    parser.add_argument("--source", nargs=2, default=["sp", "sn"], metavar=("A", "B"))
+    parser.add_argument("--drain", nargs=2, default=["dp", "dn"], metavar=("A", "B"))
+    arguments = parser.parse_args()
+    netlist = read_netlist(arguments.netlist)
+
+    figures = defaultdict(dict)
+    for side, gate, source, drain in zip("ab", arguments.gate, arguments.source, arguments.drain):
+        gates = side_terminals(netlist, gate, source, "gate")
+        sources = side_terminals(netlist, gate, source, "source")
+        figures["gate_wiring"][side] = resistance_to_terminals(netlist, gate, gates)
+        figures["source_wiring"][side] = resistance_to_terminals(netlist, source, sources)
+        figures["drain_gate"][side] = coupling(netlist, drain, gate) * 1e15
+        figures["fingers"][side] = fingers(netlist, gate, source)
+
+    for name, unit in (("gate_wiring", "ohm"), ("source_wiring", "ohm"), ("drain_gate", "ff")):
+        for side in "ab":
+            wrdata.figure(f"{name}_{side}_{unit}", figures[name][side])
+        wrdata.figure(f"{name}_worst_{unit}", max(figures[name].values()))
+    for side in "ab":
+        wrdata.figure(f"fingers_{side}", figures["fingers"][side])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except InputError as error:
+        sys.exit(f"wiring: {error}")
