@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables
 
 all: netlists layout model benches
 
@@ -103,6 +103,10 @@ pytest: netlists
 
 signoff: netlists layout model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+# the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
+tables:
+	python3 doc/tables.py
 
 pending:
 	@echo "signoff/pending:"
