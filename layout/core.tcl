@@ -286,51 +286,74 @@ label_port dp m2 -0.3 2.3 0.3 2.65
 label_port dn m3 -0.5 2.75 0.5 3.1
 
 # sources: an m2 bar over each outer bus, an m3 strap over it with vias all
-# along; the lower straps cross below the quad to the riser on the far side
+# along. The lower groups' straps cross below the quad on two bands, near on
+# their own half and far on the other, so that sp and sn see the same
+# surroundings; at the axis sp steps down in m3 and sn crosses under it in m4.
 set lb [expr {$low + 0.36}]
 set ub [expr {$top + 1.39}]
 rect m2 [expr {$xl + 0.015}] -5.1 [expr {-$gap - 0.015}] $lb
-rect m2 [expr {$gap + 0.015}] -8.5 [expr {$xr - 0.015}] $lb
+rect m2 [expr {$gap + 0.015}] -5.1 [expr {$xr - 0.015}] $lb
 rect m2 [expr {$xl + 0.015}] $ub [expr {-$gap - 0.015}] 6.75
 rect m2 [expr {$gap + 0.015}] $ub [expr {$xr - 0.015}] 6.75
-rect m3 -17.0 -5.1 21.14 -2.1
-rect m3 -21.14 -8.5 17.0 -5.5
+rect m3 -17.0 -5.1 -0.5 -2.1
+rect m3 -1.5 -8.5 -0.5 -2.1
+rect m3 -1.5 -8.5 21.14 -5.5
+rect m3 0.5 -5.1 17.0 -2.1
+stack 0.5 -5.1 1.5 -2.1 3 4
+rect m4 0.5 -8.5 1.5 -2.1
+rect m4 -2.9 -8.5 1.5 -5.5
+stack -2.9 -8.5 -1.9 -5.5 3 4
+rect m3 -21.14 -8.5 -1.9 -5.5
 rect m3 -21.14 $ub [expr {-$gap - 0.015}] 6.75
 rect m3 [expr {$gap + 0.015}] $ub 21.14 6.75
-rect m3 18.5 -5.1 21.14 6.75
-rect m3 -21.14 -8.5 -18.5 6.75
+rect m3 18.8 -8.5 21.14 6.75
+rect m3 -21.14 -8.5 -18.8 6.75
 for {set x -16.6} {$x < -2.6} {set x [expr {$x + 0.8}]} {
     stack $x -4.9 [expr {$x + 0.5}] -2.3 2 3
-    stack [expr {-$x - 0.5}] -8.3 [expr {-$x}] -5.7 2 3
+    stack [expr {-$x - 0.5}] -4.9 [expr {-$x}] -2.3 2 3
     stack $x [expr {$ub + 0.1}] [expr {$x + 0.5}] 6.55 2 3
     stack [expr {-$x - 0.5}] [expr {$ub + 0.1}] [expr {-$x}] 6.55 2 3
 }
 label_port sp m3 19.0 -2.0 20.6 1.0
 label_port sn m3 -20.6 -2.0 -19.0 1.0
 
-# gates: each frame rises to m4; the lower groups run straight out to their
-# own capacitor, the upper ones on the two m4 tracks above the quad
-# Each stack is as long as its frame allows: a single cut per level is 11 ohm.
-foreach {name side} {M1A_low -1 M1B_low 1} {
-    foreach end {GL GR} {
-        lassign $pin($name,$end) x1 y1 x2 y2
-        stack $x1 -1.0 $x2 1.45 1 4
-    }
+# gates: each frame rises to m4 through a stack as long as the frame allows,
+# since a single cut per level is 11 ohm. The lower groups run straight out
+# to their own capacitor. The upper ones use two tracks above the quad, near
+# on one half and far on the other; at the axis ga steps up in m4 and gb
+# crosses under it in m3.
+# The stacks on the outer frames reach 0.22 um further out, and those on the
+# lower inner frames reach to 0.4 um from the axis.
+foreach {name side inner outer} {M1A_low -1 GR GL M1B_low 1 GL GR} {
+    lassign $pin($name,$inner) x1 y1 x2 y2
+    if {$side < 0} {set x2 -0.4} else {set x1 0.4}
+    stack $x1 -1.0 $x2 1.45 1 4
+    lassign $pin($name,$outer) x1 y1 x2 y2
+    if {$side < 0} {set x1 [expr {$x1 - 0.22}]} else {set x2 [expr {$x2 + 0.22}]}
+    stack $x1 -1.0 $x2 1.45 1 4
     if {$side < 0} {
-        rect m4 -21.6 -5.0 [lindex $pin($name,GR) 2] -0.3
+        rect m4 -21.6 -1.0 [lindex $pin($name,GR) 2] -0.3
     } else {
-        rect m4 [lindex $pin($name,GL) 0] -5.0 21.6 -0.3
+        rect m4 [lindex $pin($name,GL) 0] -1.0 21.6 -0.3
     }
 }
-foreach {name y1 y2} {M1A_high 7.1 8.6 M1B_high 9.0 10.3} {
+foreach {name outer} {M1A_high GR M1B_high GL} {
     foreach end {GL GR} {
         lassign $pin($name,$end) x1 b1 x2 b2
-        rect m1 $x1 $b2 $x2 $y2
-        stack $x1 $y1 $x2 $y2 1 4
+        rect m1 $x1 $b2 $x2 10.3
+        if {$end eq $outer && $x1 < 0} {set x1 [expr {$x1 - 0.22}]}
+        if {$end eq $outer && $x1 > 0} {set x2 [expr {$x2 + 0.22}]}
+        stack $x1 9.0 $x2 10.3 1 4
     }
 }
-rect m4 -21.6 7.1 [lindex $pin(M1A_high,GR) 2] 8.6
-rect m4 [lindex $pin(M1B_high,GL) 0] 9.0 21.6 10.3
+rect m4 -21.6 7.1 0.0 8.6
+rect m4 -0.6 7.1 0.0 10.3
+rect m4 -0.6 9.0 [lindex $pin(M1A_high,GR) 2] 10.3
+rect m4 [lindex $pin(M1B_high,GL) 0] 9.0 -1.15 10.3
+rect m3 -1.65 7.4 -1.15 10.3
+rect m3 -1.65 7.4 2.6 8.3
+stack 2.0 7.4 2.6 8.3 3 4
+rect m4 2.0 7.1 21.6 8.6
 label_net ga m4 -21.0 -0.9 -20.0 -0.4
 label_net gb m4 20.0 -0.9 21.0 -0.4
 
