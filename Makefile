@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc
 
 all: netlists layout model benches
 
@@ -107,6 +107,18 @@ signoff: netlists layout model
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
 tables:
 	python3 doc/tables.py
+
+# Outside CI: the benches that run in minutes on the core's RC extraction, at every corner and
+# with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml keeps the
+# capacitance-only core because its transient benches would outrun CI on this one.
+RC_BENCHES := ac noise stab cmdm model
+rc: netlists layout model
+	@mkdir -p build/rc
+	sed '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' signoff/tabrix.toml >build/rc/tabrix.toml
+	@grep -q '^parasitics = "rc"$$' build/rc/tabrix.toml
+	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 300 --out build/rc/sim
+	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/sim/spec/values.csv --benches $(RC_BENCHES) \
+	  --marker rc doc/layout.md
 
 pending:
 	@echo "signoff/pending:"

@@ -19,15 +19,24 @@
 .param secondary=14n
 .param dc_kept=0
 
+* input network imbalance for the common-mode records: extra pad capacitance on one side (F) and
+* each bondwire's inductance as a multiple of 1 nH, none by default
+.param pad_p=0
+.param pad_n=0
+.param bond_p=1
+.param bond_n=1
+
 .subckt tabrix rfp rfn outp outn ibias vdd vss
 
 * package and pads
 * The pads stay wired straight to sp, because even a 0 V source in series with one moves M1's
 * current by 0.8 uA. The record without pads swaps the esd_pad cell instead (records.toml).
-xbwp rfp sp bondwire q={coil_q}
-xbwn rfn sn bondwire q={coil_q}
+xbwp rfp sp bondwire q={coil_q} lb={1n*bond_p}
+xbwn rfn sn bondwire q={coil_q} lb={1n*bond_n}
 xpadp sp vdd vss esd_pad
 xpadn sn vdd vss esd_pad
+cpxp sp vss {max(pad_p, 1e-21)}
+cpxn sn vss {max(pad_n, 1e-21)}
 
 * transformers: primary from source to vss, secondary from drain to load
 xtp sp pdp dp sdp xfmr lp={primary} ls={secondary} cwind={5f*winding} cmutual={20f*winding} rdc={rdc} q={coil_q}

@@ -86,6 +86,7 @@ def test_variants_at_their_defaults_are_the_amplifier():
     values = defaults(VARIANTS)
     assert values.pop("dc_kept") == "0"
     assert values.pop("coil_q") == "8"
+    assert [values.pop(name) for name in ("pad_p", "pad_n", "bond_p", "bond_n")] == ["0", "0", "1", "1"]
     model_q = {re.search(r"\bq=(\S+)", line)[1] for line in
                (ROOT / "models" / "xfmr.spice").read_text().splitlines()
                + (ROOT / "models" / "bondwire.spice").read_text().splitlines()
@@ -99,6 +100,11 @@ def test_variants_at_their_defaults_are_the_amplifier():
             # the dc_kept elements, 1 uohm and 1 nF at dc_kept=0
             assert card.endswith(": 1u}") or card.endswith(" 1n"), card
             continue
+        if re.fullmatch(r"cpx[pn]", name):
+            # the pad imbalance, 1e-21 F at pad_p=pad_n=0
+            assert card.endswith(", 1e-21)}"), card
+            continue
+        card = re.sub(r" lb=\{1n\*bond_[pn]\}", "", card)
         card = card.replace(" q={coil_q}", "")
         for node, plain in {"pdp": "vss", "pdn": "vss", "sdp": "xp", "sdn": "xn"}.items():
             card = re.sub(rf"\b{node}\b", plain, card)
@@ -120,6 +126,6 @@ def test_records_configuration_follows_the_amplifiers():
     for cell in records["cell"]:
         assert records["vars"][cell["name"]] == template.format(cell=cell["name"])
         assert cell["schematic"] == f"${cell['name']}"
-    layouts = {cell["name"]: cell.get("layout") for cell in amplifier["cell"]}
-    assert {cell["name"]: cell.get("layout") for cell in records["cell"]
-            if cell["name"] in layouts} == layouts
+    drawn = {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in amplifier["cell"]}
+    assert {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in records["cell"]
+            if cell["name"] in drawn} == drawn
