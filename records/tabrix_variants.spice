@@ -26,21 +26,25 @@
 .param bond_p=1
 .param bond_n=1
 
+* temperature coefficient per K from 27 C of the coils' and bondwires' loss resistors, none
+* by default (aluminium is about 0.003)
+.param metal_tc=0
+
 .subckt tabrix rfp rfn outp outn ibias vdd vss
 
 * package and pads
 * The pads stay wired straight to sp, because even a 0 V source in series with one moves M1's
 * current by 0.8 uA. The record without pads swaps the esd_pad cell instead (records.toml).
-xbwp rfp sp bondwire q={coil_q} lb={1n*bond_p}
-xbwn rfn sn bondwire q={coil_q} lb={1n*bond_n}
+xbwp rfp sp bondwire q={coil_q} lb={1n*bond_p} tc1={metal_tc}
+xbwn rfn sn bondwire q={coil_q} lb={1n*bond_n} tc1={metal_tc}
 xpadp sp vdd vss esd_pad
 xpadn sn vdd vss esd_pad
 cpxp sp vss {max(pad_p, 1e-21)}
 cpxn sn vss {max(pad_n, 1e-21)}
 
 * transformers: primary from source to vss, secondary from drain to load
-xtp sp pdp dp sdp xfmr lp={primary} ls={secondary} cwind={5f*winding} cmutual={20f*winding} rdc={rdc} q={coil_q}
-xtn sn pdn dn sdn xfmr lp={primary} ls={secondary} cwind={5f*winding} cmutual={20f*winding} rdc={rdc} q={coil_q}
+xtp sp pdp dp sdp xfmr lp={primary} ls={secondary} cwind={5f*winding} cmutual={20f*winding} rdc={rdc} q={coil_q} tc1={metal_tc}
+xtn sn pdn dn sdn xfmr lp={primary} ls={secondary} cwind={5f*winding} cmutual={20f*winding} rdc={rdc} q={coil_q} tc1={metal_tc}
 
 * At dc_kept=1 the windings keep the dc resistance that they have at Q = 8, bypassed at RF, so
 * that M1's bias stays where it is at any coil_q. At 0 these are 1 uohm.

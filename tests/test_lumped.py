@@ -2,6 +2,8 @@ import math
 import shutil
 import subprocess
 
+import pytest
+
 from support import CASES
 
 import wrdata
@@ -33,3 +35,19 @@ def test_bondwire_is_one_nanohenry_with_q_of_8_at_2_ghz(tmp_path):
     assert frequency[0] == 2e9
     assert abs(impedance.imag / (2 * math.pi * 2e9 * 1e-9) - 1) < 0.01
     assert abs(impedance.imag / impedance.real - 8) < 0.05
+
+
+def losses(folder, name):
+    _, columns = wrdata.read(folder / name, "frequency", ["v(pm)", "v(sm)", "v(pz)", "v(bm)"])
+    return {node: values[0].real for node, values in columns.items()}
+
+
+def test_loss_resistors_follow_tc1_and_stay_put_without_it(tmp_path):
+    folder = simulate(tmp_path)
+    cold, hot = losses(folder, "metal_27.txt"), losses(folder, "metal_85.txt")
+    assert cold["v(pm)"] == pytest.approx(2 * math.pi * 2e9 * 19e-9 / 8, rel=1e-3)
+    assert cold["v(sm)"] == pytest.approx(2 * math.pi * 2e9 * 14e-9 / 8, rel=1e-3)
+    assert cold["v(bm)"] == pytest.approx(2 * math.pi * 2e9 * 1e-9 / 8, rel=1e-3)
+    for node in ("v(pm)", "v(sm)", "v(bm)"):
+        assert hot[node] / cold[node] == pytest.approx(1 + 0.003 * (85 - 27), rel=1e-4), node
+    assert hot["v(pz)"] == pytest.approx(cold["v(pz)"], rel=1e-9)

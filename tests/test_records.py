@@ -1,7 +1,11 @@
+import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
+
+import pytest
 
 from support import CASES, ROOT, assert_fails
 
@@ -86,12 +90,18 @@ def test_variants_at_their_defaults_are_the_amplifier():
     values = defaults(VARIANTS)
     assert values.pop("dc_kept") == "0"
     assert values.pop("coil_q") == "8"
+    assert values.pop("metal_tc") == "0"
     assert [values.pop(name) for name in ("pad_p", "pad_n", "bond_p", "bond_n")] == ["0", "0", "1", "1"]
     model_q = {re.search(r"\bq=(\S+)", line)[1] for line in
                (ROOT / "models" / "xfmr.spice").read_text().splitlines()
                + (ROOT / "models" / "bondwire.spice").read_text().splitlines()
                if line.startswith(".subckt")}
     assert model_q == {"8"}, "coil_q's default is no longer the models' own q"
+    model_tc = {re.search(r"\btc1=(\S+)", line)[1] for line in
+                (ROOT / "models" / "xfmr.spice").read_text().splitlines()
+                + (ROOT / "models" / "bondwire.spice").read_text().splitlines()
+                if line.startswith(".subckt")}
+    assert model_tc == {"0"}, "metal_tc's default is no longer the models' own tc1"
 
     resolved = []
     for card in subckt_cards(VARIANTS):
@@ -105,7 +115,7 @@ def test_variants_at_their_defaults_are_the_amplifier():
             assert card.endswith(", 1e-21)}"), card
             continue
         card = re.sub(r" lb=\{1n\*bond_[pn]\}", "", card)
-        card = card.replace(" q={coil_q}", "")
+        card = card.replace(" q={coil_q}", "").replace(" tc1={metal_tc}", "")
         for node, plain in {"pdp": "vss", "pdn": "vss", "sdp": "xp", "sdn": "xn"}.items():
             card = re.sub(rf"\b{node}\b", plain, card)
         for parameter in ("primary", "secondary"):
@@ -129,3 +139,30 @@ def test_records_configuration_follows_the_amplifiers():
     drawn = {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in amplifier["cell"]}
     assert {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in records["cell"]
             if cell["name"] in drawn} == drawn
+
+
+# metal temperature coefficient of the record top
+
+def record_input_voltage(folder, metal_tc):
+    """v(rfp) and v(rfn) at 85 C with 1 mA into each input, metal_tc set as --at sets it."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (CASES / "top_rdc.sp").read_text()
+    deck = deck.replace(".include ../netlist/tabrix.spice", f".include {VARIANTS}")
+    deck = deck.replace(".param rdc=0.3", f".param metal_tc={metal_tc}\n.temp 85")
+    (folder / "top_tc.sp").write_text(deck)
+    shutil.copy(CASES / "top_rdc_leaves.spice", folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "top_tc.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"(?m)^(v\(rf[pn]\)) = (\S+)$", done.stdout))
+    assert sorted(values) == ["v(rfn)", "v(rfp)"], done.stdout
+    return {name: float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("metal_tc", [0, 0.003])
+def test_metal_tc_reaches_both_bondwires_and_primaries(tmp_path, metal_tc):
+    loss = 2 * math.pi * 2e9 * (1e-9 + 19e-9) / 8
+    values = record_input_voltage(tmp_path, metal_tc)
+    for name in ("v(rfp)", "v(rfn)"):
+        assert values[name] == pytest.approx(1e-3 * loss * (1 + metal_tc * (85 - 27)), rel=1e-4)
