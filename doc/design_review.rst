@@ -213,6 +213,22 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        tt, 0.15 ss_hot, 0.21 ss_hot_rh, 0.16 ss_cold, 0.09 ff_cold. model_band_nf: 0.16 dB at tt,
        0.16 ss_hot, 0.15 ss_hot_rh, 0.13 ss_cold, 0.19 ff_cold. The model carries the 2 GHz values
        of the follower's input conductance and the channel noise (doc/datasheet.md). The tests pass.
+   * - R34
+     - Two corner dependences were unstated. The pad reads 200 fF only at tt (210 fF at ss_cold,
+       221 fF at ss_hot, from its junctions), and the coils' and bondwires' loss resistors have no
+       temperature coefficient (about +0.05 dB of NF at ss_hot by estimate).
+     - The datasheet states both (Corner dependences). The lumped models take tc1 on every loss
+       resistor, 0 by default, and the record top passes it as metal_tc, 0 by default.
+     - `signoff sim records/records.toml pad` at every corner (esd_pad schematic at 2 GHz, at
+       0.078, 0.086 and 0.095 V). `signoff sim records/records.toml wide --corner ss_hot` with
+       metal_tc 0 and 0.003, on the capacitance-only extracted core. tests/test_pad.py (stand-in
+       pad, missing cell), tests/test_lumped.py (loss at 85 C 1.174 times that at 27 C with tc1
+       0.003 in each winding and the bondwire, unchanged with 0), tests/test_records.py (metal_tc
+       reaches both bondwires and primaries, defaults equal the models').
+     - Pad at 0.086 V: 199.8 fF at tt, 221.0 fF at ss_hot and ss_hot_rh, 209.6 fF at ss_cold,
+       177.2 fF at ff_cold, within 0.5 fF over the inputs' dc range. At ss_hot, metal_tc 0.003
+       moves the most NF from 3.47 to 3.60 dB and the least port gain from 16.43 to 16.26 dB, so
+       the cost is 0.13 dB of NF, more than the estimate. The tests pass.
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to

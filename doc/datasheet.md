@@ -160,6 +160,55 @@ Figures from build/signoff/tabrix.sim.ac+noise+stab+cmdm+ip3+func+headroom+loop+
 The IIP2 row is a model figure: benches/iip2.py runs the model calibrated on the extracted core,
 sample by sample.
 
+## Corner dependences
+
+Two parts of the input network change with the corner, and the tables above include both without
+naming them.
+
+**Input pad.** Each pad is two of the kit's ESD diodes (diode_pw2nd_05v5 to vss and
+diode_pd2nw_05v5 to vdd, 70 um^2 each) and 73 fF of pad metal. The diodes' junction capacitance moves
+with the process corner, the temperature and, for the diode to vdd, the supply, so the 200 fF of the
+Sizes table is the tt value. The record pad reads one pad on its schematic at 2 GHz, biased at
+0.086 V (the inputs' dc level at tt) and at 0.078 V and 0.095 V (the ends of their range over the
+corners, see Pins).
+
+| Corner | Pad at 0.086 V | Pad over 0.078-0.095 V |
+|---|---|---|
+| tt (1.80 V, 27 C) | 199.8 fF | 199.4-200.2 fF |
+| ss_hot (1.71 V, 85 C) | 221.0 fF | 220.5-221.5 fF |
+| ss_hot_rh (1.71 V, 85 C) | 221.0 fF | 220.5-221.5 fF |
+| ss_cold (1.71 V, -40 C) | 209.6 fF | 209.2-209.9 fF |
+| ff_cold (1.89 V, -40 C) | 177.2 fF | 176.9-177.4 fF |
+
+The pad holds no poly resistor, so ss_hot and ss_hot_rh read the same. Every bench simulates the
+esd_pad schematic with the kit's models of its corner, so each figure in the tables above already
+carries the pad's value at that corner. Run: `signoff sim records/records.toml pad --corner
+tt,ss_hot,ss_hot_rh,ss_cold,ff_cold --samples 0`.
+
+**Coil and bondwire loss.** The loss resistors in models/xfmr.spice and models/bondwire.spice have
+no temperature coefficient, so their Q of 8 holds at every temperature, while the metal of a real
+winding or wire is more resistive when hot. Both models take tc1 (per K, from 27 C) on every loss
+resistor, 0 by default, and the record top passes its parameter metal_tc to both transformers and
+both bondwires. At 0.003 per K, close to aluminium, the loss at 85 C is 1.174 times that at 27 C.
+The record wide at ss_hot, on the record top with the core's capacitance-only extraction (the buffer
+and the pads are schematics), gives:
+
+| Figure at ss_hot, record wide | metal_tc = 0 (as signed off) | metal_tc = 0.003 per K |
+|---|---|---|
+| NF, most over 1.0-2.5 GHz | 3.47 dB | 3.60 dB |
+| NF, least over 1.0-2.5 GHz | 2.91 dB | 2.97 dB |
+| Port gain, least over 1.0-2.5 GHz | 16.43 dB | 16.26 dB |
+| Gain from the EMF, 1.0-2.5 GHz | 15.31-16.92 dB | 15.20-16.78 dB |
+| S11, most over 1.0-2.5 GHz | -8.85 dB | -9.06 dB |
+| M1 current | 2.82 mA | 2.79 mA |
+
+A metal coefficient costs 0.13 dB of NF and 0.17 dB of gain at ss_hot, and both rows keep a wide
+margin (at most 4.0 dB and at least 11 dB). The primary's dc resistance rises with its loss, and
+M1's current falls by 1.2 %. At tt the coefficient changes nothing, since the losses are given at
+27 C. At -40 C the same coefficient would lower the loss by 20 %, so the figures at ss_cold and
+ff_cold are on the pessimistic side. Runs: `signoff sim records/records.toml wide --corner ss_hot
+--samples 0`, and the same with `--at metal_tc=0.003`.
+
 ## Further figures at tt
 
 Every figure here is from the extracted core (the buffer and the pads stay schematics, the coils and
