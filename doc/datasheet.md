@@ -193,7 +193,7 @@ both bondwires. At 0.003 per K, close to aluminium, the loss at 85 C is 1.174 ti
 The record wide at ss_hot, on the record top with the core's capacitance-only extraction (the buffer
 and the pads are schematics), gives:
 
-| Figure at ss_hot, record wide | metal_tc = 0 (as signed off) | metal_tc = 0.003 per K |
+| Figure at ss_hot, record wide | metal_tc = 0 (the models' default) | metal_tc = 0.003 per K |
 |---|---|---|
 | NF, most over 1.0-2.5 GHz | 3.47 dB | 3.60 dB |
 | NF, least over 1.0-2.5 GHz | 2.91 dB | 2.97 dB |
