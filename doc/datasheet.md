@@ -162,8 +162,9 @@ sample by sample.
 
 ## Corner dependences
 
-Two parts of the input network change with the corner, and the tables above include both without
-naming them.
+Two parts of the input network depend on the corner in ways that the tables above do not show. The
+pad's capacitance changes with the corner and is simulated at each one. The loss of the coils and
+bondwires would rise with temperature, but the models hold it fixed unless they are told otherwise.
 
 **Input pad.** Each pad is two of the kit's ESD diodes (diode_pw2nd_05v5 to vss and
 diode_pd2nw_05v5 to vdd, 70 um^2 each) and 73 fF of pad metal. The diodes' junction capacitance moves
@@ -205,8 +206,8 @@ and the pads are schematics), gives:
 A metal coefficient costs 0.13 dB of NF and 0.17 dB of gain at ss_hot, and both rows keep a wide
 margin (at most 4.0 dB and at least 11 dB). The primary's dc resistance rises with its loss, and
 M1's current falls by 1.2 %. At tt the coefficient changes nothing, since the losses are given at
-27 C. At -40 C the same coefficient would lower the loss by 20 %, so the figures at ss_cold and
-ff_cold are on the pessimistic side. Runs: `signoff sim records/records.toml wide --corner ss_hot
+27 C. At -40 C the same coefficient would lower the loss by 20 %, so at ss_cold and ff_cold the
+models overstate the loss. Runs: `signoff sim records/records.toml wide --corner ss_hot
 --samples 0`, and the same with `--at metal_tc=0.003`.
 
 ## Further figures at tt
