@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split
 
 all: netlists layout model benches
 
@@ -119,6 +119,10 @@ rc: netlists layout model
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 300 --out build/rc/sim
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/sim/spec/values.csv --benches $(RC_BENCHES) \
 	  --marker rc doc/layout.md
+
+# after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
+noise-split:
+	python3 records/noise_split.py build/rc/sim/spec/noise/ss_hot build/rc/split
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,125 @@
+"""Output noise of the amplifier by source, from an ASCII raw file of a noise analysis whose summary
+holds every generator, with the core's devices named as in its extracted netlist."""
+
+import math
+import re
+from pathlib import Path
+
+from wrdata import InputError
+
+# in this order, the first that fits takes the device
+GROUPS = ["M1A, M1B", "gate wiring", "source wiring", "drain and load wiring", "other core wiring",
+          "loads R_LA, R_LB", "gate bias R_GA, R_GB", "followers", "follower sinks", "follower bias",
+          "primary loss", "secondary loss", "bondwires", "pads", "bias and the rest"]
+GATES, SOURCES, DRAINS = ("ga", "gb"), ("sp", "sn"), ("dp", "dn", "xp", "xn")
+
+
+def read_raw(path):
+    """(frequencies, {variable: [value per point]}) of an ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        numbers = [float(word) for word in words]
+    except (StopIteration, ValueError, IndexError):
+        raise InputError(f"{path}: not an ASCII raw file") from None
+    # each point is its index, then one value of every variable
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise InputError(f"{path}: expected {points} points of {count} values")
+    rows = [numbers[point * (count + 1) + 1:(point + 1) * (count + 1)] for point in range(points)]
+    data = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise InputError(f"{path}: no frequency or onoise_spectrum")
+    return data.pop("frequency"), data
+
+
+def core_cards(path):
+    """{lower-case instance name: [node, ...]} of the X and R cards of the core subckt."""
+    try:
+        text = Path(path).read_text().replace("\n+", " ")
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    body = re.search(r"^\.subckt core .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise InputError(f"{path}: no .subckt core")
+    cards = {}
+    for line in body[0].splitlines()[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "XxRr":
+            nodes = [word for word in words[1:] if "=" not in word and not word.startswith("sky130")]
+            if words[0][0] in "Rr":
+                nodes = nodes[:2]
+            cards[words[0].lower()] = [node.split("__")[0] for node in nodes]
+    return cards
+
+
+def group(device, cards):
+    """Group of one device's total contribution (onoise.m.PATH, onoise_r.PATH or onoise_d.PATH)."""
+    head, _, path = device.partition(".")
+    if head == "onoise":
+        path = path.partition(".")[2]
+    parts = path.split(".")
+    if len(parts) < 3 or parts[0] != "xdut":
+        return "bias and the rest"
+    block, name = parts[1], parts[2]
+    if block == "xcore":
+        nodes = cards.get(name)
+        if nodes is None:
+            raise InputError(f"{device}: {name} is not in the core's netlist")
+        if name.startswith("rw"):
+            net = nodes[0]
+            if net in GATES:
+                return "gate wiring"
+            if net in SOURCES:
+                return "source wiring"
+            return "drain and load wiring" if net in DRAINS else "other core wiring"
+        if "nfet" in parts[-1] and len(nodes) >= 4 and nodes[1] in GATES:
+            return "M1A, M1B"
+        if "res_generic_po" in parts[-1]:
+            if set(nodes) & {"xp", "xn"}:
+                return "loads R_LA, R_LB"
+            if set(nodes) & set(GATES):
+                return "gate bias R_GA, R_GB"
+        return "bias and the rest"
+    if block == "xbuf":
+        return {"xmfa": "followers", "xmfb": "followers", "xrka": "follower sinks",
+                "xrkb": "follower sinks", "xrba": "follower bias", "xrbb": "follower bias"}.get(
+                    name, "bias and the rest")
+    if block in ("xtp", "xtn"):
+        return "primary loss" if name in ("rp", "rxp") else "secondary loss"
+    if block in ("xbwp", "xbwn"):
+        return "bondwires"
+    if block in ("xpadp", "xpadn"):
+        return "pads"
+    return "bias and the rest"
+
+
+def split(raw, netlist):
+    """(frequencies, {group: [share of the output noise power per point]})."""
+    frequencies, data = read_raw(raw)
+    cards = core_cards(netlist)
+    noisy = [name for name in data if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = [name for name in noisy
+              if not any(name.startswith(other) and len(name) > len(other) and name[len(other)] in "._"
+                         for other in noisy)]
+    if not totals:
+        raise InputError(f"{raw}: no generator in the summary")
+    power = {name: [0.0] * len(frequencies) for name in GROUPS}
+    for device in totals:
+        target = power[group(device, cards)]
+        for index, density in enumerate(data[device]):
+            target[index] += density ** 2
+    spectrum = [density ** 2 for density in data["onoise_spectrum"]]
+    for index, total in enumerate(spectrum):
+        found = sum(power[name][index] for name in GROUPS)
+        if not math.isclose(found, total, rel_tol=1e-3):
+            raise InputError(f"{raw}: the generators add to {found:.4g}, the spectrum is {total:.4g} "
+                             f"V^2/Hz at {frequencies[index]:.4g} Hz")
+    return frequencies, {name: [value / spectrum[index] for index, value in enumerate(values)]
+                         for name, values in power.items()}

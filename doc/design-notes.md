@@ -144,6 +144,50 @@ phase stayed above -178 degrees up to 20 GHz, and the loop bench stopped with an
 gain margin. measure/loopgain.py now reads the gain margin where the phase lags most and says so in a
 note (51.6 dB there on the schematic).
 
+**Wiring resistance that the C-only netlist hid.** The first drawing was signed off on a
+capacitance-only extraction. Its RC extraction put 53.6 ohm between ga (gb) and the 60 finger gates,
+because each 30-finger group's straps were poly and li, joined to m1 through one li link and one
+contact, and 4.0 ohm between sp (sn) and the finger sources, most of it a 0.6 um m2 track across the
+quad. NF at ss_hot read 4.54 dB on that netlist against 3.48 dB C-only, over the 4.0 dB row. We gave
+every strap an m1 bus contacted at each finger and joined at both ends, moved the source and drain
+columns onto m2 through vias at their own ends so that no m1 crosses a strap, gave each source group
+its own m3 strap, and made core.toml judge core_nf on the RC extraction. NF at ss_hot on RC now reads
+3.60 dB (noise bench on the RC core, tt 2.81 dB).
+
+**A stack with one cut a level.** The first frames rose to m4 through 0.5 um x 0.6 um stacks, one cut
+a level, about 11 ohm each. The gate wiring read 5.9 ohm a side. Stacks as long as the frames allow
+brought it to 4.6 ohm.
+
+**Crossings that made the input unbalanced.** The first repaired drawing ran the lower groups' source
+straps on two bands below the quad, sp on the near one over the other group's m2 bar and sn on the far
+one, and the gate lines above on two tracks, ga near and gb far. sp and sn then differed by 4.3 fF to
+their surroundings, and the cmdm record with no mismatch read -38.6 dB at tt. Each net now runs near
+on its own half and far on the other, swapping at the axis, and the same record reads -56.3 dB
+(`signoff sim records/records.toml cmdm --corner tt --samples 0`, capacitance-only core).
+
+**Shorter drain contacts cost S11.** Contacting each drain column only over its last 0.62 um cut the
+drain-gate coupling from 7.9 to 6.0 fF a side, but the drain-source coupling also fell from 19 to
+8 fF, and that one helps the match: S11 at ss_cold went from -8.88 to -8.64 dB (ac bench, RC core).
+Not taken.
+
+**Two rows of source contacts.** Source regions 0.7 um wide with two rows of contacts brought the
+source wiring from 1.9 to 1.3 ohm, and the gap between NF on the RC and the C-only extraction to
+0.09-0.12 dB. The quad grew by 15 um, the capacitors moved out, and the source junctions gained about
+17 fF a side: S11 at ss_cold fell to -8.25 dB (ac bench, RC core), too close to the -8 dB row. Not
+taken.
+
+**S11 at ss_cold on the RC core.** The repaired core reads -8.90 dB at ss_cold, worst at 2.5 GHz,
+against the -9 dB budget (the row is -8 dB). L_S = 13 nH gave -8.98 dB but NF at ss_hot 3.62 dB,
+over its 3.6 dB budget; L_S = 16 nH gave 3.54 dB and -8.38 dB. L_P = 17 and 18 nH made S11 worse
+(-8.74, -8.76 dB). L_S stays at 14 nH and the budget stays missed (ac and noise benches, RC core).
+
+**Transients on the RC core.** Magic's RC netlist of the core holds about 950 nodes and 5,800
+resistors against about 150 nodes C-only. A 5 ns piece of the ip3 deck ran 61 s on it against 4.4 s
+(plain ngspice, tt), the func bench did not finish in signoff's 30 minutes at tt, and the model's
+two-tone block bench took 7.5 minutes, which iip2 would repeat for each of 300 samples. KLU brought
+the ip3 piece to 23 s but cannot serve the noise benches. signoff/tabrix.toml therefore keeps the
+capacitance-only core, and `make rc` runs ac, noise, stab, cmdm and model on the RC core (doc/layout.md).
+
 ## Model
 
 **The input shorted by a branch shared with a contribution.** The first model drew the primary's

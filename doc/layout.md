@@ -23,21 +23,65 @@ From the bottom up:
 ## Input pair
 
 M1A and M1B are split into two groups of 30 fingers (1.75 um x 0.18 um) each and placed as a
-cross-coupled quad, B A over A B. We picked the quad over a single ABBA row because it lets the drains
-of all four groups meet in one channel between the two rows, so each drain wire is one 14 um bar per
-group plus a short crossing at the axis (dp crosses in m1, dn in m2). Sources leave on the outer sides
-of the rows, in m2 tracks that run to m3 risers beside the quad, and the risers join the bottom plates
-of the capacitors (sn on the left, sp on the right).
+cross-coupled quad, B A over A B. Each group has a dummy finger at each end, whose gate and outer
+column sit on the group's source, so LVS drops it as a shorted device. The drains of all four groups
+meet in one channel between the two rows, and the sources leave on the outer sides.
 
-Every gate finger is contacted at both ends by a poly strap under li. The lower groups reach their own
-capacitor on m4 directly. The upper groups are joined on their inner side and cross over on m4 above
-the quad, ga to the left and gb to the right, with wires of equal length.
+Both gate straps of every group (poly, with a poly contact under every finger) carry an m1 bus with a
+contact at every finger, and m1 frames join the two buses at both ends of the group. Each frame rises
+to m4 through a stack as long as the frame allows, because a stack with one cut a level is 11 ohm.
+No m1 crosses a strap: each source column goes up to m2 through a via at its source end, onto an m2
+bar that lies over the outer bus, and each drain column through a via at its drain end onto an m2
+column that crosses the inner bus to a bar in the channel.
+
+Every group reaches one of its two destinations directly and the other across the quad:
+
+| Group | Gate | Source |
+|---|---|---|
+| lower left (A), lower right (B) | m4 straight out to its own capacitor's top plate, fed at both frames | m3 strap under the quad to the riser on the far side |
+| upper left (B), upper right (A) | m4 track above the quad to the capacitor on the far side, fed at both frames | m3 strap straight out to its own riser |
+
+Each crossing uses two lanes, the near one on its own half and the far one on the other half, and
+the two nets swap lanes at the axis. sp therefore sees the same surroundings as sn, and ga the same as
+gb. At the axis sp steps down between its bands in m3 while sn passes under it in m4, and ga steps up
+between its tracks in m4 while gb passes under it in m3. dp joins its two bars in m2 at the axis and
+dn crosses over it in m3. The risers join the bottom plates of the capacitors (sn on the left, sp on
+the right), and the p+ guard ring round the quad is strapped in m1 with a contact all along it.
 
 The replica finger MR sits between the upper groups, so it sees the same surroundings as the pair. Its
 gate is tied to its drain in li, and vbr and rs rise in m3 to the bias tracks.
 
 Each capacitor has its bottom plate (m3) on the source and its top plate (m4) on the gate, the way
 round that costs the least noise.
+
+## Wiring of the input pair
+
+`make wiring` extracts the core with resistance (signoff/core.toml) and reads the wiring of each side
+from the netlist with measure/wiring.py, which solves the resistor network from the port node to all
+60 fingers of that side at once. At this commit:
+
+| Figure | Side a (ga, sp, dp) | Side b (gb, sn, dn) | Budget |
+|---|---|---|---|
+| Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm |
+| Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm |
+| Drain to own gate coupling, dp-ga (dn-gb) | 7.87 fF | 7.97 fF | 2 fF |
+
+The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the three budgets is met,
+and the reasons are in the fingers rather than in the wires:
+- Magic ties each finger's gate to the centre of its channel through the poly from each strap, 277 ohm
+  a side (half of 1.75 um plus 0.16 um of poly at 48.2 ohm/square, over 0.18 um). That alone is 2.3 ohm
+  for 60 fingers, and the poly contacts of the straps (152 ohm a cut) add 0.9 ohm. A gate contacted at
+  both ends really sees about a third of the first figure, since the channel is distributed.
+- Each source column carries five diffusion contacts of 185 ohm, which gives 1.2 ohm for the 32 source
+  columns of a side before any metal.
+- Most of the drain-gate coupling is the fringe from each drain column's li and m1 to the gate poly
+  beside it (2.4 fF for a group of 30 fingers in a trial with no m1 bus on the drain strap). The m2
+  crossings over the inner bus add 1.3 fF a group. Shorter drain contacts and two rows of source
+  contacts were tried and dropped (doc/design-notes.md, Layout).
+
+The noise figure is what the budgets stand for. On the RC extraction NF is 0.12-0.15 dB above the
+capacitance-only one at every corner (table below); about 0.07 dB of that is the gate wiring and 0.11 dB
+the source wiring at ss_hot (noise bench, with each net's pieces shorted in turn).
 
 ## Bias block
 
