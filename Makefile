@@ -110,11 +110,13 @@ tables:
 
 # Outside CI: the benches that run in minutes on the core's RC extraction, at every corner and
 # with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml keeps the
-# capacitance-only core because its transient benches would outrun CI on this one.
+# capacitance-only core because its transient benches would outrun CI on this one. The model bench
+# at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
 RC_BENCHES := ac noise stab cmdm model
 rc: netlists layout model
 	@mkdir -p build/rc
-	sed '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' signoff/tabrix.toml >build/rc/tabrix.toml
+	sed -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' -e '1a patience = 3' \
+	  signoff/tabrix.toml >build/rc/tabrix.toml
 	@grep -q '^parasitics = "rc"$$' build/rc/tabrix.toml
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 300 --out build/rc/sim
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/sim/spec/values.csv --benches $(RC_BENCHES) \

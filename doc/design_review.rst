@@ -198,6 +198,27 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        it must. CI run: the least IIP2 of the 300 samples is +33.7 dBm (stretch
        row, at least +30 dBm). In 11 samples the halves cancel and the figure is the floor's bound,
        above +60 dBm.
+   * - R24
+     - The capacitance-only extraction hid the core's wiring resistance: 53.6 ohm from ga (gb) to the
+       60 finger gates and 4.0 ohm from sp (sn) to the sources, so NF at ss_hot read 4.54 dB on the
+       RC netlist. Also 5.4 fF from dp to ga, no dummies, and a guard ring in li tied at one point.
+     - Gate straps with m1 buses contacted at every finger and fed from both ends, source and drain
+       columns on m2 so that no m1 crosses a strap, a source strap per group, dummies, the ring
+       strapped in m1 (doc/layout.md). core.toml judges core_nf on `parasitics = "rc"`.
+       signoff/tabrix.toml stays on capacitance only, because its transients take hours on the RC
+       netlist, and `make rc` runs ac, noise, stab, cmdm and model on it. A layout fault with one
+       poly contact per strap is caught by core_nf.
+     - `make wiring` (measure/wiring.py; tests/test_wiring.py: a four-terminal ladder worked by
+       hand, both sides in both orders, missing port, garbled line). CI run of core.toml with the
+       fault gate_strap_one_contact. `make rc` and `make noise-split` (measure/noisesplit.py;
+       tests/test_noisesplit.py). The table of sources below.
+     - Gate wiring 4.59 / 4.90 ohm, source 1.80 / 1.92 ohm, dp-ga 7.87 / 7.97 fF (a / b side),
+       so none of the 2 ohm, 1 ohm and 2 fF budgets is met: Magic lumps each finger's gate poly at
+       the centre of its channel (2.3 ohm a side alone), each source contact is 185 ohm (1.2 ohm a
+       side), and the drain-gate fringe sits in the fingers (doc/layout.md). make rc: NF 2.81 dB at
+       tt and 3.60 dB at ss_hot (budget 3.6 dB), S11 worst -8.89 dB at ss_cold (budget -9 dB
+       missed, row -8 dB met), every binding row met at every corner. NF on RC is 0.11-0.15 dB
+       above the capacitance-only figure. The fault reads 5.70 dB at ss_hot, over the 4.0 dB row.
    * - R25
      - The model row agrees by construction: it compares gain at 2 GHz, where the model's port
        parameters are read (0.04 dB). Over the band the least gain differs by 0.14 dB and NF by
@@ -213,6 +234,41 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        tt, 0.15 ss_hot, 0.21 ss_hot_rh, 0.16 ss_cold, 0.09 ff_cold. model_band_nf: 0.16 dB at tt,
        0.16 ss_hot, 0.15 ss_hot_rh, 0.13 ss_cold, 0.19 ff_cold. The model carries the 2 GHz values
        of the follower's input conductance and the channel noise (doc/datasheet.md). The tests pass.
+   * - R26
+     - Common mode passes at about unity (CM to CM about -1 dB at 2.4 GHz), so an imbalance of the
+       input network is converted: one pad 10 fF larger gave -31.8 dB at tt.
+     - The datasheet states the matching that the row needs (Matching of the input network). The
+       redrawn core also runs sp and sn, and ga and gb, through the same surroundings, which the
+       first repaired drawing did not (doc/design-notes.md, Layout).
+     - record cmdm on the record top with pad_p, pad_n (extra farads on one pad) and bond_p, bond_n
+       (bondwire inductance in nH), `--samples 0`, tt, capacitance-only extracted core; once with
+       300 mismatch samples and pad_n = 5 fF. tests/test_records.py: the imbalance parameters are
+       off by default and the record top then equals the amplifier.
+     - No imbalance: -56.3 dB (-38.6 dB on the first repaired drawing). Pad +10 fF: -31.4 dB on
+       rfp's side, -30.8 dB on rfn's. Pad +5 fF: -37.7 and -36.5 dB. Bondwire +5 %: -38.5 and
+       -38.3 dB. Pad +5 fF with 300 mismatch samples: worst -33.0 dB. The pads must match within
+       5 fF (2.5 %) and the bondwires within 5 %. CM to CM -1.0 dB.
+   * - R27
+     - The includable netlist's names clash: a testbench with its own buffer got "redefinition ...
+       ignored" and no output, and a testbench's .param rdc changed the coils.
+     - ip/netlist.py names every subckt but tabrix tabrix_NAME and makes winding and rdc
+       parameters of tabrix; it refuses input it cannot rename safely. The README states the
+       pin order, the ground, the inputs' dc level, ibias's compliance and the hsa need.
+     - tests/test_ip_netlist.py (renaming on small cases, one test per refused input),
+       tests/test_ip_testbench.py (ngspice on the generated netlist: a testbench with its own
+       buffer, core and global rdc, winding; two instances at rdc 0.3 and 1.0), `make example` in CI.
+     - The clashing testbench gets the example's gain within 0.01 dB; the two instances' input dc
+       levels stand in the ratio 0.318 (test window 0.30-0.34). Without hsa the followers' V_th
+       moves 43 mV and the example's gain by 0.01 dB (tt, extracted core). The tests pass.
+   * - R33
+     - A subckt parameter would silently void the rdc rows: a bench's global .param after the
+       include no longer reaches the coils.
+     - netlist/tabrix.spice keeps winding and rdc as global parameters, which every bench sets
+       after the include; only the includable netlist turns them into parameters of tabrix.
+     - tests/test_top_rdc.py: netlist/tabrix.spice with stand-in leaves and `.param rdc=` after
+       the include, the input's dc level for 1 mA.
+     - The input reads the bondwire plus rdc times the primary's loss to 1e-4 (10.524 mV at 0.3,
+       31.415 mV at 1.0). With rdc moved onto the top's subckt line as a trial, the test failed.
    * - R34
      - Two corner dependences were unstated. The pad reads 200 fF only at tt (210 fF at ss_cold,
        221 fF at ss_hot, from its junctions), and the coils' and bondwires' loss resistors have no
@@ -290,3 +346,34 @@ bondwires                3.7 %     5.4 %       3.1 %         4.3 %
 gate bias RGA, RGB       0.9 %     1.6 %       0.8 %         1.3 %
 bias and the rest        0.6 %     0.9 %       0.5 %         0.8 %
 =======================  ========  ==========  ============  ==============
+
+Output noise by source on the RC core (R24)
+-------------------------------------------
+
+Share of the amplifier's own output noise at the differential output (source resistors excluded), on
+the RC extraction at ss_hot: `make rc`, then `make noise-split`, which reruns the noise bench's deck
+with one point at each band edge and every generator kept.
+
+=======================  ============  ==============
+Source                   ss_hot 1 GHz  ss_hot 2.5 GHz
+=======================  ============  ==============
+M1A, M1B                 49.0 %        51.0 %
+gate wiring              2.6 %         2.3 %
+source wiring            1.6 %         1.4 %
+drain and load wiring    0.6 %         0.4 %
+other core wiring        0.7 %         0.4 %
+loads RLA, RLB           15.7 %        6.2 %
+gate bias RGA, RGB       0.2 %         0.3 %
+followers MFA, MFB       14.5 %        28.4 %
+sinks RKA, RKB           1.1 %         2.1 %
+follower bias RBA, RBB   1.4 %         0.6 %
+primary loss             8.6 %         0.5 %
+secondary loss           0.2 %         1.6 %
+bondwires                3.0 %         3.7 %
+pads                     0.0 %         0.0 %
+bias and the rest        0.8 %         1.2 %
+=======================  ============  ==============
+
+The wiring's own noise is 5 % of the total. It costs more than that in NF (0.07 dB for the gate
+wiring and 0.11 dB for the source wiring at ss_hot, from runs with each net's pieces shorted in turn),
+because the source wiring also degenerates M1.
