@@ -129,7 +129,7 @@ yet. At this commit the list is empty.
 | Port | Direction | Description |
 |---|---|---|
 | rfp, rfn | in | RF input, package side of the bondwires, DC-blocked 50 ohm per side; sits near vss through L_P |
-| outp, outn | out | buffer outputs, about 0.62 V DC at tt (operating point of benches/op.sp, schematic), for 150 fF per side |
+| outp, outn | out | buffer outputs, 0.623 V DC at tt (record dc, capacitance-only extracted core, doc/datasheet.md), for 150 fF per side |
 | ibias | in | 50 uA reference current into the replica, pin at about 0.93-0.98 V |
 | vdd | supply | 1.71-1.89 V |
 | vss | ground | the testbench's node 0 |
@@ -176,9 +176,9 @@ Three things must hold in the testbench:
 The testbench's own .spiceinit must set `ngbehavior=hsa`, as signoff does for every bench of the
 project. Without it, ngspice reads the kit's 30-finger followers differently. We ran the example
 below on the extracted core at tt with an `op` added and the hsa line taken out of its .spiceinit.
-The followers' threshold (`@m.xlna.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[vth]`) fell from 0.544 V
-to 0.501 V, the outputs rose from 0.615 V to 0.626 V and the supply current from 9.14 mA to 9.20 mA,
-while the gain at 2 GHz read 18.83 dB against 18.84 dB. The other figures have not been taken
+The followers' threshold (`@m.xlna.xbuf.xmfa.msky130_fd_pr__nfet_01v8_lvt[vth]`) fell from 0.543 V
+to 0.500 V, the outputs rose from 0.591 V to 0.602 V and the supply current from 8.73 mA to 8.79 mA,
+while the gain at 2 GHz read 18.50 dB against 18.51 dB. The other figures have not been taken
 without hsa.
 
 ip/example.sp is a complete testbench: the tt models, 1.8 V, 50 uA into ibias from vdd, a floating
@@ -209,13 +209,15 @@ print gain_db
 ngspice takes PDK_ROOT from the environment and stops if it is not set. `make example` copies the
 testbench and the netlist into build/example/, runs `ngspice -b` there with a .spiceinit that sets
 ngbehavior=hsa and num_threads=1, and fails unless the gain lies within 12-25 dB. At this commit it
-printed gain_db = 18.84 dB with the extracted core and 18.76 dB with `VIEW=schematic`, in about 5 s.
-The ac bench reads 18.88 dB at 2 GHz (gain_2g_db) on the extracted core because its current source
-also has 1 Mohm across it. `make test` runs the example on the extracted core, so CI does too.
+printed gain_db = 18.51 dB with the extracted core and 18.76 dB with `VIEW=schematic`, in about 5 s.
+The ac bench reads 18.94 dB at 2 GHz (gain_2g_db) on the capacitance-only extraction that
+signoff/tabrix.toml simulates, and 18.54 dB on the RC extraction that `make ip` takes (the ac bench
+on build/rc/tabrix.toml, which `make rc` writes, at tt). The last 0.03 dB comes from the 1 Mohm across
+the ac bench's current source. `make test` runs the example on the extracted core, so CI does too.
 
 The gain in the results tables, and in the example, is the port voltage ratio
 V(outp,outn)/V(rfp,rfn). The gain from the source EMF, 2 V(outp,outn)/V_EMF with the 100 ohm source,
-reads about 1.7 dB lower (17.20 dB against 18.88 dB at 2.0 GHz, extracted core at tt, doc/datasheet.md
+reads about 1.9 dB lower (17.02 dB against 18.94 dB at 2.0 GHz, extracted core at tt, doc/datasheet.md
 under "Further figures at tt"). The noise figure in the tables counts the source's noise at 290 K
 (benches/noise.sp), while ngspice's own .noise takes a source resistor at the circuit temperature
 (300 K at tt). A testbench that reads NF from .noise therefore gets F - 1 smaller by 290/300, which

@@ -44,7 +44,7 @@ supply or temperature. Per side, g_m (1 + A)(1 - n k) = 25.0 mS x 1.87 x 0.44 = 
 **Series peaking.** L_S also sits between M1's drain capacitance and the load node x, where R_L and
 the buffer's input capacitance hang. With them it forms the third-order response Z_N(s) of eq. (6),
 which lifts the gain towards the top of the band. On the extracted core the gain from the port to the
-output rises from 17.8 dB at 1.0 GHz to a peak of 20.7 dB at 3.6 GHz (record wide).
+output rises from 17.8 dB at 1.0 GHz to a peak of 20.7 dB at 3.5 GHz (record wide).
 
 L_P resonates with the capacitance at sp (C_gs, the pad, the winding) in the lower part of the band,
 and S11 has its null at 1.2 GHz. The bias holds M1's current whatever the primary's dc resistance. A replica
@@ -55,14 +55,14 @@ sensed through 9.6 k poly resistors that draw no dc current (doc/bias-loop.md).
 
 | Element | Tabrix | CG LNA-1 (paper, Table I) |
 |---|---|---|
-| M1A, M1B | nfet_01v8, 60 fingers x 1.75 um = 105 um, L = 0.18 um; 2.88 mA, g_m 25.0 mS | 80 um / 0.18 um; 6 mA for the pair, g_m 30 mS |
+| M1A, M1B | nfet_01v8, 60 fingers x 1.75 um = 105 um, L = 0.18 um; 2.88 mA, g_m 25.0 mS (record m1, schematic) | 80 um / 0.18 um; 6 mA for the pair, g_m 30 mS |
 | C_GA, C_GB | cap_mim_m3_1, 45 um x 45 um (about 4 pF) | 6 pF |
 | R_GA, R_GB | res_generic_po, 1 um x 120 um (about 5.8 kohm) | 3 kohm |
 | R_LA, R_LB | res_generic_po, 8 um x 44 um (267 ohm at tt) | 180 ohm |
 | L_P, L_S, k | 19 nH, 14 nH, 0.65; Q = 8 at 2 GHz (29.8 and 22.0 ohm) | 5.5 nH, 5.3 nH, 0.65 |
 | Winding capacitance | 5 fF/nH to substrate, 20 fF between windings | from EM simulation |
 | Bondwire | 1.0 nH, Q = 8 at 2 GHz | about 0.8 nH |
-| Input pad | 200 fF per side (kit ESD diodes and pad metal) | not given |
+| Input pad | 200 fF per side at tt (kit ESD diodes and pad metal), see Corner dependences | not given |
 | C_BA, C_BB | cap_mim_m3_1, 22 um x 22 um (about 1 pF) | 4 pF |
 | Followers | nfet_01v8_lvt, 30 fingers x 4 um, L = 0.15 um, body on source | buffer M3A-M6A, 40 um and 55 um / 0.18 um, 4 mA |
 | Follower sinks | res_generic_po, 4 um x 33 um (about 400 ohm) | |
@@ -249,21 +249,21 @@ when the input is matched. It is the figure we compare with the paper's S21.
 
 | Figure | Value | Run |
 |---|---|---|
-| Gain, port to output, 1.0-2.5 GHz | 17.79 to 19.61 dB, 18.88 dB at 2.0 GHz | ac |
-| Gain from the EMF, 2 V(out)/V_EMF, 1.0-2.5 GHz | 16.40 to 17.99 dB, 17.20 dB at 2.0 GHz | wide |
-| 3-dB band of the gain from the EMF | 0.38-3.39 GHz, peak 17.99 dB at 1.2 GHz | wide |
-| S11 at or below -10 dB | 0.58-2.35 GHz | wide |
-| Noise figure, 1.0-2.5 GHz | 2.07 to 2.68 dB | wide, noise |
-| Input 1 dB compression at 2.0 GHz | -10.1 dBm | p1db |
-| IIP3, 2.40 and 2.44 GHz | +0.56 dBm | ip3 |
-| Output impedance, differential, unloaded | 87.0 + j4.6 ohm at 1.0 GHz, 91.7 + j0.4 ohm at 2.0 GHz, 91.0 - j2.7 ohm at 2.5 GHz | zout |
-| S22 against 100 ohm, 1.0-2.5 GHz | -27.3 to -22.6 dB | zout |
+| Gain, port to output, 1.0-2.5 GHz | 17.77 to 19.72 dB, 18.94 dB at 2.0 GHz | ac |
+| Gain from the EMF, 2 V(out)/V_EMF, 1.0-2.5 GHz | 16.15 to 17.94 dB, 17.02 dB at 2.0 GHz | wide |
+| 3-dB band of the gain from the EMF | 0.38-3.21 GHz, peak 17.94 dB at 1.2 GHz | wide |
+| S11 at or below -10 dB | 0.57-2.22 GHz | wide |
+| Noise figure, 1.0-2.5 GHz | 2.12 to 2.67 dB | wide, noise |
+| Input 1 dB compression at 2.0 GHz | -9.9 dBm | p1db |
+| IIP3, 2.40 and 2.44 GHz | +0.99 dBm | ip3 |
+| Output impedance, differential, unloaded | 87.1 + j4.5 ohm at 1.0 GHz, 91.4 + j0.1 ohm at 2.0 GHz, 90.5 - j2.9 ohm at 2.5 GHz | zout |
+| S22 against 100 ohm, 1.0-2.5 GHz | -26.9 to -22.7 dB | zout |
 | Supply power, ibias included | 16.66 mW | dc |
 
 **Compression.** A single 2.0 GHz tone is swept from -30 to -6 dBm of available power, and each
 level is its own transient from the operating point (40 ns, gain read by a DFT over the last ten
-periods, measure/p1db.py). The gain from the EMF is 11.17 dB at small signal (17.20 dB less the 6 dB
-of the definition above) and falls by 1 dB at -10.1 dBm. At -6 dBm it has fallen by 3.1 dB. We stop
+periods, measure/p1db.py). The gain from the EMF is 10.98 dB at small signal (17.02 dB less the 6 dB
+of the definition above) and falls by 1 dB at -9.9 dBm. At -6 dBm it has fallen by 3.0 dB. We stop
 there because transients from about -4 dBm up end with "timestep too small" at the bondwire node.
 Note that 40 ns is short against the 100 nF dc blocks and the bias loop, so this is the compression
 of a burst, not of a tone held for microseconds.
@@ -283,18 +283,18 @@ band.
 
 | | CG LNA-1 (paper, Table III) | Tabrix, 1.0-2.5 GHz | Tabrix, 3-dB band |
 |---|---|---|---|
-| Band | 1-8 GHz (3-dB) | 1.0-2.5 GHz | 0.38-3.39 GHz |
-| Gain | 13.5-16.5 dB (S21) | 16.40-17.99 dB | 14.99-17.99 dB |
-| NF | 1.9-2.6 dB | 2.07-2.68 dB | 2.07-5.35 dB |
-| IIP3 | -2 to 3 dBm | +0.56 dBm at 2.4 GHz | |
+| Band | 1-8 GHz (3-dB) | 1.0-2.5 GHz | 0.38-3.21 GHz |
+| Gain | 13.5-16.5 dB (S21) | 16.15-17.94 dB | 14.94-17.94 dB |
+| NF | 1.9-2.6 dB | 2.12-2.67 dB | 2.12-5.39 dB |
+| IIP3 | -2 to 3 dBm | +0.99 dBm at 2.4 GHz | |
 | Power | 10.8 mW | 16.66 mW | 16.66 mW |
-| FoM | 5.4 | 0.90 | 0.89 |
+| FoM | 5.4 | 0.87 | 0.82 |
 
 The band accounts for most of the gap. The paper's 10.8 mW is 1.8 V times the 6 mA of its input
 pair (Table I), without its 4 mA measurement buffer. Counted the same way, Tabrix draws 10.36 mW
-(2 x 2.88 mA at 1.8 V) and its FoM over 1.0-2.5 GHz becomes 1.44. Over the 3-dB band the noise
-figure at the low edge (5.35 dB at 0.38 GHz) pulls the FoM down, since the input is matched only
-from 0.58 GHz.
+(2 x 2.88 mA at 1.8 V) and its FoM over 1.0-2.5 GHz becomes 1.40. Over the 3-dB band the noise
+figure at the low edge (5.39 dB at 0.38 GHz) pulls the FoM down, since the input is matched only
+from 0.57 GHz.
 
 ## Behavioural model
 
@@ -353,10 +353,10 @@ At tt the bench also reads the other figures on both:
 
 | Figure at tt | Model | Transistors |
 |---|---|---|
-| Port gain, least over 1.0-2.5 GHz | 17.93 dB | 17.79 dB |
-| S11, most | -9.22 dB | -9.27 dB |
-| NF, most | 2.52 dB | 2.68 dB |
-| IIP3, 2.40 and 2.44 GHz at -30 dBm | +0.34 dBm | +0.56 dBm |
+| Port gain, least over 1.0-2.5 GHz | 17.91 dB | 17.77 dB |
+| S11, most | -8.57 dB | -8.62 dB |
+| NF, most | 2.52 dB | 2.67 dB |
+| IIP3, 2.40 and 2.44 GHz at -30 dBm | +0.54 dBm | +0.99 dBm |
 
 The model carries the 2 GHz values of two parameters that move across the band. The follower's
 input conductance at x falls from +82 uS at 1 GHz to -3 uS at 2 GHz at tt, a change of about 2 % of
@@ -383,7 +383,11 @@ sits at the floor, about 117 dB under the tones, so the figure is the bound that
 
 Figures in this section come from `signoff sim signoff/tabrix.toml model --corner
 tt,ss_hot,ss_hot_rh,ss_cold,ff_cold` and `signoff sim signoff/tabrix.toml iip2 --corner tt
---samples 300`, on the core's capacitance-only extraction.
+--samples 300`, on the core's capacitance-only extraction. The corner table was run before the
+input pair's gate and source wiring was redrawn. The table of figures at tt, and the follower's
+input conductance and the channel noise quoted with it, come from `signoff sim signoff/tabrix.toml
+model --corner tt` at this commit, which reads 18.97 / 18.94 dB at 2 GHz, a gain error of
+0.04 dB and band differences of 0.14 dB (gain) and 0.15 dB (NF).
 
 ## What changed from CG LNA-1, and why
 
@@ -434,10 +438,10 @@ chose L_S = 14 nH for n k = 0.56 and the match at the corners.
 |---|---|---|
 | n k | 0.56 | 0.64 |
 | M1 current | 2.88 mA | 3.05 mA |
-| S11 at or below -10 dB | 0.58-2.35 GHz | 1.35-3.25 GHz |
-| S11, most | -9.27 dB | -6.35 dB |
-| NF, most / least | 2.68 / 2.07 dB | 4.69 / 2.20 dB |
-| 3-dB band of the gain from the EMF | 0.38-3.39 GHz | 0.78-3.67 GHz |
+| S11 at or below -10 dB | 0.57-2.22 GHz | 1.32-3.08 GHz |
+| S11, most | -8.62 dB | -6.53 dB |
+| NF, most / least | 2.67 / 2.12 dB | 4.67 / 2.20 dB |
+| 3-dB band of the gain from the EMF | 0.38-3.21 GHz | 0.77-3.53 GHz |
 
 With the paper's coils the match moves up and misses the lower half of the band, and the noise
 figure at 1 GHz rises by 2 dB. The upper edge of the gain moves by only 0.3 GHz, so the paper's 8 GHz
@@ -455,11 +459,11 @@ windings' dc resistance with a resistor bypassed by 1 nF (wide_lossless_dc). The
 | Figure | Q = 8 (Tabrix) | Q = 1000, dc kept | Q = 1000 |
 |---|---|---|---|
 | M1 current | 2.88 mA | 2.88 mA | 3.43 mA |
-| NF, most / least | 2.68 / 2.07 dB | 2.05 / 1.84 dB | 1.93 / 1.74 dB |
-| Port gain, least | 17.79 dB | 18.52 dB | 19.11 dB |
-| Gain from the EMF | 16.40-17.99 dB | 16.85-18.72 dB | 17.08-19.00 dB |
-| S11, most | -9.27 dB | -8.22 dB | -7.82 dB |
-| S11 at or below -10 dB | 0.58-2.35 GHz | 0.50-2.10 GHz | 0.48-2.01 GHz |
+| NF, most / least | 2.67 / 2.12 dB | 2.04 / 1.88 dB | 1.92 / 1.77 dB |
+| Port gain, least | 17.77 dB | 18.50 dB | 19.09 dB |
+| Gain from the EMF | 16.15-17.94 dB | 16.62-18.67 dB | 16.84-18.95 dB |
+| S11, most | -8.62 dB | -7.64 dB | -7.28 dB |
+| S11 at or below -10 dB | 0.57-2.22 GHz | 0.49-1.97 GHz | 0.47-1.89 GHz |
 | Supply power | 16.66 mW | 16.66 mW | 18.29 mW |
 
 At the same bias the coils' loss costs 0.63 dB of NF at 1.0 GHz, the worst point of the band, and
@@ -470,18 +474,18 @@ high frequencies down to the secondary's low Q (Section III-B).
 
 ### The input pads
 
-Each input carries 200 fF of pad and ESD diodes at sp, in parallel with the source of M1. The record
-takes both pads out (wide_nopads).
+Each input carries 200 fF of pad and ESD diodes at sp at tt (see Corner dependences), in parallel
+with the source of M1. The record takes both pads out (wide_nopads).
 
 | Figure | With pads (Tabrix) | Without pads |
 |---|---|---|
-| S11, most | -9.27 dB | -10.95 dB |
-| S11 at or below -10 dB | 0.58-2.35 GHz | 0.61-2.70 GHz |
-| NF, most / least | 2.68 / 2.07 dB | 2.71 / 1.98 dB |
-| Port gain, least | 17.79 dB | 17.72 dB |
-| 3-dB band of the gain from the EMF | 0.38-3.39 GHz | 0.39-3.70 GHz |
+| S11, most | -8.62 dB | -10.10 dB |
+| S11 at or below -10 dB | 0.57-2.22 GHz | 0.59-2.52 GHz |
+| NF, most / least | 2.67 / 2.12 dB | 2.70 / 2.02 dB |
+| Port gain, least | 17.77 dB | 17.70 dB |
+| 3-dB band of the gain from the EMF | 0.38-3.21 GHz | 0.38-3.46 GHz |
 
-The pads cost 1.7 dB of S11 and 0.1 dB of NF at 2.5 GHz, the top of the band. At 1.0 GHz the noise
+The pads cost 1.5 dB of S11 and 0.1 dB of NF at 2.5 GHz, the top of the band. At 1.0 GHz the noise
 figure is 0.03 dB lower with them, since their capacitance pulls the input resonance down.
 
 ## Runs
