@@ -31,8 +31,9 @@ Both gate straps of every group (poly, with a poly contact under every finger) c
 contact at every finger, and m1 frames join the two buses at both ends of the group. Each frame rises
 to m4 through a stack as long as the frame allows, because a stack with one cut a level is 11 ohm.
 No m1 crosses a strap: each source column goes up to m2 through a via at its source end, onto an m2
-bar that lies over the outer bus, and each drain column through a via at its drain end onto an m2
-column that crosses the inner bus to a bar in the channel.
+bar that lies over the outer bus, and each drain column steps up to m3 at its drain end and crosses
+the inner bus to an m3 bar in the channel. In m2 that crossing cost 0.6 fF more of drain-gate
+coupling for each group.
 
 Every group reaches one of its two destinations directly and the other across the quad:
 
@@ -44,8 +45,8 @@ Every group reaches one of its two destinations directly and the other across th
 Each crossing uses two lanes, the near one on its own half and the far one on the other half, and
 the two nets swap lanes at the axis. sp therefore sees the same surroundings as sn, and ga the same as
 gb. At the axis sp steps down between its bands in m3 while sn passes under it in m4, and ga steps up
-between its tracks in m4 while gb passes under it in m3. dp joins its two bars in m2 at the axis and
-dn crosses over it in m3. The risers join the bottom plates of the capacitors (sn on the left, sp on
+between its tracks in m4 while gb passes under it in m3. dp joins its two bars in m3 at the axis and
+dn crosses under it in m2. The risers join the bottom plates of the capacitors (sn on the left, sp on
 the right), and the p+ guard ring round the quad is strapped in m1 with a contact all along it.
 
 The replica finger MR sits between the upper groups, so it sees the same surroundings as the pair. Its
@@ -64,7 +65,7 @@ from the netlist with measure/wiring.py, which solves the resistor network from 
 |---|---|---|---|
 | Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm |
 | Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm |
-| Drain to own gate coupling, dp-ga (dn-gb) | 7.87 fF | 7.97 fF | 2 fF |
+| Drain to own gate coupling, dp-ga (dn-gb) | 6.72 fF | 6.78 fF | 2 fF |
 
 The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the three budgets is met,
 and the reasons are in the fingers rather than in the wires:
@@ -75,9 +76,9 @@ and the reasons are in the fingers rather than in the wires:
 - Each source column carries five diffusion contacts of 185 ohm, which gives 1.2 ohm for the 32 source
   columns of a side before any metal.
 - Most of the drain-gate coupling is the fringe from each drain column's li and m1 to the gate poly
-  beside it (2.4 fF for a group of 30 fingers in a trial with no m1 bus on the drain strap). The m2
-  crossings over the inner bus add 1.3 fF a group. Shorter drain contacts and two rows of source
-  contacts were tried and dropped (doc/design-notes.md, Layout).
+  beside it (2.4 fF for a group of 30 fingers in a trial with no m1 bus on the drain strap). The
+  crossings over the inner bus add 0.7 fF a group in m3. Shorter drain contacts and two rows of
+  source contacts were tried and dropped (doc/design-notes.md, Layout).
 
 The noise figure is what the budgets stand for. On the RC extraction NF is 0.12-0.15 dB above the
 capacitance-only one at every corner (table below); about 0.07 dB of that is the gate wiring and 0.11 dB
