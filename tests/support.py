@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -75,3 +76,22 @@ def run_bench_on(standin, bench, folder, spiceinit=""):
     assert done.returncode == 0, done.stdout + done.stderr
     return done
 
+
+def top_input_voltages(folder, top, parameters):
+    """v(rfp) and v(rfn) with 1 mA into each input: tests/cases/top_rdc.sp on the top level `top`,
+    with its `.param rdc=0.3` line replaced by `parameters`, as a bench sets them after the include."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (CASES / "top_rdc.sp").read_text()
+    for line in (".include ../netlist/tabrix.spice", ".param rdc=0.3"):
+        assert line in deck
+    deck = deck.replace(".include ../netlist/tabrix.spice", f".include {top}")
+    deck = deck.replace(".param rdc=0.3", parameters)
+    (folder / "top.sp").write_text(deck)
+    shutil.copy(CASES / "top_rdc_leaves.spice", folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"(?m)^(v\(rf[pn]\)) = (\S+)$", done.stdout))
+    assert sorted(values) == ["v(rfn)", "v(rfp)"], done.stdout
+    return {name: float(value) for name, value in values.items()}

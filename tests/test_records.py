@@ -1,13 +1,12 @@
 import math
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
 
 import pytest
 
-from support import CASES, ROOT, assert_fails
+from support import CASES, ROOT, assert_fails, top_input_voltages
 
 sys.path.insert(0, str(ROOT / "records"))
 
@@ -145,19 +144,7 @@ def test_records_configuration_follows_the_amplifiers():
 
 def record_input_voltage(folder, metal_tc):
     """v(rfp) and v(rfn) at 85 C with 1 mA into each input, metal_tc set as --at sets it."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = (CASES / "top_rdc.sp").read_text()
-    deck = deck.replace(".include ../netlist/tabrix.spice", f".include {VARIANTS}")
-    deck = deck.replace(".param rdc=0.3", f".param metal_tc={metal_tc}\n.temp 85")
-    (folder / "top_tc.sp").write_text(deck)
-    shutil.copy(CASES / "top_rdc_leaves.spice", folder)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "top_tc.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    values = dict(re.findall(r"(?m)^(v\(rf[pn]\)) = (\S+)$", done.stdout))
-    assert sorted(values) == ["v(rfn)", "v(rfp)"], done.stdout
-    return {name: float(value) for name, value in values.items()}
+    return top_input_voltages(folder, VARIANTS, f".param metal_tc={metal_tc}\n.temp 85")
 
 
 @pytest.mark.parametrize("metal_tc", [0, 0.003])

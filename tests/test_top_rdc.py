@@ -1,10 +1,8 @@
 import math
-import shutil
-import subprocess
 
 import pytest
 
-from support import CASES, ROOT
+from support import ROOT, top_input_voltages
 
 # dc resistance from rfp to vss: the bondwire's loss plus rdc times the primary's loss at 2 GHz
 BONDWIRE = 2 * math.pi * 2e9 * 1e-9 / 8
@@ -12,28 +10,8 @@ PRIMARY = 2 * math.pi * 2e9 * 19e-9 / 8
 
 
 def input_voltage(folder, rdc):
-    """v(rfp) and v(rfn) with 1 mA into each input, the top netlist included as the benches
-    include it and rdc set by a global .param after it."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = (CASES / "top_rdc.sp").read_text()
-    for line in (".include ../netlist/tabrix.spice", ".param rdc=0.3"):
-        assert line in deck
-    deck = deck.replace(".include ../netlist/tabrix.spice",
-                        f".include {ROOT / 'netlist' / 'tabrix.spice'}")
-    deck = deck.replace(".param rdc=0.3", f".param rdc={rdc}")
-    (folder / "top_rdc.sp").write_text(deck)
-    shutil.copy(CASES / "top_rdc_leaves.spice", folder)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "top_rdc.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    values = {}
-    for line in done.stdout.splitlines():
-        if line.startswith("v(rf") and " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    assert sorted(values) == ["v(rfn)", "v(rfp)"], done.stdout
-    return values
+    """The input's dc levels with the top netlist included as the benches include it."""
+    return top_input_voltages(folder, ROOT / "netlist" / "tabrix.spice", f".param rdc={rdc}")
 
 
 @pytest.mark.parametrize("rdc", [0.3, 1.0])

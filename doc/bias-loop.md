@@ -86,9 +86,9 @@ primary's dc resistance as a fraction of its 2 GHz loss.
 | ff_cold | 0.3 | 94.6 deg | 45.7 dB | 11.6 MHz | 22.8 dB | 3.263 mA | 397 ns | 415 ns |
 
 The least phase margin is 92.6 degrees and the least gain margin 39.9 dB, so the loop needs no
-further compensation. On the extracted core (same benches without --schematic) they are 91.8 degrees
-and 30.2 dB, both at ff_cold or ss_cold: the eo and rs tracks couple through about 9 fF, and M1 settles
-by 662 ns at ss_hot_rh. The phase crossing lies at 4-12 GHz, where the RF network around M1 sets the
+further compensation. The extracted core's margins and settling times, at every corner, are in the
+README's results table (CI run). Its gain margin is about 10 dB lower than the schematic's, because
+the eo and rs tracks couple through about 9 fF. The phase crossing lies at 4-12 GHz, where the RF network around M1 sets the
 phase. M1's current spans 2.74-3.26 mA on the schematic and rises 5.5-7.6 % from rdc 1.0 to 0.3 at each corner (op
 bench, row bias_hold).
 

@@ -176,8 +176,9 @@ source wiring from 1.9 to 1.3 ohm, and the gap between NF on the RC and the C-on
 17 fF a side: S11 at ss_cold fell to -8.25 dB (ac bench, RC core), too close to the -8 dB row. Not
 taken.
 
-**S11 at ss_cold on the RC core.** The repaired core reads -8.90 dB at ss_cold, worst at 2.5 GHz,
-against the -9 dB budget (the row is -8 dB). L_S = 13 nH gave -8.98 dB but NF at ss_hot 3.62 dB,
+**S11 at ss_cold on the RC core.** The repaired core read -8.90 dB at ss_cold, worst at 2.5 GHz,
+against the -9 dB budget (the row is -8 dB). Moving the drains' crossings over the gate buses from m2
+to m3 brought it to -8.99 dB. L_S = 13 nH gave -8.98 dB but NF at ss_hot 3.62 dB,
 over its 3.6 dB budget; L_S = 16 nH gave 3.54 dB and -8.38 dB. L_P = 17 and 18 nH made S11 worse
 (-8.74, -8.76 dB). L_S stays at 14 nH and the budget stays missed (ac and noise benches, RC core).
 
