@@ -238,8 +238,8 @@ proc label_net {name layer x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------------------
 # Input pair: a cross-coupled quad of 30-finger groups, B A over A B. Drains
-# meet in m2 in the channel between the rows. The lower groups send their
-# sources across on m3 tracks below the quad and their gates straight out on
+# meet on m3 bars in the channel between the rows. The lower groups send their
+# sources across on m3 bands below the quad and their gates straight out on
 # m4; the upper groups send their sources straight out on m3 and their gates
 # across on m4 tracks above the quad.
 
@@ -254,6 +254,8 @@ pair M1A_low [expr {-$gap - $group}] $low $nf -1
 pair M1B_low $gap $low $nf -1
 pair M1B_high [expr {-$gap - $group}] $top $nf 1
 pair M1A_high $gap $top $nf 1
+set xl [expr {-$gap - $group}]
+set xr [expr {$gap + $group}]
 
 # Each drain column steps up to m3 at its via and crosses its inner bus there
 # to a bar in the channel: m3 sits further above the bus than m2 and takes
@@ -274,8 +276,6 @@ foreach {name row} {M1A_low low M1B_low low M1B_high high M1A_high high} {
         }
     }
 }
-set xl [expr {-$gap - $group}]
-set xr [expr {$gap + $group}]
 
 # dp joins lower left to upper right in m3 at the axis, dn crosses under it in m2
 rect m3 $xl 1.8 0.3 2.25
@@ -322,13 +322,11 @@ for {set x -16.6} {$x < -2.6} {set x [expr {$x + 0.8}]} {
 label_port sp m3 19.0 -2.0 20.6 1.0
 label_port sn m3 -20.6 -2.0 -19.0 1.0
 
-# gates: each frame rises to m4 through a stack as long as the frame allows,
-# since a single cut per level is 11 ohm. The lower groups run straight out
-# to their own capacitor. The upper ones use two tracks above the quad, near
-# on one half and far on the other; at the axis ga steps up in m4 and gb
-# crosses under it in m3.
-# The stacks on the outer frames reach 0.22 um further out, and those on the
-# lower inner frames reach to 0.4 um from the axis.
+# gates: each frame rises to m4 through a stack as long and wide as the space
+# allows, since a single cut per level is 11 ohm. The lower groups run
+# straight out to their own capacitor. The upper ones use two tracks above the
+# quad, near on one half and far on the other; at the axis ga steps up in m4
+# and gb crosses under it in m3.
 foreach {name side inner outer} {M1A_low -1 GR GL M1B_low 1 GL GR} {
     lassign $pin($name,$inner) x1 y1 x2 y2
     if {$side < 0} {set x2 -0.4} else {set x1 0.4}
