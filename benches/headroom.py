@@ -67,7 +67,9 @@ def subcircuits(paths):
 
 def devices(found, top="tabrix", prefix="xdut"):
     """[(vector prefix, model)] of every MOS below the top subcircuit, e.g.
-    ('@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8', 'sky130_fd_pr__nfet_01v8')."""
+    ('@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8', 'sky130_fd_pr__nfet_01v8').
+    A device whose drain and source are one net (a dummy finger, whatever pieces an RC extraction
+    splits that net into) carries no current and is left out."""
     if top not in found:
         raise InputError(f"no subcircuit '{top}'")
     listed = []
@@ -84,15 +86,24 @@ def devices(found, top="tabrix", prefix="xdut"):
             parsed = instance(card.text)
             if parsed is None:
                 card.fail(f"cannot parse instance '{card.text[:60]}'")
-            instance_name, _, model = parsed
+            instance_name, nodes, model = parsed
             instance_name, model = instance_name.lower(), model.lower()
             if MOS_MODEL.fullmatch(model):
+                if len(nodes) < 4:
+                    card.fail(f"MOS instance '{instance_name}' has {len(nodes)} nodes, not 4")
+                if net(nodes[0]) == net(nodes[2]):
+                    continue
                 listed.append((f"@m.{path}.{instance_name}.m{model}", model))
             elif model in found:
                 walk(model, f"{path}.{instance_name}", stack + [name])
 
     walk(top, prefix, [])
     return listed
+
+
+def net(node):
+    """The net of a node, also for an RC extraction's pieces (sp__label3xt1 is a piece of sp)."""
+    return node.split("__")[0].lower()
 
 
 def deck(header, netlist, probes, overrides):

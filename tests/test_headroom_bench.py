@@ -55,6 +55,27 @@ def test_every_mos_whatever_its_name():
     ])
 
 
+def test_dummies_with_drain_and_source_on_one_net_are_left_out(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt esd_pad pad vdd vss\n"
+                     "X0 pad pad pad vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18\n"
+                     "X1 pad__label1xt0 pad__label1xt1 pad__label1xt2 vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18\n"
+                     "X2 vdd pad__label1xt3 pad__label1xt4 vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18\n"
+                     "X3 pad__label1xt5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5\n"
+                     ".ends esd_pad\n")
+    probes = [probe for probe, _ in bench.devices(bench.subcircuits([cells, TOP]))]
+    assert probes == [f"@m.xdut.{pad}.{name}" for pad in ("xpadp", "xpadn")
+                      for name in ("x2.msky130_fd_pr__nfet_01v8", "x3.msky130_fd_pr__pfet_01v8")]
+
+
+def test_mos_with_three_nodes_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt esd_pad pad vdd vss\nX0 pad vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                     ".ends esd_pad\n")
+    with pytest.raises(command_bench.InputError, match="3 nodes, not 4"):
+        bench.devices(bench.subcircuits([cells, TOP]))
+
+
 def test_a_cell_placed_twice_is_probed_twice(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt esd_pad pad vdd vss\n"

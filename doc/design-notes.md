@@ -154,6 +154,13 @@ columns onto m2 through vias at their own ends so that no m1 crosses a strap, ga
 its own m3 strap, and made core.toml judge core_nf on the RC extraction. NF at ss_hot on RC now reads
 3.60 dB (noise bench on the RC core, tt 2.81 dB).
 
+**Dummies in the headroom bench.** The dummy fingers sit with drain, gate and source on sp (sn).
+LVS drops them as shorted devices, but the extracted netlist keeps them, and the headroom bench,
+which reads every MOS of the netlist, found V_DS - V_DSsat = -0.043 V at tt on one of them. A device
+whose drain and source are one net carries no current, so the bench now leaves such devices out
+(162 of 170 are read) and fails on a MOS card with fewer than four nodes. Headroom bench, extracted,
+tt 0.30 V, ss_hot_rh 0.13 V.
+
 **A stack with one cut a level.** The first frames rose to m4 through 0.5 um x 0.6 um stacks, one cut
 a level, about 11 ohm each. The gate wiring read 5.9 ohm a side. Stacks as long as the frames allow
 brought it to 4.6 ohm.
