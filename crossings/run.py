@@ -64,8 +64,9 @@ def main():
 The signed-off corners pair slow devices with a hot or cold die and a fixed poly corner. These runs
 cover the other crossings that the specification's ranges allow (1.71-1.89 V, -40 to 85 C, every
 process and poly corner): slow and cold with low poly, fast and hot at 1.71 V with low and high poly,
-poly against transistors at 27 C, and the skewed processes. Each is simulated with the drawn core
-extracted, with the short benches ac, noise, stab, headroom and op. I(M1) is read at the nominal coil
+poly against transistors at 27 C, and the skewed processes. Each is simulated with the drawn core's
+capacitance-only extraction, as signoff/tabrix.toml has it, with the short benches ac, noise, stab,
+headroom and op. I(M1) is read at the nominal coil
 dc resistance, and its change at 0.3x of it. This page is written by crossings/run.py
 (`make crossings`, configuration {CONFIG}).
 
