@@ -71,9 +71,10 @@ model row compares the model with the extracted transistors (benches/model.py).
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
-specification's ranges meet every row they were run for (`make crossings`, on the core drawn before
-its wiring was repaired, doc/crossings.md). The drawn core costs about 1 dB of S11 against the
-schematic, which at ss_cold misses the -9 dB budget for the extracted core but holds the row
+specification's ranges meet every row they were run for (`make crossings`, capacitance-only extracted
+core, doc/crossings.md). On the capacitance-only extraction S11 at ss_cold is about 1.3 dB worse
+than on the schematic and 0.8 dB worse than on the RC extraction, where the gate wiring damps the
+input. The RC figure misses the -9 dB budget by 0.01 dB, and both hold the -8 dB row
 (doc/layout.md).
 
 The plots come from the extracted core. doc/plots/tabrix_corners.png shows gain, noise figure and S11
