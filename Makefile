@@ -112,14 +112,16 @@ tables:
 # with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml keeps the
 # capacitance-only core because its transient benches would outrun CI on this one. The model bench
 # at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
-RC_BENCHES := ac noise stab cmdm model
+RC_BENCHES := ac noise stab model
 rc: netlists layout model
 	@mkdir -p build/rc
 	sed -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' -e '1a patience = 3' \
 	  signoff/tabrix.toml >build/rc/tabrix.toml
 	@grep -q '^parasitics = "rc"$$' build/rc/tabrix.toml
-	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 300 --out build/rc/sim
-	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/sim/spec/values.csv --benches $(RC_BENCHES) \
+	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
+	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
+	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
+	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/values.csv --benches $(RC_BENCHES) cmdm \
 	  --marker rc doc/layout.md
 
 # after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
