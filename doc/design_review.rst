@@ -195,9 +195,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        0.12 and 0.08 against the hand-computed IIP2, and an odd-only model; tests/test_ip2.py.
        iip2 bench, 300 mismatch samples at tt in the CI run.
      - The hand figure is met within 0.2 dB (14.18 against 14.36 dBm); the odd-only model fails as
-       it must. CI run: the least IIP2 of the 300 samples is +33.7 dBm (stretch
-       row, at least +30 dBm). In 11 samples the halves cancel and the figure is the floor's bound,
-       above +60 dBm.
+       it must. CI run: the least IIP2 of the 300 samples is +30.4 dBm (stretch
+       row, at least +30 dBm; +33.7 dBm before the core's wiring was redrawn). In 19 samples the
+       halves cancel and the figure is the floor's bound, above +60 dBm.
    * - R24
      - The capacitance-only extraction hid the core's wiring resistance: 53.6 ohm from ga (gb) to the
        60 finger gates and 4.0 ohm from sp (sn) to the sources, so NF at ss_hot read 4.54 dB on the
