@@ -147,8 +147,8 @@ its leaf cells tabrix_core, tabrix_buffer and tabrix_esd_pad, and the lumped mod
 tabrix_bondwire. It includes no other file and defines no global parameter, so a testbench needs only
 this netlist and the kit's model library. A testbench's own subckts can take any name but tabrix and
 tabrix_*, and its own parameters any name, since the models' internal .param lines are local to
-them. The core is the extracted layout as `signoff extract signoff/core.toml` writes it, and `make ip
-VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both. The
+them. The core is the extracted layout as `signoff extract signoff/core.toml` writes it, with wire
+resistance, and `make ip VIEW=schematic` puts xschem's core in its place. The buffer and the pads are schematics in both. The
 file is generated and not committed.
 
 An instance takes the pins in this order, and both parameters default to 1:
