@@ -234,6 +234,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        tt, 0.15 ss_hot, 0.21 ss_hot_rh, 0.16 ss_cold, 0.09 ff_cold. model_band_nf: 0.16 dB at tt,
        0.16 ss_hot, 0.15 ss_hot_rh, 0.13 ss_cold, 0.19 ff_cold. The model carries the 2 GHz values
        of the follower's input conductance and the channel noise (doc/datasheet.md). The tests pass.
+       On the redrawn core (CI run, capacitance only) the rows read at most 0.21 and 0.19 dB, and on
+       its RC extraction (`make rc`) at most 0.21 dB (ss_hot_rh) and 0.18 dB (ff_cold), with the
+       2 GHz gain error at most 0.06 dB.
    * - R26
      - Common mode passes at about unity (CM to CM about -1 dB at 2.4 GHz), so an imbalance of the
        input network is converted: one pad 10 fF larger gave -31.8 dB at tt.
