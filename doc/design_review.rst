@@ -212,13 +212,15 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        hand, both sides in both orders, missing port, garbled line). CI run of core.toml with the
        fault gate_strap_one_contact. `make rc` and `make noise-split` (measure/noisesplit.py;
        tests/test_noisesplit.py). The table of sources below.
-     - Gate wiring 4.59 / 4.90 ohm, source 1.80 / 1.92 ohm, dp-ga 7.87 / 7.97 fF (a / b side),
+     - Gate wiring 4.59 / 4.90 ohm, source 1.80 / 1.92 ohm, dp-ga 6.72 / 6.78 fF (a / b side),
        so none of the 2 ohm, 1 ohm and 2 fF budgets is met: Magic lumps each finger's gate poly at
        the centre of its channel (2.3 ohm a side alone), each source contact is 185 ohm (1.2 ohm a
        side), and the drain-gate fringe sits in the fingers (doc/layout.md). make rc: NF 2.81 dB at
-       tt and 3.60 dB at ss_hot (budget 3.6 dB), S11 worst -8.89 dB at ss_cold (budget -9 dB
+       tt and 3.60 dB at ss_hot (budget 3.6 dB), S11 worst -8.99 dB at ss_cold (budget -9 dB
        missed, row -8 dB met), every binding row met at every corner. NF on RC is 0.11-0.15 dB
-       above the capacitance-only figure. The fault reads 5.70 dB at ss_hot, over the 4.0 dB row.
+       above the capacitance-only figure (CI run), which the 0.1 dB aim misses; the three misses
+       stand in signoff/pending. CI run: the fault reads 4.09-5.71 dB over the corners, over the
+       4.0 dB row at every one.
    * - R25
      - The model row agrees by construction: it compares gain at 2 GHz, where the model's port
        parameters are read (0.04 dB). Over the band the least gain differs by 0.14 dB and NF by
