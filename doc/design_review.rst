@@ -374,7 +374,7 @@ sinks RKA, RKB           1.1 %         2.1 %
 follower bias RBA, RBB   1.4 %         0.6 %
 primary loss             8.6 %         0.5 %
 secondary loss           0.2 %         1.6 %
-bondwires                3.0 %         3.7 %
+bondwires                3.0 %         3.8 %
 pads                     0.0 %         0.0 %
 bias and the rest        0.8 %         1.2 %
 =======================  ============  ==============

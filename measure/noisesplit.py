@@ -7,7 +7,7 @@ from pathlib import Path
 
 from wrdata import InputError
 
-# in this order, the first that fits takes the device
+# in the order of the printed table
 GROUPS = ["M1A, M1B", "gate wiring", "source wiring", "drain and load wiring", "other core wiring",
           "loads R_LA, R_LB", "gate bias R_GA, R_GB", "followers", "follower sinks", "follower bias",
           "primary loss", "secondary loss", "bondwires", "pads", "bias and the rest"]
@@ -104,10 +104,10 @@ def split(raw, netlist):
     """(frequencies, {group: [share of the output noise power per point]})."""
     frequencies, data = read_raw(raw)
     cards = core_cards(netlist)
-    noisy = [name for name in data if name.startswith("onoise") and name != "onoise_spectrum"]
+    # a generator inside a device is named after the device's total, as onoise.m.X.id or onoise_r.X_thermal
+    noisy = {name for name in data if name.startswith("onoise") and name != "onoise_spectrum"}
     totals = [name for name in noisy
-              if not any(name.startswith(other) and len(name) > len(other) and name[len(other)] in "._"
-                         for other in noisy)]
+              if not any(name[:cut] in noisy for cut in range(1, len(name)) if name[cut] in "._")]
     if not totals:
         raise InputError(f"{raw}: no generator in the summary")
     power = {name: [0.0] * len(frequencies) for name in GROUPS}
