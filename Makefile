@@ -80,9 +80,9 @@ build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signof
 	signoff extract signoff/core.toml
 	@test -s $@
 
-# gate and source wiring and dp-ga coupling of the input pair; needs parasitics = "rc" on the core
+# the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice
-	python3 measure/wiring.py build/extracted/core.spice
+	python3 measure/wiring.py --markdown build/extracted/core.spice
 
 # the README's example on that netlist with plain ngspice; the gain must land in a sane window
 example: ip

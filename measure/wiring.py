@@ -1,6 +1,8 @@
 import argparse
 import sys
+import textwrap
 from collections import defaultdict
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -75,18 +77,20 @@ def read_netlist(path):
     return netlist
 
 
-def side_terminals(netlist, gate_net, source_net, kind):
-    """Gate or source terminals of the MOS fingers with their gate on gate_net and a source on source_net."""
+def side_terminals(netlist, gate_net, source_net, net):
+    """Terminals on net of the MOS fingers with their gate on gate_net and a source on source_net."""
     terminals = []
+    matched = False
     for drain, gate, source, _ in netlist.transistors:
-        if net_of(gate) != gate_net:
+        if net_of(gate) != gate_net or source_net not in (net_of(drain), net_of(source)):
             continue
-        on_source = [node for node in (drain, source) if net_of(node) == source_net]
-        if not on_source:
-            continue
-        terminals.extend([gate] if kind == "gate" else on_source)
-    if not terminals:
+        matched = True
+        ends = [gate] if net == gate_net else [drain, source]
+        terminals.extend(node for node in ends if net_of(node) == net)
+    if not matched:
         raise InputError(f"no MOS device has its gate on {gate_net} and a source on {source_net}")
+    if not terminals:
+        raise InputError(f"no MOS device with its gate on {gate_net} has a terminal on {net}")
     return terminals
 
 
@@ -154,30 +158,110 @@ def coupling(netlist, first_net, second_net):
     return total
 
 
+def capacitance(netlist, net):
+    """Every extracted capacitor from the net to vss or to another net, summed."""
+    if not any(net_of(node) == net for node in netlist.nodes):
+        raise InputError(f"no net {net!r} in the netlist")
+    total = sum(farads for first, second, farads in netlist.capacitors
+                if (net_of(first) == net) != (net_of(second) == net))
+    if total == 0:
+        raise InputError(f"no capacitor on net {net}: extract with capacitance")
+    return total
+
+
+def mismatch(first, second):
+    """|a - b| over the mean of a and b, in percent."""
+    if first == second:
+        return 0.0
+    return abs(first - second) / ((first + second) / 2) * 100
+
+
+BUDGETS = [
+    ("gate_wiring", "Gate wiring, {a.gate} ({b.gate}) to every finger gate", "ohm", 2.0),
+    ("source_wiring", "Source wiring, {a.source} ({b.source}) to every finger source", "ohm", 1.0),
+    ("drain_gate", "Drain to own gate coupling, {a.drain}-{a.gate} ({b.drain}-{b.gate})", "fF", 2.0),
+    ("drain_capacitance", "Wiring capacitance of {a.drain} ({b.drain})", "fF", 10.0),
+]
+SYMMETRY = [
+    ("gate_wiring", "Gate wiring", "gate", "ohm", 5.0),
+    ("source_wiring", "Source wiring", "source", "ohm", 5.0),
+    ("drain_wiring", "Drain wiring", "drain", "ohm", 5.0),
+    ("gate_capacitance", "Wiring capacitance", "gate", "fF", 2.0),
+    ("source_capacitance", "Wiring capacitance", "source", "fF", 2.0),
+    ("drain_capacitance", "Wiring capacitance", "drain", "fF", 2.0),
+    ("load_capacitance", "Wiring capacitance", "load", "fF", 2.0),
+]
+NOTE = ("Wiring resistance is solved from the port to every finger terminal of its side at once, with "
+        "the terminals shorted together. Wiring capacitance is the sum of the extracted capacitors with "
+        "one end on the net, to vss and to other nets. The devices' junctions and MIM plates stay out. "
+        "Mismatch is the difference between the two sides over their mean.")
+
+
+def markdown(figures, nets):
+    a, b = [SimpleNamespace(**{role: pair[index] for role, pair in nets.items()}) for index in (0, 1)]
+
+    def met(flag):
+        return "yes" if flag else "no"
+
+    lines = [f"| Figure | Side a ({a.gate}, {a.source}, {a.drain}) | Side b ({b.gate}, {b.source}, {b.drain}) "
+             "| Budget | Met |",
+             "|---|---|---|---|---|"]
+    for name, title, unit, budget in BUDGETS:
+        values = figures[name]
+        lines.append(f"| {title.format(a=a, b=b)} | {values['a']:.2f} {unit} | {values['b']:.2f} {unit} "
+                     f"| {budget:g} {unit} a side | {met(max(values.values()) <= budget)} |")
+
+    lines += ["", "| Mirror pair | Side a | Side b | Mismatch | Larger | Target | Met |",
+              "|---|---|---|---|---|---|---|"]
+    for name, title, role, unit, target in SYMMETRY:
+        values = figures[name]
+        spread = figures[f"{name}_mismatch"]
+        larger = nets[role][values["b"] > values["a"]] if f"{spread:.2f}" != "0.00" else "equal"
+        lines.append(f"| {title}, {nets[role][0]} and {nets[role][1]} | {values['a']:.2f} {unit} "
+                     f"| {values['b']:.2f} {unit} | {spread:.2f} % | {larger} | {target:g} % "
+                     f"| {met(spread <= target)} |")
+    return "\n".join(lines + [""] + textwrap.wrap(NOTE, 100))
+
+
 def main():
     parser = argparse.ArgumentParser(
-        description="Gate and source wiring resistance and drain-gate coupling of the core's "
-                    "input pair, from Magic's RC netlist.")
+        description="Wiring resistance, coupling and capacitance of the core's input pair against "
+                    "their budgets and the mirror symmetry, from Magic's RC netlist.")
     parser.add_argument("netlist")
     parser.add_argument("--gate", nargs=2, default=["ga", "gb"], metavar=("A", "B"))
     parser.add_argument("--source", nargs=2, default=["sp", "sn"], metavar=("A", "B"))
     parser.add_argument("--drain", nargs=2, default=["dp", "dn"], metavar=("A", "B"))
+    parser.add_argument("--load", nargs=2, default=["xp", "xn"], metavar=("A", "B"))
+    parser.add_argument("--markdown", action="store_true",
+                        help="print the budget and symmetry tables instead of the figures")
     arguments = parser.parse_args()
     netlist = read_netlist(arguments.netlist)
+    nets = {"gate": arguments.gate, "source": arguments.source, "drain": arguments.drain,
+            "load": arguments.load}
 
     figures = defaultdict(dict)
-    for side, gate, source, drain in zip("ab", arguments.gate, arguments.source, arguments.drain):
-        gates = side_terminals(netlist, gate, source, "gate")
-        sources = side_terminals(netlist, gate, source, "source")
-        figures["gate_wiring"][side] = resistance_to_terminals(netlist, gate, gates)
-        figures["source_wiring"][side] = resistance_to_terminals(netlist, source, sources)
+    for side, gate, source, drain, load in zip("ab", *nets.values()):
+        for role, net in (("gate", gate), ("source", source), ("drain", drain)):
+            terminals = side_terminals(netlist, gate, source, net)
+            figures[f"{role}_wiring"][side] = resistance_to_terminals(netlist, net, terminals)
         figures["drain_gate"][side] = coupling(netlist, drain, gate) * 1e15
+        for role, net in (("gate", gate), ("source", source), ("drain", drain), ("load", load)):
+            figures[f"{role}_capacitance"][side] = capacitance(netlist, net) * 1e15
         figures["fingers"][side] = fingers(netlist, gate, source)
+    for name, *_ in SYMMETRY:
+        figures[f"{name}_mismatch"] = mismatch(figures[name]["a"], figures[name]["b"])
 
-    for name, unit in (("gate_wiring", "ohm"), ("source_wiring", "ohm"), ("drain_gate", "ff")):
+    if arguments.markdown:
+        print(markdown(figures, nets))
+        return
+    for name, unit in (("gate_wiring", "ohm"), ("source_wiring", "ohm"), ("drain_wiring", "ohm"),
+                       ("drain_gate", "ff"), ("gate_capacitance", "ff"), ("source_capacitance", "ff"),
+                       ("drain_capacitance", "ff"), ("load_capacitance", "ff")):
         for side in "ab":
             wrdata.figure(f"{name}_{side}_{unit}", figures[name][side])
         wrdata.figure(f"{name}_worst_{unit}", max(figures[name].values()))
+    for name, *_ in SYMMETRY:
+        wrdata.figure(f"{name}_mismatch_pct", figures[f"{name}_mismatch"])
     for side in "ab":
         wrdata.figure(f"fingers_{side}", figures["fingers"][side])
 

@@ -94,7 +94,7 @@ and `make layout-plot` the layout.
     make test     # pytest, the example, signoff run on each configuration in signoff/, signoff/pending
     make ip       # the includable netlist build/ip/tabrix_ip.spice (VIEW=schematic for xschem's core)
     make example  # the example testbench on that netlist, with plain ngspice
-    make wiring   # gate and source wiring and drain-gate coupling of the input pair, from the RC netlist
+    make wiring   # the input pair's wiring budgets and mirror symmetry, from the RC netlist
     make rc       # ac, noise, stab, cmdm and model on the RC extraction, every corner (about 30 minutes)
     make noise-split  # after make rc: output noise by source at ss_hot, 1.0 and 2.5 GHz
     make tables   # the results tables of README.md and doc/datasheet.md from the last signoff runs

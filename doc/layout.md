@@ -57,17 +57,33 @@ round that costs the least noise.
 
 ## Wiring of the input pair
 
-`make wiring` extracts the core with resistance (signoff/core.toml) and reads the wiring of each side
-from the netlist with measure/wiring.py, which solves the resistor network from the port node to all
-60 fingers of that side at once. At this commit:
+`make wiring` extracts the core with resistance (signoff/core.toml), and measure/wiring.py holds the
+input pair's wiring in that netlist to its budgets and each side to its mirror image. It printed these
+tables for the RC extraction of this commit's layout:
 
-| Figure | Side a (ga, sp, dp) | Side b (gb, sn, dn) | Budget |
-|---|---|---|---|
-| Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm |
-| Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm |
-| Drain to own gate coupling, dp-ga (dn-gb) | 6.72 fF | 6.78 fF | 2 fF |
+| Figure | Side a (ga, sp, dp) | Side b (gb, sn, dn) | Budget | Met |
+|---|---|---|---|---|
+| Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm a side | no |
+| Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm a side | no |
+| Drain to own gate coupling, dp-ga (dn-gb) | 6.72 fF | 6.78 fF | 2 fF a side | no |
+| Wiring capacitance of dp (dn) | 31.32 fF | 31.53 fF | 10 fF a side | no |
 
-The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the three budgets is met,
+| Mirror pair | Side a | Side b | Mismatch | Larger | Target | Met |
+|---|---|---|---|---|---|---|
+| Gate wiring, ga and gb | 4.59 ohm | 4.90 ohm | 6.65 % | gb | 5 % | no |
+| Source wiring, sp and sn | 1.80 ohm | 1.92 ohm | 6.70 % | sn | 5 % | no |
+| Drain wiring, dp and dn | 2.18 ohm | 4.01 ohm | 58.98 % | dn | 5 % | no |
+| Wiring capacitance, ga and gb | 223.33 fF | 223.81 fF | 0.21 % | gb | 2 % | yes |
+| Wiring capacitance, sp and sn | 253.60 fF | 253.60 fF | 0.00 % | equal | 2 % | yes |
+| Wiring capacitance, dp and dn | 31.32 fF | 31.53 fF | 0.64 % | dn | 2 % | yes |
+| Wiring capacitance, xp and xn | 7.65 fF | 9.31 fF | 19.57 % | xn | 2 % | no |
+
+Wiring resistance is solved from the port to every finger terminal of its side at once, with the
+terminals shorted together. Wiring capacitance is the sum of the extracted capacitors with one end
+on the net, to vss and to other nets. The devices' junctions and MIM plates stay out. Mismatch is
+the difference between the two sides over their mean.
+
+The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the four budgets is met,
 and the reasons are in the fingers rather than in the wires:
 - Magic ties each finger's gate to the centre of its channel through the poly from each strap, 277 ohm
   a side (half of 1.75 um plus 0.16 um of poly at 48.2 ohm/square, over 0.18 um). That alone is 2.3 ohm
