@@ -125,10 +125,10 @@ build/extracted/core.spice.
 signoff/pending lists what is not met yet, one row each with its reason, and `make test` prints it.
 A row whose key has colons (for example tabrix:spec:model) names a check that `signoff run` still
 fails. A row with no colon names a part that is not built yet or a figure not met yet. At this
-commit no check of `signoff run` fails, and three rows stand: the input pair's wiring budgets, the
--9 dB S11 budget on the RC extraction (missed by 0.01 dB at ss_cold), and the 0.1 dB agreement of NF
-between the RC and the capacitance-only extraction. Each row gives its best figure, and
-doc/design-notes.md the attempts.
+commit no check of `signoff run` fails, and five rows stand: the input pair's gate and source wiring
+budgets, the buffer's share of the noise factor, dp's wiring capacitance, the -9 dB S11 budget on the
+RC extraction (missed by 0.01 dB at ss_cold), and the 0.1 dB agreement of NF between the RC and the
+capacitance-only extraction. Each row gives its best figure, and doc/design-notes.md the attempts.
 
 ## Ports
 

@@ -196,6 +196,20 @@ two-tone block bench took 7.5 minutes, which iip2 would repeat for each of 300 s
 the ip3 piece to 23 s but cannot serve the noise benches. signoff/tabrix.toml therefore keeps the
 capacitance-only core, and `make rc` runs ac, noise, stab, cmdm and model on the RC core (doc/layout.md).
 
+**Gate and source budgets taken by the fingers.** The gate wiring read 4.6-4.9 ohm a side against its
+2 ohm budget and the source wiring 1.8-1.9 ohm against 1 ohm (make wiring). Counted at the kit's
+values, 60 fingers of 1.75 um fed from both straps are 1.01 ohm of gate poly and their 160 strap
+contacts 0.95 ohm, and the 160 source contacts are 1.16 ohm, so no wiring can meet either budget
+(doc/layout.md). We drew 1.0 um fingers once, four groups of 52 (104 um a side). The gate wiring fell
+to 2.9-3.2 ohm, but the source wiring rose to 2.3-2.4 ohm, since a 1.0 um column holds two contacts
+instead of five, and dp gained 10 fF. NF at ss_hot read 3.86 dB against 3.60 dB and S11 at ss_cold
+-8.95 dB against -8.99 dB (core_noise and ac benches, RC core). Part of the NF is the bias: the
+replica's 1.75 um finger no longer matches the pair's, and M1 lost 14 % of its current at ss_hot.
+On the schematics that alone costs 0.23 dB (3.51 against 3.74 dB, core_noise with `--schematic`).
+With ibias raised to 61.1 uA, which brings M1 back to 2.72 mA, the 1.0 um core still read 3.69 dB
+(plain ngspice on copies of the core_noise and op decks at ss_hot). Not taken. The budgets stay
+listed in signoff/pending.
+
 ## Model
 
 **The input shorted by a branch shared with a contribution.** The first model drew the primary's

@@ -83,18 +83,56 @@ terminals shorted together. Wiring capacitance is the sum of the extracted capac
 on the net, to vss and to other nets. The devices' junctions and MIM plates stay out. Mismatch is
 the difference between the two sides over their mean.
 
-The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the four budgets is met,
-and the reasons are in the fingers rather than in the wires:
-- Magic ties each finger's gate to the centre of its channel through the poly from each strap, 277 ohm
-  a side (half of 1.75 um plus 0.16 um of poly at 48.2 ohm/square, over 0.18 um). That alone is 2.3 ohm
-  for 60 fingers, and the poly contacts of the straps (152 ohm a cut) add 0.9 ohm. A gate contacted at
-  both ends really sees about a third of the first figure, since the channel is distributed.
-- Each source column carries five diffusion contacts of 185 ohm, which gives 1.2 ohm for the 32 source
-  columns of a side before any metal.
-- Most of the drain-gate coupling is the fringe from each drain column's li and m1 to the gate poly
-  beside it (2.4 fF for a group of 30 fingers in a trial with no m1 bus on the drain strap). The
-  crossings over the inner bus add 0.7 fF a group in m3. Shorter drain contacts and two rows of
-  source contacts were tried and dropped (doc/design-notes.md, Layout).
+The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. The gate and source budgets cannot
+be met by any wiring, because the fingers and their contacts take them up. Counted at the values of
+Magic's extraction rules (sky130A.tech, within 5 % of the kit's typical ngspice corner), with the cuts
+counted in the GDS, a side holds:
+
+| Part of a side | Count | Each | A side |
+|---|---|---|---|
+| Gate poly, 1.75 um x 0.18 um at 48.2 ohm/square, fed from both straps | 60 fingers | 39.1 ohm in the channel, 21.4 ohm to the straps | 1.01 ohm |
+| Poly contacts under the straps | 160 | 152 ohm | 0.95 ohm |
+| mcon over the straps | 152 | 9.3 ohm | 0.06 ohm |
+| Diffusion contacts of the source columns | 32 columns of 5 | 185 ohm | 1.16 ohm |
+| mcon and via of the source columns | 128 and 32 | 9.3 and 4.5 ohm | 0.21 ohm |
+
+The gate's fingers and cuts come to 2.02 ohm against 2 ohm, and the source contacts alone to 1.16 ohm
+against 1 ohm. A channel fed from both ends counts a twelfth of its end-to-end resistance (469 ohm),
+plus the two 0.16 um stubs to the straps in parallel. Magic's RC netlist ties each gate to the middle
+of its channel instead, 277 ohm from each strap (half of 1.75 um plus 0.16 um, over 0.18 um), so
+make wiring reads 2.31 ohm a side where the distributed poly is 1.01 ohm, and the benches on the RC
+netlist see the same lumped gate. The buses, frames and stacks make up the rest of the measured
+figures, about 1.3-1.6 ohm of gate and 0.4-0.55 ohm of source. Note that the kit's corners move the
+contacts far more than the sheet (61-214 ohm a poly contact and 104-296 ohm a diffusion contact from
+res low to res high), and the extracted netlist holds only the values above.
+
+Most of the drain-gate coupling is the fringe from each drain column's li and m1 to the gate poly
+beside it (2.4 fF for a group of 30 fingers in a trial with no m1 bus on the drain strap), and the
+crossings over the inner bus add 0.7 fF a group in m3. Shorter drain contacts and two rows of source
+contacts were tried and dropped (doc/design-notes.md, Layout).
+
+Narrower fingers shorten the gate poly and put more cuts on the straps, so one drawing with 1.0 um
+fingers was tried on this layout. Each side had 104 fingers in two groups of 52 (104 um against
+105 um, because each group needs an even count to end on a source), the quad grew by 10.3 um on each
+side and the capacitors moved out with it. It passed `signoff run signoff/core.toml --only drc,lvs`
+with M1A and M1B at W = 104, nf = 104, and was not kept:
+
+| Figure | 1.75 um fingers | 1.0 um fingers | Run |
+|---|---|---|---|
+| Gate wiring, ga / gb | 4.59 / 4.90 ohm | 2.89 / 3.15 ohm | make wiring |
+| Source wiring, sp / sn | 1.80 / 1.92 ohm | 2.30 / 2.42 ohm | make wiring |
+| Drain to own gate coupling, dp-ga / dn-gb | 6.72 / 6.78 fF | 10.20 / 10.25 fF | make wiring |
+| Wiring capacitance of dp / dn | 31.3 / 31.5 fF | 40.9 / 41.1 fF | make wiring |
+| S11 at ss_cold, most over 1.0-2.5 GHz | -8.99 dB | -8.95 dB | ac bench, RC |
+| NF at ss_hot, most over 1.0-2.5 GHz | 3.60 dB | 3.86 dB | core_noise bench, RC |
+| M1's current at ss_hot | 2.73 mA | 2.34 mA | op bench, RC |
+
+The RC runs were `signoff sim signoff/core.toml core_noise --corner ss_hot` and, for ac and op, an RC
+copy of signoff/tabrix.toml whose core takes core.toml's extraction (`parasitics = "rc"` and
+`extracted = "build/extracted/core.spice"`). The gate wiring fell as the poly and the 284 strap cuts
+predict, but a 1.0 um column holds two diffusion contacts instead of five, so the source wiring rose,
+and the drains gained 10 fF. M1 also lost 14 % of its current, since the replica's 1.75 um finger no
+longer matches the pair's fingers (doc/design-notes.md, Layout).
 
 The noise figure is what the budgets stand for. On the RC extraction NF is 0.12-0.15 dB above the
 capacitance-only one at every corner (table below); about 0.07 dB of that is the gate wiring and 0.11 dB
