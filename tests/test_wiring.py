@@ -72,7 +72,7 @@ def test_worst_in_both_orders(arguments, first, second):
 
 
 def test_drain_wiring_by_hand():
-    # 0.5 ohm, then 2 ohm (6 ohm on dn) to each of four drains; the dummy on dp would make it 0.9
+    # 0.5 ohm, then 2 ohm (6 ohm on dn) to each of four drains, 0.9 ohm if the dummy on dp counted
     values = figures(run("wiring", LADDER))
     assert values["drain_wiring_a_ohm"] == pytest.approx(0.5 + 2.0 / 4, rel=1e-6)
     assert values["drain_wiring_b_ohm"] == pytest.approx(0.5 + 6.0 / 4, rel=1e-6)
@@ -114,7 +114,7 @@ def test_table_names_the_larger_net(swapped):
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_budget_met_only_by_both_sides(tmp_path, swapped):
-    # dp-gb down from 7 to 0.5 fF takes dp from 14 to 7.5 fF, under its 10 fF; dn stays at 9 fF
+    # dp-gb down from 7 to 0.5 fF takes dp from 14 to 7.5 fF, under its 10 fF, while dn stays at 9 fF
     lighter = tmp_path / "lighter.spice"
     lighter.write_text(LADDER.read_text().replace("gb__label4xt2 7e-15", "gb__label4xt2 0.5e-15"))
     title = "Wiring capacitance of dn (dp)" if swapped else "Wiring capacitance of dp (dn)"
