@@ -76,8 +76,10 @@ ip: $(NETLISTS) $(IP_CORE_$(VIEW))
 	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
 	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
 
+# The one RC netlist of the core: core_nf, make rc, make wiring and make ip all read this file.
+# signoff/core.toml names it as the core's extracted netlist, so the extraction clears that name.
 build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signoff/core.toml
-	signoff extract signoff/core.toml
+	signoff extract signoff/core.toml -D extracted=
 	@test -s $@
 
 # gate and source wiring and dp-ga coupling of the input pair; needs parasitics = "rc" on the core
