@@ -71,10 +71,14 @@ plots: netlists layout
 crossings: netlists
 	python3 crossings/run.py
 
-# one includable netlist of the whole IP, for testbenches outside the project
+# one includable netlist of the whole IP, for testbenches outside the project, and the corners of
+# the benches as a library with a section for each, taken from the headers that signoff writes
 ip: $(NETLISTS) $(IP_CORE_$(VIEW))
 	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
 	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
+	signoff sim signoff/tabrix.toml op --corner $(CORNERS) --schematic --out build/ip/corners \
+	  >build/ip/corners.log 2>&1 || { tail -5 build/ip/corners.log; exit 1; }
+	python3 ip/corners.py signoff/tabrix.limits.toml build/ip/corners/spec/op --output build/ip/tabrix_corners.lib
 
 # The one RC netlist of the core: core_nf, make rc, make wiring and make ip all read this file.
 # signoff/core.toml names it as the core's extracted netlist, so the extraction clears that name.
@@ -86,17 +90,25 @@ build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signof
 wiring: build/extracted/core.spice
 	python3 measure/wiring.py build/extracted/core.spice
 
-# the README's example on that netlist with plain ngspice; the gain must land in a sane window
+# the README's example on that netlist with plain ngspice, at tt and at a second corner from the
+# corners library; the gain must land in a sane window at each
+EXAMPLE_CORNERS := tt ss_hot
 example: ip
 	rm -rf build/example
 	mkdir -p build/example
-	cp ip/example.sp build/ip/tabrix_ip.spice build/example/
+	cp build/ip/tabrix_ip.spice build/ip/tabrix_corners.lib build/example/
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' >build/example/.spiceinit
-	cd build/example && PDK_ROOT=$(PDK_ROOT) ngspice -b example.sp >example.log 2>&1 \
-	  || { tail -20 example.log; exit 1; }
-	@awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
-	  END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
-	  build/example/example.log || { echo "example: no gain within 12-25 dB, see build/example/example.log" >&2; exit 1; }
+	@for corner in $(EXAMPLE_CORNERS); do \
+	  sed 's/^\.lib "tabrix_corners.lib" tt$$/.lib "tabrix_corners.lib" '$$corner/ ip/example.sp >build/example/$$corner.sp; \
+	  grep -q "^\.lib \"tabrix_corners.lib\" $$corner$$" build/example/$$corner.sp \
+	    || { echo "example: ip/example.sp has no .lib line for corner tt" >&2; exit 1; }; \
+	  echo "example at $$corner"; \
+	  (cd build/example && PDK_ROOT=$(PDK_ROOT) ngspice -b $$corner.sp >$$corner.log 2>&1) \
+	    || { tail -20 build/example/$$corner.log; exit 1; }; \
+	  awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
+	    END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
+	    build/example/$$corner.log || { echo "example: no gain within 12-25 dB at $$corner, see build/example/$$corner.log" >&2; exit 1; }; \
+	done
 
 test: pytest example signoff pending
 
@@ -115,16 +127,22 @@ tables:
 # capacitance-only core because its transient benches would outrun CI on this one. The model bench
 # at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
 RC_BENCHES := ac noise stab model
-rc: netlists layout model
-	@mkdir -p build/rc
-	sed -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' -e '1a patience = 3' \
-	  signoff/tabrix.toml >build/rc/tabrix.toml
-	@grep -q '^parasitics = "rc"$$' build/rc/tabrix.toml
+rc: netlists layout model build/rc/tabrix.toml
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/values.csv --benches $(RC_BENCHES) cmdm \
 	  --marker rc doc/layout.md
+
+# RC copies of the models-kind configurations, whose core is the netlist above
+RC_CORE := -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' \
+  -e '/^layout = "build\/layout\/core.mag"$$/a extracted = "build/extracted/core.spice"' -e '1a patience = 3'
+build/rc/tabrix.toml: signoff/tabrix.toml build/extracted/core.spice
+build/rc/records.toml: records/records.toml build/extracted/core.spice
+build/rc/tabrix.toml build/rc/records.toml:
+	@mkdir -p build/rc
+	sed $(RC_CORE) $< >$@
+	@test "$$(grep -c '^extracted = "build/extracted/core.spice"$$' $@)" = 1
 
 # after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
 noise-split:

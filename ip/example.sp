@@ -1,8 +1,8 @@
 * Tabrix example: gain from the input port to the outputs at 2 GHz
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "tabrix_corners.lib" tt
 .include tabrix_ip.spice
 xlna rfp rfn outp outn ibias vdd 0 tabrix winding=1 rdc=1
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 ib vdd ibias 50u
 cop outp 0 150f
 con outn 0 150f

@@ -12,6 +12,14 @@ xlow low vdd 0 esd_pad
 xhigh high vdd 0 esd_pad
 
 .control
+* The diodes' dc current at the typical level, both reverse-biased. ngspice warns 'IKR too small'
+* because the kit gives them ikr = 0, and the knee only acts at large reverse currents.
+op
+let ndiode_pa = 1e12 * @d.xtyp.xdn.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let pdiode_pa = 1e12 * @d.xtyp.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id]
+echo "ndiode_pa = $&ndiode_pa"
+echo "pdiode_pa = $&pdiode_pa"
+
 ac lin 3 1.99g 2.01g
 let omega = 2 * pi * frequency
 let typical = -1e15 * imag(i(vtyp)) / omega

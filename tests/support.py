@@ -95,3 +95,18 @@ def top_input_voltages(folder, top, parameters):
     values = dict(re.findall(r"(?m)^(v\(rf[pn]\)) = (\S+)$", done.stdout))
     assert sorted(values) == ["v(rfn)", "v(rfp)"], done.stdout
     return {name: float(value) for name, value in values.items()}
+
+
+def corners_library(folder):
+    """tabrix_corners.lib in the folder, as `make ip` writes it: the headers of an op run at every
+    corner of signoff/tabrix.toml, from the schematics."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    runs = folder / "corners_run"
+    done = subprocess.run(["signoff", "sim", "signoff/tabrix.toml", "op", "--corner",
+                           "tt,ss_hot,ss_hot_rh,ss_cold,ff_cold", "--schematic", "--out", str(runs)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    library = folder / "tabrix_corners.lib"
+    subprocess.run([sys.executable, "ip/corners.py", "signoff/tabrix.limits.toml", str(runs / "spec" / "op"),
+                    "--output", str(library)], cwd=ROOT, check=True, timeout=60)
+    return library

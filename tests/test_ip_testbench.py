@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, ROOT, corners_library
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -26,6 +26,7 @@ def folder(tmp_path_factory):
     subprocess.run([sys.executable, "ip/netlist.py", "netlist/tabrix.spice", *map(str, cells),
                     "--schematics", str(xschem), "--view", "schematic",
                     "--output", str(folder / "tabrix_ip.spice")], cwd=ROOT, check=True, timeout=60)
+    corners_library(folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     return folder
 
