@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped
 
 all: netlists layout model benches
 
@@ -110,12 +110,12 @@ example: ip
 	    build/example/$$corner.log || { echo "example: no gain within 12-25 dB at $$corner, see build/example/$$corner.log" >&2; exit 1; }; \
 	done
 
-test: pytest example signoff pending
+test: pytest example signoff shipped pending
 
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout model
+signoff: netlists layout model build/extracted/core.spice
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
@@ -147,6 +147,12 @@ build/rc/tabrix.toml build/rc/records.toml:
 # after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
 noise-split:
 	python3 records/noise_split.py build/rc/sim/spec/noise/ss_hot build/rc/split
+
+# after the sign-off: the IP's cells are those that its runs simulated, the core on the RC
+# extraction of signoff/core.toml and the schematic cells in signoff/tabrix.toml
+shipped:
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/core/spec/core_noise core
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/tabrix/spec/ac buffer esd_pad
 
 pending:
 	@echo "signoff/pending:"
