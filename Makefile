@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped records ip3-rc figures
 
 all: netlists layout model benches
 
@@ -143,6 +143,35 @@ build/rc/tabrix.toml build/rc/records.toml:
 	@mkdir -p build/rc
 	sed $(RC_CORE) $< >$@
 	@test "$$(grep -c '^extracted = "build/extracted/core.spice"$$' $@)" = 1
+
+# Outside CI: the record runs that doc/figures.toml quotes, each into build/records/NAME, on the
+# capacitance-only core that signoff/tabrix.toml signs off and on the RC core that the IP ships
+# (about 4 minutes). ip3-rc runs the two-tone record on the RC core, about 15 minutes.
+RECORDS := build/records
+WIDE := signoff sim records/records.toml wide --corner tt
+records: netlists layout build/rc/tabrix.toml build/rc/records.toml
+	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
+	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
+	signoff sim signoff/tabrix.toml ac --corner tt --out $(RECORDS)/ac
+	signoff sim build/rc/tabrix.toml ac --corner tt --out $(RECORDS)/ac_rc
+	$(WIDE) --out $(RECORDS)/wide
+	signoff sim build/rc/records.toml wide --corner tt --out $(RECORDS)/wide_rc
+	$(WIDE) --at primary=5.5n --at secondary=5.3n --out $(RECORDS)/papercoils
+	$(WIDE) --at coil_q=1000 --at dc_kept=1 --out $(RECORDS)/lossless_dc
+	$(WIDE) --at coil_q=1000 --out $(RECORDS)/lossless
+	$(WIDE) -D esd_pad=records/esd_pad_none.spice --out $(RECORDS)/nopads
+	signoff sim records/records.toml zout --corner tt --out $(RECORDS)/zout
+	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
+	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
+	signoff sim records/records.toml pad --corner $(CORNERS) --samples 0 --out $(RECORDS)/pad
+	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-30,-24 --out $(RECORDS)/ip3
+
+ip3-rc: netlists layout build/rc/records.toml
+	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-30,-24 --out $(RECORDS)/ip3_rc
+
+# the figure tables of the documents, from the record runs, make rc and make example
+figures:
+	python3 doc/tables.py --figures doc/figures.toml
 
 # after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
 noise-split:
