@@ -152,7 +152,7 @@ WIDE := signoff sim records/records.toml wide --corner tt
 records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
-	signoff sim signoff/tabrix.toml ac --corner tt --out $(RECORDS)/ac
+	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
 	signoff sim build/rc/tabrix.toml ac --corner tt --out $(RECORDS)/ac_rc
 	$(WIDE) --out $(RECORDS)/wide
 	signoff sim build/rc/records.toml wide --corner tt --out $(RECORDS)/wide_rc

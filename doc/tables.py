@@ -1,6 +1,7 @@
 import argparse
 import csv
 import glob
+import json
 import math
 import re
 import sys
@@ -185,6 +186,9 @@ def printed(pattern, corner):
         raise InputError(f"no file matches {pattern.format(corner=corner)}")
     found = {}
     for path in paths:
+        if path.suffix == ".json":
+            found.update(report_figures(path))
+            continue
         for line in path.read_text(errors="replace").splitlines():
             match = PRINTED.match(line)
             if not match:
@@ -198,6 +202,16 @@ def printed(pattern, corner):
                 raise InputError(f"{path}: {name} is printed as {found[name]:g} and as {text}")
             found[name] = value
     return found
+
+
+def report_figures(path):
+    """{name: value} of the figures in a signoff report.json, each dot in a name an underscore."""
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        return {name.replace(".", "_"): float(entry["value"] if isinstance(entry, dict) else entry)
+                for name, entry in figures.items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: cannot read its figures ({error})") from None
 
 
 def term_values(text, runs, corners, cache):

@@ -150,6 +150,7 @@ Between the tables.
 |---|---|
 | Upper 3-dB edge | 3.217 GHz |
 | Gain, least | 17.50 |
+| Area | 19,391 um^2 |
 <!-- end band -->
 """
 
@@ -184,6 +185,7 @@ def copied_runs(tmp_path):
     ("dc/slow/run.log", "ibias_v = 0.981\n", "", "prints no ibias_v"),
     ("dc/slow/run.log", "ibias_v = 0.981", "ibias_v = 0.9.81", "ibias_v is no number"),
     ("wide/tt_primary_5.5n/post.log", "gain_min_db = 17.5", "gain_min_db = 17.6", "gain_min_db is printed as 17.6 and as 17.5"),
+    ("report/report.json", '"figures": {', '"figure": {', "cannot read its figures"),
 ])
 def test_bad_runs_fail_and_write_nothing(tmp_path, file, old, new, fragment):
     runs = copied_runs(tmp_path)

@@ -5,6 +5,7 @@ corners = "tests/cases/tables.limits.toml"
 dc = "tests/cases/figures_runs/dc/{corner}/run.log"
 dc_rc = "tests/cases/figures_runs/dc_rc/{corner}/run.log"
 wide = "tests/cases/figures_runs/wide/{corner}_*/*.log"
+report = "tests/cases/figures_runs/report/report.json"
 
 [[table]]
 document = "DOC"
@@ -21,4 +22,5 @@ note = "From the dc runs."
 document = "DOC"
 marker = "band"
 header = ["Figure", "Value"]
-rows = [["Upper 3-dB edge", "{wide.tt.bw3_high_hz/1e9:.3f} GHz"], ["Gain, least", "{wide.tt.gain_min_db}"]]
+rows = [["Upper 3-dB edge", "{wide.tt.bw3_high_hz/1e9:.3f} GHz"], ["Gain, least", "{wide.tt.gain_min_db}"],
+        ["Area", "{report.tt.core_area_um2:,.0f} um^2"]]
