@@ -146,7 +146,7 @@ build/rc/tabrix.toml build/rc/records.toml:
 
 # Outside CI: the record runs that doc/figures.toml quotes, each into build/records/NAME, on the
 # capacitance-only core that signoff/tabrix.toml signs off and on the RC core that the IP ships
-# (about 4 minutes). ip3-rc runs the two-tone record on the RC core, about 15 minutes.
+# (about 5 minutes). ip3-rc runs the two-tone bench and record on the RC core, about 17 minutes.
 RECORDS := build/records
 WIDE := signoff sim records/records.toml wide --corner tt
 records: netlists layout build/rc/tabrix.toml build/rc/records.toml
@@ -154,7 +154,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
 	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
 	signoff sim build/rc/tabrix.toml ac --corner tt --out $(RECORDS)/ac_rc
-	$(WIDE) --out $(RECORDS)/wide
+	$(WIDE) --out $(RECORDS)/tabrix
 	signoff sim build/rc/records.toml wide --corner tt --out $(RECORDS)/wide_rc
 	$(WIDE) --at primary=5.5n --at secondary=5.3n --out $(RECORDS)/papercoils
 	$(WIDE) --at coil_q=1000 --at dc_kept=1 --out $(RECORDS)/lossless_dc
@@ -164,10 +164,14 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
 	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
 	signoff sim records/records.toml pad --corner $(CORNERS) --samples 0 --out $(RECORDS)/pad
-	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-30,-24 --out $(RECORDS)/ip3
+	signoff sim signoff/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3
+	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 
-ip3-rc: netlists layout build/rc/records.toml
-	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-30,-24 --out $(RECORDS)/ip3_rc
+# the IIP3 bench at its -30 dBm and the record at -24 dBm, side by side
+ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml
+	signoff sim build/rc/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3_rc >$(RECORDS)/ip3_rc.log 2>&1 & bench=$$!; \
+	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_rc_24; record=$$?; \
+	wait $$bench; status=$$?; cat $(RECORDS)/ip3_rc.log; test $$status = 0 && test $$record = 0
 
 # the figure tables of the documents, from the record runs, make rc and make example
 figures:

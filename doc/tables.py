@@ -176,7 +176,8 @@ def rewrite(path, lines, marker=MARKER, text=None):
 # {noise_rc.*.nf_max_db - noise.*.nf_max_db}, corner by corner; * is every corner, a range the result
 REFERENCE = re.compile(r"\{([^{}:]+)(?::([^{}]*))?\}")
 TERM = re.compile(r"^(\w+)\.(\w+|\*)\.(\w+(?:,\w+)*)(?:/([-+.\deE]+))?$")
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# "name = number", or as ngspice's meas prints it, "name = number at= where"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
 
 
 def printed(pattern, corner):

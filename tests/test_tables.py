@@ -150,6 +150,7 @@ Between the tables.
 |---|---|
 | Upper 3-dB edge | 3.217 GHz |
 | Gain, least | 17.50 |
+| Gain, most | 19.11 |
 | Area | 19,391 um^2 |
 <!-- end band -->
 """

@@ -22,5 +22,5 @@ note = "From the dc runs."
 document = "DOC"
 marker = "band"
 header = ["Figure", "Value"]
-rows = [["Upper 3-dB edge", "{wide.tt.bw3_high_hz/1e9:.3f} GHz"], ["Gain, least", "{wide.tt.gain_min_db}"],
+rows = [["Upper 3-dB edge", "{wide.tt.bw3_high_hz/1e9:.3f} GHz"], ["Gain, least", "{wide.tt.gain_min_db}"], ["Gain, most", "{wide.tt.gain_max_db}"],
         ["Area", "{report.tt.core_area_um2:,.0f} um^2"]]
