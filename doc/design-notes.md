@@ -85,6 +85,18 @@ wiring estimate on x from 10 to 30 fF for half the longer resistor's poly capaci
 **Single-point AC sweeps.** `meas ac ... find ... at=` fails as out of interval on a one-point sweep, so
 cmdm sweeps three points around 2.4 GHz.
 
+**IIP3 of the RC core read at a numerical floor.** The ip3 bench reads about 3 dB lower on the RC
+core than on the capacitance-only one at -30 dBm a tone. Between -30 and -24 dBm the capacitance-only
+core's IM3 rose 3.25 dB a dB, while the RC core's rose 2.2 dB a dB, so most of what the RC run reads
+at -30 dBm is not third-order distortion. At -24 dBm the two views agree within 0.2 dB, and a one-off
+run at -18 dBm (`signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-18`, and the same on
+records/records.toml) read IM3 at -33.87 and -34.36 dBc, both 3.4 dB a dB up from -24 dBm. The IM3 at
+-30 dBm sits near the transient's floor on both views: the record deck at -30 dBm, whose tone
+amplitude differs from the bench's 14.142 mV only in the sixth digit, read +1.10 dBm on the
+capacitance-only core against the bench's +1.18 dBm. The row stays where the specification puts it,
+on the capacitance-only core at -30 dBm, and the datasheet gives the RC core's IIP3 at -24 dBm beside
+both (records/ip3.sp, `make records`, `make ip3-rc`).
+
 ## Bias that follows the sources (corners and coil resistance)
 
 The first cut copied the primary's dc drop with a poly resistor under the replica, so M1's current
@@ -229,3 +241,27 @@ empty netlist". A global `.param rdc` in a testbench changed the coils. ip/netli
 subckt but tabrix with `tabrix_` and makes the global parameters parameters of tabrix. The project's
 top keeps them global, since every bench sets rdc by a .param after the include, and a subckt
 parameter's default would have hidden that value from the coils.
+
+**The shipped core was not the simulated one.** `make ip` took the core from `signoff extract
+signoff/core.toml`, while `make rc` let signoff extract an RC copy of signoff/tabrix.toml itself. The
+two are different netlists of one layout, because signoff's Magic script for the analog kind runs
+`extresist simplify off` and the one for the models kind does not (signoff/pending gives the counts
+and the CM to DM that moved). Magic also numbers the nodes anew on every extraction, so no two
+extractions agree as text. The core is now extracted once, by the Makefile into
+build/extracted/core.spice, and every RC consumer names that file as the core's `extracted` netlist:
+signoff/core.toml (core_nf), the RC copies that `make rc` and `make records` write, `make wiring` and
+`make ip`. The strap fault's build re-extracts it. `make shipped` (ip/check_shipped.py) compares the
+IP's cells card for card with the cells.spice of the sign-off's runs.
+
+**Corners that a user could not rebuild.** The kit's `.lib sky130.lib.spice ss` gives slow devices
+with typical resistors and capacitors, while the benches' ss_hot has low poly resistance. A testbench
+outside the project needed the include lines of a run folder's run.sp to reach the same corner.
+`make ip` now writes build/ip/tabrix_corners.lib with a section for each corner, taken from the
+headers that signoff writes (ip/corners.py checks each one against signoff/tabrix.limits.toml), and
+`make example` runs at tt and ss_hot from it.
+
+**Compliance stated from the signed-off view.** The README asked the reference to hold 50 uA with up
+to 0.98 V on ibias, from record dc on the capacitance-only core. The IP ships the RC core, where the
+pin sits higher at ss_hot, above that figure. The dc levels and the compliance are now generated from
+record dc on the RC copy of records/records.toml at every corner (doc/figures.toml), beside the
+capacitance-only ones.
