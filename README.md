@@ -156,7 +156,7 @@ doc/design-notes.md the attempts.
 `make ip` writes build/ip/tabrix_ip.spice, one netlist of the whole amplifier: the top subckt tabrix,
 its leaf cells tabrix_core, tabrix_buffer and tabrix_esd_pad, and the lumped models tabrix_xfmr and
 tabrix_bondwire. It includes no other file and defines no global parameter, so a testbench needs only
-this netlist and the kit's model library. A testbench's own subckts can take any name but tabrix and
+this netlist and a corner of the kit's models (from tabrix_corners.lib, below, or the kit's library). A testbench's own subckts can take any name but tabrix and
 tabrix_*, and its own parameters any name, since the models' internal .param lines are local to
 them. The core is the RC extraction that `make` writes with `signoff extract signoff/core.toml` into
 build/extracted/core.spice, the one netlist that the core_nf row, `make rc`, `make wiring` and the
