@@ -15,7 +15,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped records ip3-rc figures
 
 all: netlists layout model benches
 
@@ -71,37 +71,51 @@ plots: netlists layout
 crossings: netlists
 	python3 crossings/run.py
 
-# one includable netlist of the whole IP, for testbenches outside the project
+# one includable netlist of the whole IP, for testbenches outside the project, and the corners of
+# the benches as a library with a section for each, taken from the headers that signoff writes
 ip: $(NETLISTS) $(IP_CORE_$(VIEW))
 	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
 	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
+	signoff sim signoff/tabrix.toml op --corner $(CORNERS) --schematic --out build/ip/corners \
+	  >build/ip/corners.log 2>&1 || { tail -5 build/ip/corners.log; exit 1; }
+	python3 ip/corners.py signoff/tabrix.limits.toml build/ip/corners/spec/op --output build/ip/tabrix_corners.lib
 
+# The one RC netlist of the core: core_nf, make rc, make wiring and make ip all read this file.
+# signoff/core.toml names it as the core's extracted netlist, so the extraction clears that name.
 build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signoff/core.toml
-	signoff extract signoff/core.toml
+	signoff extract signoff/core.toml -D extracted=
 	@test -s $@
 
 # the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice
 	python3 measure/wiring.py --markdown build/extracted/core.spice
 
-# the README's example on that netlist with plain ngspice; the gain must land in a sane window
+# the README's example on that netlist with plain ngspice, at tt and at a second corner from the
+# corners library; the gain must land in a sane window at each
+EXAMPLE_CORNERS := tt ss_hot
 example: ip
 	rm -rf build/example
 	mkdir -p build/example
-	cp ip/example.sp build/ip/tabrix_ip.spice build/example/
+	cp build/ip/tabrix_ip.spice build/ip/tabrix_corners.lib build/example/
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' >build/example/.spiceinit
-	cd build/example && PDK_ROOT=$(PDK_ROOT) ngspice -b example.sp >example.log 2>&1 \
-	  || { tail -20 example.log; exit 1; }
-	@awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
-	  END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
-	  build/example/example.log || { echo "example: no gain within 12-25 dB, see build/example/example.log" >&2; exit 1; }
+	@for corner in $(EXAMPLE_CORNERS); do \
+	  sed 's/^\.lib "tabrix_corners.lib" tt$$/.lib "tabrix_corners.lib" '$$corner/ ip/example.sp >build/example/$$corner.sp; \
+	  grep -q "^\.lib \"tabrix_corners.lib\" $$corner$$" build/example/$$corner.sp \
+	    || { echo "example: ip/example.sp has no .lib line for corner tt" >&2; exit 1; }; \
+	  echo "example at $$corner"; \
+	  (cd build/example && PDK_ROOT=$(PDK_ROOT) ngspice -b $$corner.sp >$$corner.log 2>&1) \
+	    || { tail -20 build/example/$$corner.log; exit 1; }; \
+	  awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
+	    END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
+	    build/example/$$corner.log || { echo "example: no gain within 12-25 dB at $$corner, see build/example/$$corner.log" >&2; exit 1; }; \
+	done
 
-test: pytest example signoff pending
+test: pytest example signoff shipped pending
 
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout model
+signoff: netlists layout model build/extracted/core.spice
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
@@ -113,20 +127,65 @@ tables:
 # capacitance-only core because its transient benches would outrun CI on this one. The model bench
 # at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
 RC_BENCHES := ac noise stab model
-rc: netlists layout model
-	@mkdir -p build/rc
-	sed -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' -e '1a patience = 3' \
-	  signoff/tabrix.toml >build/rc/tabrix.toml
-	@grep -q '^parasitics = "rc"$$' build/rc/tabrix.toml
+rc: netlists layout model build/rc/tabrix.toml
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/values.csv --benches $(RC_BENCHES) cmdm \
 	  --marker rc doc/layout.md
 
+# RC copies of the models-kind configurations, whose core is the netlist above
+RC_CORE := -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' \
+  -e '/^layout = "build\/layout\/core.mag"$$/a extracted = "build/extracted/core.spice"' -e '1a patience = 3'
+build/rc/tabrix.toml: signoff/tabrix.toml build/extracted/core.spice
+build/rc/records.toml: records/records.toml build/extracted/core.spice
+build/rc/tabrix.toml build/rc/records.toml:
+	@mkdir -p build/rc
+	sed $(RC_CORE) $< >$@
+	@test "$$(grep -c '^extracted = "build/extracted/core.spice"$$' $@)" = 1
+
+# Outside CI: the record runs that doc/figures.toml quotes, each into build/records/NAME, on the
+# capacitance-only core that signoff/tabrix.toml signs off and on the RC core that the IP ships
+# (about 5 minutes). ip3-rc runs the two-tone bench and record on the RC core, about 17 minutes.
+RECORDS := build/records
+WIDE := signoff sim records/records.toml wide --corner tt
+records: netlists layout build/rc/tabrix.toml build/rc/records.toml
+	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
+	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
+	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
+	signoff sim build/rc/tabrix.toml ac --corner tt --out $(RECORDS)/ac_rc
+	$(WIDE) --out $(RECORDS)/tabrix
+	signoff sim build/rc/records.toml wide --corner tt --out $(RECORDS)/wide_rc
+	$(WIDE) --at primary=5.5n --at secondary=5.3n --out $(RECORDS)/papercoils
+	$(WIDE) --at coil_q=1000 --at dc_kept=1 --out $(RECORDS)/lossless_dc
+	$(WIDE) --at coil_q=1000 --out $(RECORDS)/lossless
+	$(WIDE) -D esd_pad=records/esd_pad_none.spice --out $(RECORDS)/nopads
+	signoff sim records/records.toml zout --corner tt --out $(RECORDS)/zout
+	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
+	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
+	signoff sim records/records.toml pad --corner $(CORNERS) --samples 0 --out $(RECORDS)/pad
+	signoff sim signoff/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3
+	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
+
+# the IIP3 bench at its -30 dBm and the record at -24 dBm, side by side
+ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml
+	signoff sim build/rc/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3_rc >$(RECORDS)/ip3_rc.log 2>&1 & bench=$$!; \
+	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_rc_24; record=$$?; \
+	wait $$bench; status=$$?; cat $(RECORDS)/ip3_rc.log; test $$status = 0 && test $$record = 0
+
+# the figure tables of the documents, from the record runs, make rc and make example
+figures:
+	python3 doc/tables.py --figures doc/figures.toml
+
 # after make rc: the output noise by source at ss_hot, 1.0 and 2.5 GHz, on the RC core
 noise-split:
 	python3 records/noise_split.py build/rc/sim/spec/noise/ss_hot build/rc/split
+
+# after the sign-off: the IP's cells are those that its runs simulated, the core on the RC
+# extraction of signoff/core.toml and the schematic cells in signoff/tabrix.toml
+shipped:
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/core/spec/core_noise core
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/tabrix/spec/ac buffer esd_pad
 
 pending:
 	@echo "signoff/pending:"
