@@ -42,18 +42,21 @@ T {pmos diode
 L 0.5 for matching,
 wide for a low V_DSsat} 740 -250 0 0 0.25 0.25 {}
 T {replica feed
-1:1, 50 uA, sets 60 x 50 uA in M1} 1020 -250 0 0 0.25 0.25 {}
+2:1, 100 uA, one 50 uA
+for each replica finger} 1020 -250 0 0 0.25 0.25 {}
 T {buffer reference feed
 1:1, 50 uA to vbg} 1300 -250 0 0 0.25 0.25 {}
 T {replica
-one M1 finger, 1:60} 180 0 0 0 0.25 0.25 {}
+two M1 fingers, 1:30,
+dummies at both ends} 180 0 0 0 0.25 0.25 {}
 T {vb feed
 400 ohm, short for a fast start-up} 460 0 0 0 0.25 0.25 {}
 T {vb decoupling
 0.8 pF, pole near 100 MHz} 700 0 0 0 0.25 0.25 {}
 T {replica source feed
-lvt follower, adds up to 200 uA,
-low V_GS keeps MEA out of triode
+lvt follower, adds up to 400 uA,
+8 fingers hold its V_GS low at that,
+which keeps MEA out of triode
 so that rs follows sense} 940 0 0 0 0.25 0.25 {}
 T {sense A
 9.6 k, carries no dc} -60 250 0 0 0.25 0.25 {}
@@ -77,8 +80,8 @@ T {dominant pole
 T {supply decoupling
 3.2 pF} 180 500 0 0 0.25 0.25 {}
 T {replica source resistor
-330 ohm: 16 mV at 50 uA,
-below the least V(sp)} 1180 0 0 0 0.25 0.25 {}
+165 ohm (4 um wide): 16 mV at
+100 uA, below the least V(sp)} 1180 0 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -1100 0 0 {name=p1 lab=sp}
 C {devices/ipin.sym} -300 -1070 0 0 {name=p2 lab=sn}
 C {devices/opin.sym} -320 -1040 0 0 {name=p3 lab=dp}
@@ -236,8 +239,8 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l111 lab=pg}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l112 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -300 0 0 {name=MP3
 L=0.5
-W=40
-nf=8
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,8 +275,8 @@ C {devices/lab_pin.sym} 1340 -300 0 0 {name=l119 lab=pg}
 C {devices/lab_pin.sym} 1380 -300 0 1 {name=l120 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -50 0 0 {name=MR
 L=0.18
-W=1.75
-nf=1
+W=3.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -308,8 +311,8 @@ C {devices/lab_pin.sym} 760 -80 0 0 {name=l127 lab=vb}
 C {devices/lab_pin.sym} 760 -20 0 0 {name=l128 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -50 0 0 {name=MJ
 L=0.18
-W=16
-nf=4
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,7 +463,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 240 420 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l162 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 1240 -50 2 1 {name=R0
-W=2
+W=4
 L=14
 model=res_generic_po
 spiceprefix=X

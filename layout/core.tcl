@@ -13,15 +13,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contacts from metal level `from` up to `to` (0 li, 1 m1, 2 m2, 3 m3, 4 m4)
+# Contacts from metal level `from` up to `to` (0 li, 1 m1, 2 m2, 3 m3, 4 m4, 5 m5)
 proc stack {x1 y1 x2 y2 from to} {
-    set metals {li m1 m2 m3 m4}
-    set cuts {mcon via via2 via3}
+    set metals {li m1 m2 m3 m4 m5}
+    set cuts {mcon via via2 via3 via4}
     for {set level $from} {$level <= $to} {incr level} {
         rect [lindex $metals $level] $x1 $y1 $x2 $y2
     }
     for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $cuts $level] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+        set inset [expr {$level == 4 ? 0.12 : 0.06}]
+        rect [lindex $cuts $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
 }
 
@@ -134,22 +135,22 @@ proc mim {x y w l} {
     rect m4 [expr {$x + 0.24}] [expr {$y + 0.24}] [expr {$x + $w - 0.24}] [expr {$y + $l - 0.24}]
 }
 
-# Poly resistor body of w x l, upright, with contact heads; the m1 head pads
-# land in pin(NAME,B) and pin(NAME,T)
-proc res {name x y w l} {
+# Poly resistor body of w x l, upright, with contact heads `head` long; the
+# m1 head pads land in pin(NAME,B) and pin(NAME,T)
+proc res {name x y w l {head 0.6}} {
     global pin
     set x2 [expr {$x + $w}]
     set y2 [expr {$y + $l}]
     rect rmp $x $y $x2 $y2
-    foreach {ya yb} [list [expr {$y - 0.6}] $y $y2 [expr {$y2 + 0.6}]] {
+    foreach {ya yb} [list [expr {$y - $head}] $y $y2 [expr {$y2 + $head}]] {
         rect poly $x $ya $x2 $yb
         rect pc [expr {$x + 0.1}] [expr {$ya + 0.1}] [expr {$x2 - 0.1}] [expr {$yb - 0.1}]
         rect li [expr {$x + 0.02}] [expr {$ya + 0.02}] [expr {$x2 - 0.02}] [expr {$yb - 0.02}]
         rect mcon [expr {$x + 0.1}] [expr {$ya + 0.1}] [expr {$x2 - 0.1}] [expr {$yb - 0.1}]
         rect m1 [expr {$x + 0.04}] [expr {$ya + 0.04}] [expr {$x2 - 0.04}] [expr {$yb - 0.04}]
     }
-    set pin($name,B) [list [expr {$x + 0.04}] [expr {$y - 0.56}] [expr {$x2 - 0.04}] [expr {$y - 0.04}]]
-    set pin($name,T) [list [expr {$x + 0.04}] [expr {$y2 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 + 0.56}]]
+    set pin($name,B) [list [expr {$x + 0.04}] [expr {$y - $head + 0.04}] [expr {$x2 - 0.04}] [expr {$y - 0.04}]]
+    set pin($name,T) [list [expr {$x + 0.04}] [expr {$y2 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 + $head - 0.04}]]
 }
 
 # Input pair group: nf fingers of 1.75 um between two dummies, whose gates
@@ -237,16 +238,15 @@ proc label_net {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------
-# Input pair: a cross-coupled quad of 30-finger groups, B A over A B. Drains
-# meet on m3 bars in the channel between the rows. The lower groups send their
-# sources across on m3 bands below the quad and their gates straight out on
-# m4; the upper groups send their sources straight out on m3 and their gates
-# across on m4 tracks above the quad.
+# Input pair: a cross-coupled quad of 30-finger groups, B A over A B, with the
+# replica in the gap of the upper row. Side B (sn, dn, xn) is drawn on the
+# left and side A (sp, dp, xp) on the right. Each pair of nets crosses once, at
+# the axis, and each net makes the crossing through two cuts of one kind.
 
 set wf 1.75
 set nf 30
 set group [expr {($nf + 2) * 0.47 + $sd}]
-set gap 1.9
+set gap 2.4
 set low -0.65
 set top 3.85
 
@@ -257,9 +257,17 @@ pair M1A_high $gap $top $nf 1
 set xl [expr {-$gap - $group}]
 set xr [expr {$gap + $group}]
 
-# Each drain column steps up to m3 at its via and crosses its inner bus there
-# to a bar in the channel: m3 sits further above the bus than m2 and takes
-# 0.6 fF a group off the drain-gate coupling.
+# guard ring and the source risers beside it, capacitors beyond
+set ring [expr {$xr + 1.67}]
+set plate [expr {$ring + 2.24}]
+set line [expr {$plate + 0.56}]
+
+# Drains: each column steps up to m3 at its via and crosses its inner bus to
+# a bar in the channel (m3 sits further above the bus than m2). The bars end
+# at the axis on m5 descenders, dn on the left and dp on the right, which run
+# down to the bottom edge. The lower-left bar reaches dp's descender in m4 and
+# the lower-right bar dn's in m3, each on a pad as wide as the gap allows and
+# through one via3 and one via4.
 set bar(low) [list 1.8 2.25]
 set bar(high) [list 2.7 3.15]
 foreach {name row} {M1A_low low M1B_low low M1B_high high M1A_high high} {
@@ -276,68 +284,78 @@ foreach {name row} {M1A_low low M1B_low low M1B_high high M1A_high high} {
         }
     }
 }
-
-# dp joins lower left to upper right in m3 at the axis, dn crosses under it in m2
-rect m3 $xl 1.8 0.3 2.25
-rect m3 -0.3 2.7 $xr 3.15
-rect m3 -0.3 1.8 0.3 3.15
-rect m3 0.8 1.8 $xr 2.25
+rect m3 $xl 1.8 -3.2 2.25
+rect m3 -0.8 1.8 $xr 2.25
 rect m3 $xl 2.7 -0.8 3.15
-stack 0.8 1.8 1.4 2.25 2 3
-stack -1.4 2.7 -0.8 3.15 2 3
-rect m2 0.8 1.8 1.4 3.15
-rect m2 -1.4 2.7 1.4 3.15
-label_port dp m3 -0.3 2.3 0.3 2.65
-label_port dn m2 -0.5 2.75 0.5 3.1
+rect m3 0.8 2.7 $xr 3.15
+foreach side {-1 1} {
+    set a [expr {$side < 0 ? -2.4 : 0.8}]
+    set b [expr {$side < 0 ? -7.6 : 6.0}]
+    rect m5 $a -1.45 [expr {$a + 1.6}] 4.85
+    rect m5 [expr {$side * 0.8}] -1.45 [expr {$side * 7.6}] 0.15
+    rect m5 $b -20.0 [expr {$b + 1.6}] 0.15
+}
+stack -2.4 1.8 -0.8 4.85 3 5
+rect m3 -2.4 1.8 3.3 2.25
+rect m3 -0.8 0.75 3.3 2.25
+stack 0.8 2.55 2.4 4.85 3 4
+rect m4 -4.4 0.3 2.4 1.5
+rect m4 0.8 0.0 2.4 4.85
+stack 0.8 0.0 2.4 4.85 4 5
+stack -4.4 0.75 -3.2 2.25 3 4
+label_port dp m5 6.0 -20.0 7.6 -19.0
+label_port dn m5 -7.6 -20.0 -6.0 -19.0
 
-# sources: an m2 bar over each outer bus, an m3 strap over it with vias all
-# along. The lower groups' straps cross below the quad on two bands, near on
-# their own half and far on the other, so that sp and sn see the same
-# surroundings; at the axis sp steps down in m3 and sn crosses under it in m4.
+# Sources: an m2 bar over each outer bus, an m3 strap over it with vias all
+# along. The upper groups run straight out to their own riser. The lower
+# groups cross below the quad on two bands, near on their own half and far on
+# the other: sp hops from its near band to its far band through m4, and sn
+# runs over sp's far band in m4.
 set lb [expr {$low + 0.36}]
 set ub [expr {$top + 1.39}]
-rect m2 [expr {$xl + 0.015}] -5.1 [expr {-$gap - 0.015}] $lb
-rect m2 [expr {$gap + 0.015}] -5.1 [expr {$xr - 0.015}] $lb
+rect m2 [expr {$xl + 0.015}] -4.6 [expr {-$gap - 0.015}] $lb
+rect m2 [expr {$gap + 0.015}] -4.6 [expr {$xr - 0.015}] $lb
 rect m2 [expr {$xl + 0.015}] $ub [expr {-$gap - 0.015}] 6.75
 rect m2 [expr {$gap + 0.015}] $ub [expr {$xr - 0.015}] 6.75
-rect m3 -17.0 -5.1 -0.5 -2.1
-rect m3 -1.5 -8.5 -0.5 -2.1
-rect m3 -1.5 -8.5 21.14 -5.5
-rect m3 0.5 -5.1 17.0 -2.1
-stack 0.5 -5.1 1.5 -2.1 3 4
-rect m4 0.5 -8.5 1.5 -2.1
-rect m4 -2.9 -8.5 1.5 -5.5
-stack -2.9 -8.5 -1.9 -5.5 3 4
-rect m3 -21.14 -8.5 -1.9 -5.5
-rect m3 -21.14 $ub [expr {-$gap - 0.015}] 6.75
-rect m3 [expr {$gap + 0.015}] $ub 21.14 6.75
-rect m3 18.8 -8.5 21.14 6.75
-rect m3 -21.14 -8.5 -18.8 6.75
-for {set x -16.6} {$x < -2.6} {set x [expr {$x + 0.8}]} {
-    stack $x -4.9 [expr {$x + 0.5}] -2.3 2 3
-    stack [expr {-$x - 0.5}] -4.9 [expr {-$x}] -2.3 2 3
+rect m3 [expr {$xl + 0.015}] -4.6 -0.2 -2.1
+rect m3 0.2 -4.6 [expr {$xr - 0.015}] -2.1
+stack -2.0 -4.6 -0.2 -3.8 3 4
+rect m4 -2.0 -5.8 -0.2 -3.8
+stack -2.0 -5.8 -0.2 -4.9 3 4
+rect m3 -2.0 -8.55 $plate -5.6
+stack 0.2 -4.6 2.0 -3.8 3 4
+rect m4 0.2 -8.55 2.4 -3.8
+rect m4 -4.2 -8.55 2.4 -6.1
+stack -4.2 -7.0 -2.4 -6.1 3 4
+rect m3 -$plate -8.55 -2.4 -5.6
+rect m3 -$plate $ub [expr {-$gap - 0.015}] 6.75
+rect m3 [expr {$gap + 0.015}] $ub $plate 6.75
+rect m3 [expr {$ring - 0.1}] -8.55 $plate 6.75
+rect m3 -$plate -8.55 [expr {0.1 - $ring}] 6.75
+for {set x [expr {$xl + 0.6}]} {$x < -$gap - 0.5} {set x [expr {$x + 0.8}]} {
+    stack $x -4.4 [expr {$x + 0.5}] -2.3 2 3
+    stack [expr {-$x - 0.5}] -4.4 [expr {-$x}] -2.3 2 3
     stack $x [expr {$ub + 0.1}] [expr {$x + 0.5}] 6.55 2 3
     stack [expr {-$x - 0.5}] [expr {$ub + 0.1}] [expr {-$x}] 6.55 2 3
 }
-label_port sp m3 19.0 -2.0 20.6 1.0
-label_port sn m3 -20.6 -2.0 -19.0 1.0
+label_port sp m3 [expr {$plate + 0.2}] -20.0 [expr {$plate + 2.2}] -19.0
+label_port sn m3 [expr {-$plate - 2.2}] -20.0 [expr {-$plate - 0.2}] -19.0
 
-# gates: each frame rises to m4 through a stack as long and wide as the space
-# allows, since a single cut per level is 11 ohm. The lower groups run
-# straight out to their own capacitor. The upper ones use two tracks above the
-# quad, near on one half and far on the other; at the axis ga steps up in m4
-# and gb crosses under it in m3.
+# Gates: each frame rises to m4 through a stack as large as the space allows,
+# because a stack with one cut a level is 11 ohm. The lower groups run straight
+# out to their own capacitor. The upper groups use two lanes above the quad,
+# near on their own half and far on the other, each net dipping into m3 once.
 foreach {name side inner outer} {M1A_low -1 GR GL M1B_low 1 GL GR} {
     lassign $pin($name,$inner) x1 y1 x2 y2
-    if {$side < 0} {set x2 -0.4} else {set x1 0.4}
-    stack $x1 -1.0 $x2 1.45 1 4
+    if {$side < 0} {set x2 -0.2} else {set x1 0.2}
+    stack $x1 -1.8 $x2 -0.3 1 4
     lassign $pin($name,$outer) x1 y1 x2 y2
     if {$side < 0} {set x1 [expr {$x1 - 0.22}]} else {set x2 [expr {$x2 + 0.22}]}
     stack $x1 -1.0 $x2 1.45 1 4
     if {$side < 0} {
-        rect m4 -21.6 -1.0 [lindex $pin($name,GR) 2] -0.3
+        rect m4 -$line -1.0 [lindex $pin($name,GR) 2] -0.3
     } else {
-        rect m4 [lindex $pin($name,GL) 0] -1.0 21.6 -0.3
+        rect m4 [lindex $pin($name,GL) 0] -1.0 $line -0.3
     }
 }
 foreach {name outer} {M1A_high GR M1B_high GL} {
@@ -346,94 +364,160 @@ foreach {name outer} {M1A_high GR M1B_high GL} {
         rect m1 $x1 $b2 $x2 10.3
         if {$end eq $outer && $x1 < 0} {set x1 [expr {$x1 - 0.22}]}
         if {$end eq $outer && $x1 > 0} {set x2 [expr {$x2 + 0.22}]}
-        stack $x1 9.0 $x2 10.3 1 4
+        stack $x1 8.4 $x2 10.3 1 4
     }
 }
-rect m4 -21.6 7.1 0.0 8.6
-rect m4 -0.6 7.1 0.0 10.3
-rect m4 -0.6 9.0 [lindex $pin(M1A_high,GR) 2] 10.3
-rect m4 [lindex $pin(M1B_high,GL) 0] 9.0 -1.15 10.3
-rect m3 -1.65 7.4 -1.15 10.3
-rect m3 -1.65 7.4 2.6 8.3
-stack 2.0 7.4 2.6 8.3 3 4
-rect m4 2.0 7.1 21.6 8.6
-label_net ga m4 -21.0 -0.9 -20.0 -0.4
-label_net gb m4 20.0 -0.9 21.0 -0.4
+rect m4 0.2 9.3 [lindex $pin(M1A_high,GR) 2] 10.3
+rect m4 [lindex $pin(M1B_high,GL) 0] 9.3 -0.2 10.3
+stack 0.2 9.45 1.2 10.3 3 4
+rect m3 0.2 8.4 1.2 10.3
+stack 0.2 8.4 1.2 9.0 3 4
+rect m4 -$line 7.1 0.8 8.1
+rect m4 0.2 7.1 0.8 9.0
+stack -1.2 9.45 -0.2 10.3 3 4
+rect m3 -1.2 7.1 -0.2 10.3
+rect m3 -1.2 7.1 2.4 8.1
+stack 1.2 7.1 2.4 8.1 3 4
+rect m4 1.2 7.1 $line 8.1
+label_net ga m4 [expr {-$line + 0.6}] -0.9 [expr {-$line + 1.6}] -0.4
+label_net gb m4 [expr {$line - 1.6}] -0.9 [expr {$line - 0.6}] -0.4
 
-# replica finger in the middle of the upper row, drain tied to its gate in li
-mos MR n -0.38 $top $wf 0.18 1 up left 0 0
-rect li 0.14 [expr {$top + 1.6}] 0.31 [expr {$top + 1.92}]
-rect m1 -0.35 [expr {$top + 1.6}] -0.12 8.0
-rect m1 0.12 [expr {$top + 1.6}] 0.35 8.0
-stack -0.5 7.6 -0.12 7.98 1 2
-stack 0.12 7.6 0.5 7.98 1 2
+# Replica MR: two fingers shaped like the pair's with a dummy at each end,
+# drains outside and the shared source in the middle, as in the pair's inner
+# fingers. Every poly finger sits on vbr, and the drain columns reach both
+# gate straps in li, so the dummies have drain, gate and source on vbr.
+set rx0 -1.085
+set rx1 1.085
+set ry1 [expr {$top + $wf}]
+for {set i 0} {$i < 4} {incr i} {
+    set gx [expr {$rx0 + $sd + $i * 0.47}]
+    rect poly $gx [expr {$top - 0.49}] [expr {$gx + 0.18}] [expr {$ry1 + 0.49}]
+}
+rect ndiff $rx0 $top $rx1 $ry1
+foreach {ya yb} [list [expr {$top - 0.49}] [expr {$top - 0.16}] [expr {$ry1 + 0.16}] [expr {$ry1 + 0.49}]] {
+    rect poly [expr {$rx0 + 0.1}] $ya [expr {$rx1 - 0.1}] $yb
+    rect pc [expr {$rx0 + 0.15}] [expr {$ya + 0.08}] [expr {$rx1 - 0.15}] [expr {$yb - 0.08}]
+    rect li [expr {$rx0 + 0.06}] $ya [expr {$rx1 - 0.06}] $yb
+}
+for {set c 0} {$c <= 4} {incr c} {
+    set cx [expr {$rx0 + $c * 0.47 + 0.06}]
+    rect ndc $cx [expr {$top + 0.1}] [expr {$cx + 0.17}] [expr {$ry1 - 0.1}]
+    rect mcon $cx [expr {$top + 0.1}] [expr {$cx + 0.17}] [expr {$ry1 - 0.1}]
+    if {$c == 2} {
+        rect li $cx [expr {$top + 0.02}] [expr {$cx + 0.17}] [expr {$ry1 - 0.02}]
+        rect m1 [expr {$cx - 0.045}] [expr {$top + 0.04}] [expr {$cx + 0.215}] 7.45
+    } else {
+        rect li $cx [expr {$top - 0.16}] [expr {$cx + 0.17}] [expr {$ry1 + 0.16}]
+        set top_m1 [expr {$c == 1 || $c == 3 ? 8.3 : $ry1 - 0.04}]
+        rect m1 [expr {$cx - 0.045}] [expr {$top + 0.04}] [expr {$cx + 0.215}] $top_m1
+    }
+}
 
-# guard ring, strapped in m1 all round
-tap_ring p -18.9 -9.4 18.9 11.05 1
+# vbr rises at the axis. rs leaves twice: the force line to R0 and the
+# follower on the left, and a sense line on the right to the error amplifier's
+# gate alone, so that the loop holds MR's own source at V(sense).
+stack -0.68 7.7 -0.28 8.3 1 2
+stack 0.28 7.7 0.68 8.3 1 2
+rect m2 -0.68 7.7 0.68 8.3
+rect m2 -0.4 7.7 0.4 12.1
+stack -0.5 11.5 0.5 12.1 2 3
+stack -0.2 6.95 0.2 7.45 1 2
+rect m2 -5.3 6.95 5.3 7.45
+foreach x {-5.3 4.7} {
+    rect m2 $x 6.95 [expr {$x + 0.6}] 12.1
+    stack $x 11.5 [expr {$x + 0.6}] 12.1 2 3
+}
+
+# Kelvin taps of sp and sn: from the middle of each upper group's source bar,
+# which carries no current once it leaves it, to the sense resistor's foot
+foreach side {-1 1} {
+    set x1 [expr {$side < 0 ? -10.25 : 9.75}]
+    set x2 [expr {$x1 + 0.5}]
+    rect m2 $x1 6.6 $x2 12.1
+    stack [expr {$x1 - 0.05}] 11.5 [expr {$x2 + 0.05}] 12.1 2 3
+    rect m3 [expr {$x1 - 0.05}] 11.5 [expr {$x2 + 0.05}] 20.4
+    stack [expr {$x1 - 0.05}] 19.8 [expr {$x2 + 0.05}] 20.4 2 3
+    if {$side < 0} {
+        rect m2 -31.04 19.8 $x2 20.4
+        rect m2 -31.04 19.8 -30.46 27.36
+    } else {
+        rect m2 $x1 19.8 31.04 20.4
+        rect m2 30.46 19.8 31.04 27.36
+    }
+}
+
+# guard ring: m1 all round, m2 along the sides, m3 along the bottom to the vss
+# port, and from the top corners two vss risers to the bias block
+tap_ring p -$ring -9.4 $ring 11.05 1
+stack -$ring -9.4 $ring -8.95 1 3
+foreach side {-1 1} {
+    set x1 [expr {$side < 0 ? -$ring : $ring - 0.45}]
+    set x2 [expr {$x1 + 0.45}]
+    stack $x1 -9.4 $x2 11.05 1 2
+    stack $x1 10.6 $x2 11.05 1 3
+    set x1 [expr {$side < 0 ? -$ring : $ring - 0.8}]
+    rect m3 $x1 10.6 [expr {$x1 + 0.8}] 86.5
+}
+label_port vss m3 -0.6 -20.0 0.6 -19.0
+rect m3 -0.6 -20.0 0.6 -9.4
 
 # cross-coupling capacitors, bottom plate on the source
-mim -66.14 -19.86 45 45
-mim 21.14 -19.86 45 45
+mim [expr {-$plate - 45.0}] -19.86 45 45
+mim $plate -19.86 45 45
 
 # ---------------------------------------------------------------------------
-# Loads: two 4 um strips each, A B B A between dummies tied to vdd
+# Loads: two 4 um strips each, B B A A between dummies tied to vdd, so that
+# each side's strips, joins and risers mirror the other's
 
+# The heads carry three rows of contacts: with one row each end of a strip
+# put about 20 ohm in series with the load on the RC netlist.
 set base 14.0
 for {set i 0} {$i < 6} {incr i} {
-    res RL$i [expr {-14.5 + 5.0 * $i}] $base 4.0 44.0
+    res RL$i [expr {-14.5 + 5.0 * $i}] $base 4.0 44.0 1.2
 }
 rect m1 -15.5 58.04 15.5 59.3
 rect m1 -15.5 13.44 -14.46 59.3
 rect m1 14.46 13.44 15.5 59.3
 rect m1 -15.5 13.44 -10.54 13.96
 rect m1 10.54 13.44 15.5 13.96
-foreach i {1 4} {
-    lassign $pin(RL$i,B) x1 y1 x2 y2
-    rect m1 $x1 12.2 $x2 $y2
-    stack $x1 12.2 $x2 12.8 1 2
-}
-foreach i {2 3} {
-    lassign $pin(RL$i,B) x1 y1 x2 y2
-    rect m1 $x1 11.4 $x2 $y2
-    stack $x1 11.4 $x2 12.0 1 2
-}
-label_port xp m2 -9.5 12.2 9.5 12.8
-label_port xn m2 -9.5 11.4 9.5 12.0
+rect m1 -5.54 13.44 -4.46 13.96
+rect m1 4.46 13.44 5.54 13.96
 
-# guard ring to vss, which rises in m3 to the bias block and the decoupling
-stack -4.0 10.55 -3.0 11.05 0 3
-rect m3 -4.0 10.55 -3.0 86.5
-
-# replica source (rs) and drain (vbr) rise in m3 beside the vss strap
-rect m2 -0.5 7.6 -0.12 11.25
-rect m2 -1.6 10.75 -0.12 11.25
-stack -1.6 10.75 -1.0 11.25 2 3
-rect m2 0.12 7.6 0.5 11.25
-rect m2 0.12 10.75 1.6 11.25
-stack 1.0 10.75 1.6 11.25 2 3
+# xn and xp leave on m5 to the left and right edges. They cross the gate
+# resistors over their bodies, well clear of the heads on the gate side.
+set edge [expr {$plate + 45.14}]
+foreach side {-1 1} {
+    set a [expr {$side < 0 ? -9.0 : 7.0}]
+    rect m1 $a 11.2 [expr {$a + 2.0}] 13.0
+    stack $a 11.2 [expr {$a + 2.0}] 12.8 1 5
+    rect m5 [expr {$side * 7.0}] 11.2 [expr {$side * 17.6}] 12.8
+    rect m5 [expr {$side * 16.0}] 11.2 [expr {$side * 17.6}] 41.6
+    rect m5 [expr {$side * 16.0}] 40.0 [expr {$side * $edge}] 41.6
+}
+label_port xp m5 [expr {$edge - 1.0}] 40.0 $edge 41.6
+label_port xn m5 -$edge 40.0 [expr {1.0 - $edge}] 41.6
 
 # ---------------------------------------------------------------------------
 # Bias: PMOS row on the vdd rail, m2 channel, NMOS row under the vss rail
 
 set prow 61.0
-mos MP1 p -17.0 $prow 5.0 0.5 8 down left
-mos MP3 p -9.0 $prow 5.0 0.5 8 down left
-mos MP2 p -1.0 $prow 5.0 0.5 8 down left
-mos MET p 7.0 $prow 5.0 0.5 2 down left
-mos MEA p 10.8 $prow 2.0 1.0 2 down left
-mos MEB p 15.0 $prow 2.0 1.0 2 down left
-rect nwell -17.2 59.55 9.07 66.3
-rect nwell 10.6 59.55 18.05 63.3
-tap n -17.0 59.8 8.87 60.25 1
-tap n 10.83 59.8 17.84 60.25 1
-rect m1 -17.0 58.04 8.87 60.3
-label_port vdd m1 -15.5 58.2 -14.6 59.2
-rect m1 10.83 59.7 18.6 60.3
+mos MP1 p -22.5 $prow 5.0 0.5 8 down left
+mos MP3 p -14.5 $prow 5.0 0.5 16 down left
+mos MP2 p -0.18 $prow 5.0 0.5 8 down left
+mos MET p 7.82 $prow 5.0 0.5 2 down left
+mos MEA p 11.36 $prow 2.0 1.0 2 down left
+mos MEB p 15.56 $prow 2.0 1.0 2 down left
+rect nwell -22.7 59.55 9.89 66.3
+rect nwell 11.16 59.55 18.61 63.3
+tap n -22.5 59.8 9.69 60.25 1
+tap n 11.39 59.8 18.4 60.25 1
+rect m1 -22.5 58.04 9.69 60.3
+rect m1 11.39 59.7 19.16 60.3
 
 set nrow 77.3
 mos MN0 n -14.0 $nrow 2.0 0.5 1 up left
 mos MN1 n -11.0 $nrow 2.0 0.5 1 up left
-mos MJ n -7.0 $nrow 4.0 0.18 4 down left
+mos MJ n -7.0 $nrow 4.0 0.18 8 down left
 mos MLA n -1.5 $nrow 2.0 1.0 1 up left
 mos MLB n 2.0 $nrow 2.0 1.0 1 up left
 tap_ring p -15.6 75.4 6.2 83.6
@@ -444,11 +528,11 @@ foreach name {MN0 MN1 MLA MLB} {
     rect m1 $x1 $y1 $x2 83.6
 }
 stack -4.0 83.0 -3.0 83.6 1 3
-label_port vss m3 -4.0 30.0 -3.0 31.0
+rect m3 -4.0 83.0 -3.0 86.5
 
 # MJ is the low-Vt follower, so its channels are repainted as nfetlvt. Its
 # drain (vdd) goes across in m2 to the vdd strap that rises in m4.
-for {set i 0} {$i < 4} {incr i} {
+for {set i 0} {$i < 8} {incr i} {
     set x [expr {-7.0 + $sd + $i * 0.47}]
     rect nfetlvt $x $nrow [expr {$x + 0.18}] [expr {$nrow + 4.0}]
 }
@@ -456,16 +540,17 @@ stack -6.6 82.0 -5.2 82.6 1 2
 rect m2 -12.0 82.0 -5.2 82.6
 stack -12.0 82.0 -10.0 82.6 2 4
 
-# channel tracks
+# channel tracks; ibias and vbg run on to the left edge
 set nets {pg vbr vbg et ed eo rs ibias sense vb}
 foreach net $nets {
     set k [lsearch $nets $net]
     set track($net) [list [expr {67.8 + 0.8 * $k}] [expr {68.3 + 0.8 * $k}]]
-    rect m2 -38.0 [lindex $track($net) 0] 38.5 [lindex $track($net) 1]
+    set x1 [expr {$net in {vbg ibias} ? -$edge : -38.0}]
+    rect m2 $x1 [lindex $track($net) 0] 38.5 [lindex $track($net) 1]
 }
 foreach net {vbg ibias} {
     lassign $track($net) y1 y2
-    label_port $net m2 -37.5 $y1 -36.5 $y2
+    label_port $net m2 -$edge $y1 [expr {1.0 - $edge}] $y2
 }
 
 foreach net {pg vbr et ed eo rs sense vb} {
@@ -489,14 +574,14 @@ proc gate {name net} {
 }
 
 # from the PMOS row
-drop pg -13.9 -13.4 67.0
-drop vbr -5.9 -5.4 67.0
-drop vbg 2.0 2.5 67.0
-drop et 7.7 8.2 67.0
-drop eo 12.0 12.5 64.0
-drop ed 16.2 16.7 64.0
-drop et 18.1 18.6 60.0
-foreach {name net} {MP1 pg MP3 pg MP2 pg MET pg MEA rs MEB sense} {
+drop pg -19.4 -18.9 67.0
+drop vbr -11.4 -10.9 67.0
+drop vbg 2.82 3.32 67.0
+drop et 8.52 9.02 67.0
+drop eo 12.56 13.06 64.0
+drop ed 16.76 17.26 64.0
+drop et 18.66 19.16 60.0
+foreach {name net} {MP1 pg MP3 pg MP2 pg MET pg MEB sense} {
     gate $name $net
 }
 
@@ -510,13 +595,18 @@ foreach {name net} {MN0 ibias MN1 ibias MJ eo MLA ed MLB ed} {
     gate $name $net
 }
 
-# replica lines
+# replica lines: vbr and the rs force line to their tracks, the rs sense line
+# to MEA's gate pad
 lassign $track(vbr) y1 y2
-rect m3 1.0 10.75 1.6 $y2
-stack 1.0 $y1 1.6 $y2 2 3
+rect m3 -0.5 11.5 0.5 $y2
+stack -0.5 $y1 0.5 $y2 2 3
 lassign $track(rs) y1 y2
-rect m3 -1.6 10.75 -1.0 $y2
-stack -1.6 $y1 -1.0 $y2 2 3
+rect m3 -5.3 11.5 -4.7 $y2
+stack -5.3 $y1 -4.7 $y2 2 3
+lassign $pin(MEA,G) x1 y1 x2 y2
+rect m3 4.7 11.5 5.3 62.25
+rect m3 4.7 61.75 $x2 62.25
+stack [expr {$x2 - 0.55}] 61.75 $x2 62.25 1 3
 
 # ---------------------------------------------------------------------------
 # Gate, sense and replica resistors above the capacitors, folded in straight
@@ -547,13 +637,12 @@ foreach {side gate sense} {-1 A B 1 B A} {
     strips RG$gate $side 24.0 27.4 1.6 1.0 40.0 3 T
     strips RS$sense $side 30.5 27.4 1.3 0.5 33.335 3 T
 
-    # gate resistor onto the top plate, sense resistor onto the bottom plate
+    # gate resistor onto the top plate, sense resistor onto its Kelvin tap
     lassign $pin(RG${gate}0,B) x1 y1 x2 y2
     stack [expr {$x1 - 0.04}] $y1 [expr {$x2 + 0.04}] $y2 1 4
     rect m4 [expr {$x1 - 0.04}] 24.5 [expr {$x2 + 0.04}] $y2
     lassign $pin(RS${sense}0,B) x1 y1 x2 y2
-    stack [expr {$x1 - 0.04}] $y1 [expr {$x2 + 0.04}] $y2 1 3
-    rect m3 [expr {$x1 - 0.04}] 25.0 [expr {$x2 + 0.04}] $y2
+    stack [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2 1 2
 
     lassign [centre $pin(RG${gate}2,T)] x1 y x2
     drop vb $x1 $x2 $y
@@ -568,7 +657,7 @@ lassign [centre $pin(RVB1,T)] x1 y x2
 drop vbr $x1 $x2 $y
 
 # R0 mirrors R_VB; its lower end rises in m3 to the vss plate of the decoupling
-res R0 35.0 53.4 2.0 14.0
+res R0 35.0 53.4 4.0 14.0
 lassign [centre $pin(R0,T)] x1 y x2
 drop rs $x1 $x2 $y
 lassign $pin(R0,B) x1 y1 x2 y2
@@ -588,8 +677,9 @@ foreach {net x} {vb 8.0 sense 25.5 eo 37.5} {
     rect m4 $x $y1 [expr {$x + 1.0}] 87.0
     stack $x $y1 [expr {$x + 1.0}] $y2 2 4
 }
-rect m4 -12.0 58.3 -10.0 87.0
-stack -12.0 58.3 -10.0 59.1 1 4
+rect m4 -14.0 58.3 -10.0 87.0
+stack -14.0 58.3 -10.0 59.1 1 4
+label_port vdd m4 -30.0 124.9 -20.0 125.9
 
 select top cell
 save core
