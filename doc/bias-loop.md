@@ -1,13 +1,13 @@
 # Bias loop
 
-The core biases M1 through a replica and a small loop. A PMOS mirror from ibias feeds 50 uA (MP3)
-into the replica MR, which is diode-connected at vbr, and vbr reaches the M1 gates as vb through RVB
+The core biases M1 through a replica and a small loop. A PMOS mirror from ibias feeds 100 uA (MP3, twice MP1)
+into the replica MR, two M1 fingers with a dummy at each end, which is diode-connected at vbr, and vbr reaches the M1 gates as vb through RVB
 and CVB. MR's source is node rs. The sense node is the mean of sp and sn through two 9.6 kohm poly
-resistors (RSA, RSB), which carry no dc current. A five-transistor error amplifier (PMOS pair MEA on
+resistors (RSA, RSB), which carry no dc current and tap the pair's source bars directly. A five-transistor error amplifier (PMOS pair MEA on
 rs and MEB on sense, tail MET, NMOS mirror MLA/MLB, output eo with CC to vss) drives the gate of MJ,
-an lvt NMOS follower from vdd into rs. A 330 ohm poly resistor (R0) returns rs to vss, so rs sits at
-(50 uA + I_MJ) R0 and MJ adds whatever current brings it up to V(sense). The loop holds V(rs) at
-V(sense), so MR and M1 see the same V_GS and M1 carries 60 times the replica's current whatever the
+an lvt NMOS follower from vdd into rs. A 165 ohm poly resistor (R0) returns rs to vss, so rs sits at
+(100 uA + I_MJ) R0 and MJ adds whatever current brings it up to V(sense). The loop holds V(rs) at
+V(sense), so MR and M1 see the same V_GS and M1 carries 30 times the replica's current whatever the
 primary's dc resistance. Every transistor stays in saturation: V(sp) is only 27-92 mV, so no device
 from rs to vss could, and an earlier triode MK failed the headroom row (doc/design-notes.md).
 
@@ -68,6 +68,21 @@ The two settling rows tie the start-up to the func bench, which reads power from
 850 and 880 ns.
 
 ## Results
+
+The replica was doubled after the table below was run (two fingers, 100 uA, R0 165 ohm, MJ 8 fingers).
+On the new sizes we ran these benches on the capacitance-only extracted core (`signoff sim
+signoff/tabrix.toml BENCH --corner C`), at tt and at the corners where each row is tightest:
+
+| Bench | Corner | rdc 1.0 | rdc 0.3 |
+|---|---|---|---|
+| loop, phase margin / gain margin | tt | 94.1 deg / 32.2 dB | 97.7 deg / 40.1 dB |
+| loop, phase margin / gain margin | ff_cold | 94.2 deg / 30.5 dB | 95.1 deg / 36.0 dB |
+| startup, M1 / supply settles | tt | 442 / 465 ns | 448 / 468 ns |
+| startup, M1 / supply settles | ss_hot_rh | 540 / 574 ns | 565 / 585 ns |
+
+bias_hold reads 6.05 % at tt (op bench; 5.91 % on the RC core) and the headroom bench 0.133 V at
+ss_hot_rh. The other corners were not rerun. The schematic at tt reads 94.8 deg and 42.1 dB at
+rdc 1.0, and 519 ns at ss_hot_rh.
 
 Schematic, `signoff sim signoff/tabrix.toml loop --corner C --schematic` and the same for startup. rdc is the
 primary's dc resistance as a fraction of its 2 GHz loss.

@@ -196,6 +196,36 @@ two-tone block bench took 7.5 minutes, which iip2 would repeat for each of 300 s
 the ip3 piece to 23 s but cannot serve the noise benches. signoff/tabrix.toml therefore keeps the
 capacitance-only core, and `make rc` runs ac, noise, stab, cmdm and model on the RC core (doc/layout.md).
 
+**Drains that ended inside the quad.** dp and dn were labelled in the channel between the rows, where
+the gate lines, the source bands and the capacitors' plates closed every way out, and their route to
+the coils was in no extraction. They now end on two m3-m5 stacks beside the axis and run down in m5 to
+the bottom edge. The route added about 7 fF to each drain (2 fF more to dn and to vss, 0.4 fF more to
+the own gate), and S11 at ss_cold on the RC core went from -8.99 to -8.89 dB. A jog of the m5 run
+outwards over the other side's lower gate line took 1.1 fF off dp-dn and gave -8.84 dB. A longer jog
+(1.9 fF of drain to the other gate) read -8.83 dB and was not taken (ac bench, RC core, ss_cold).
+
+**Halves that were not mirror images.** At the axis dp stayed in m3 while dn dropped to m2, sn to m4
+and gb to m3, and the vss, rs and vbr risers crossed only the inner (B) load strips: drain wiring 2.18
+against 4.01 ohm, xp 7.65 against 9.31 fF, cmdm with no mismatch -40.5 dB on RC. A crossing of two
+mirrored nets always has one on top at the axis, so both nets of each pair now cross through the same
+cuts (two via3, or one via3 and one via4), the loads sit B B A A, and the risers over them come in
+mirror pairs. The first such drawing read 9 % apart on the drains, because dp's two groups reached m5
+through two stacks and dn's through one with a single via4 cut; a taller dn stack and an m4 column
+under dp's brought it to 2.4 %. cmdm with no mismatch now reads -50.8 dB at tt on RC.
+
+**The output route beside the gate resistors.** xp and xn first left on m5 just above the capacitors,
+over the heads of R_GB (R_GA) on the gate side: 3.0 fF from xp to gb. They now cross the resistors'
+bodies at y = 40 um, and the coupling is 0.12 fF.
+
+**A replica sensed at the capacitor plates.** The loop took V(sp) at the capacitors' bottom plates,
+one wiring drop below M1's sources, and MEA's gate and MR's current shared the rs track, so M1 carried
+2.765 mA on RC against 2.878 mA C-only at tt. MR is now two fingers with dummies, sensed by Kelvin taps
+from the pair's source bars and by its own sense line to MEA, with twice the current (MP3 doubled, R0
+halved, MJ doubled to keep its V_GS). V_GS at the fingers then agrees within 1 mV between the views,
+but M1 still reads 2.817 mA on RC (-2.1 %): the load strips' contact heads and the vdd wiring take
+36 mV off xp on RC. Heads with three rows of contacts instead of one brought that from 56 mV and the
+current from -2.6 %. The 1 % target is not met.
+
 ## Model
 
 **The input shorted by a branch shared with a contribution.** The first model drew the primary's

@@ -1,56 +1,88 @@
 # Layout of the core
 
 The core is drawn flat by one Magic Tcl script, layout/core.tcl, which `make layout` runs into
-build/layout/core.mag (and core.gds). It is symmetric about a vertical axis through the input pair,
-and measures 19,391 um2. signoff/core.toml checks it: DRC (KLayout deck and Magic's full rules), LVS
-against build/xschem/core.spice, capacitance extraction, and the core_nf row on the extracted netlist.
+build/layout/core.mag (and core.gds). It is a mirror image about a vertical axis through the input
+pair, with side B (sn, dn, xn, the C_GA plate) on the left and side A (sp, dp, xp, the C_GB plate) on
+the right, and measures 133.6 um x 146.3 um (19,537 um2). signoff/core.toml checks it: DRC (KLayout
+deck and Magic's full rules), LVS against build/xschem/core.spice, extraction, and the core_nf row on
+the RC netlist. doc/plots/core_layout.png still shows the drawing before this one.
 
 ![core layout](plots/core_layout.png)
 
 ## Floorplan
 
+We assume the pads and the primaries below the core, the transformers' secondaries below it too, and
+the buffer's two followers to its left and right. Every port is labelled on the cell's edge:
+
+| Port | Edge | Layer | Position (um) |
+|---|---|---|---|
+| sp, sn | bottom | m3, on the capacitors' bottom plates | x 21.8 to 23.8 (sp), -23.8 to -21.8 (sn) |
+| dp, dn | bottom | m5 | x 6.0 to 7.6 (dp), -7.6 to -6.0 (dn) |
+| vss | bottom | m3 | x -0.6 to 0.6 |
+| xp, xn | right, left | m5 | y 40.0 to 41.6 |
+| vbg, ibias | left | m2, their bias tracks | y 69.4 to 69.9 (vbg), 73.4 to 73.9 (ibias) |
+| vdd | top | m4, top plate of C_DD | x -30 to -20 |
+
 From the bottom up:
 
 | Region | Contents |
 |---|---|
-| Middle, bottom | input pair M1A/M1B with the replica MR, inside a p+ guard ring |
+| Middle, bottom | input pair M1A/M1B with the replica MR, inside a p+ guard ring; dp and dn run down from it to the bottom edge |
 | Left and right of the pair | C_GA and C_GB, 45 um x 45 um each, mirrored |
-| Above the pair | loads R_LA/R_LB as A B B A strips (4 um x 44 um) between two dummies tied to vdd |
-| Above the capacitors | R_GA/R_GB (three 40 um strips), R_SA/R_SB (three 33.3 um strips), R_VB (two 4 um strips) on the left, R0 (one 2 um x 14 um strip) on the right |
+| Above the pair | loads R_LB, R_LB, R_LA, R_LA as 4 um x 44 um strips between two dummies tied to vdd |
+| Above the capacitors | R_GA/R_GB (three 40 um strips), R_SA/R_SB (three 33.3 um strips), R_VB (two 4 um strips) on the left, R0 (one 4 um x 14 um strip) on the right; xp and xn cross them on m5 |
 | Above the loads | PMOS row on the vdd rail, ten m2 tracks for the bias nets, NMOS row under the vss rail |
 | Top | C_DD, C_VB, C_S and C_C on one vss bottom plate |
+
+The loads sit B B A A, so that each side's strips, joins and exit are the mirror image of the other's.
+A B B A would put xp on the outer strips and xn on the inner ones, and their wiring to opposite edges
+could not be mirrored. The strips' centroids are then 10 um apart, which matters little against the
+random mismatch of 4 um x 44 um poly.
 
 ## Input pair
 
 M1A and M1B are split into two groups of 30 fingers (1.75 um x 0.18 um) each and placed as a
 cross-coupled quad, B A over A B. Each group has a dummy finger at each end, whose gate and outer
 column sit on the group's source, so LVS drops it as a shorted device. The drains of all four groups
-meet in one channel between the two rows, and the sources leave on the outer sides.
+meet in the channel between the two rows, and the sources leave on the outer sides.
 
 Both gate straps of every group (poly, with a poly contact under every finger) carry an m1 bus with a
 contact at every finger, and m1 frames join the two buses at both ends of the group. Each frame rises
-to m4 through a stack as long as the frame allows, because a stack with one cut a level is 11 ohm.
-No m1 crosses a strap: each source column goes up to m2 through a via at its source end, onto an m2
-bar that lies over the outer bus, and each drain column steps up to m3 at its drain end and crosses
-the inner bus to an m3 bar in the channel. In m2 that crossing cost 0.6 fF more of drain-gate
-coupling for each group.
+to m4 through a stack as large as the space allows. No m1 crosses a strap: each source column goes up
+to m2 through a via at its source end, and each drain column steps up to m3 at its drain end and
+crosses the inner bus to an m3 bar in the channel.
 
-Every group reaches one of its two destinations directly and the other across the quad:
+Each of the three pairs of nets (gates, sources, drains) has to cross once, and by symmetry the
+crossing falls on the axis, where one net must pass over the other. We make both nets of a pair take
+the same cuts instead:
 
-| Group | Gate | Source |
-|---|---|---|
-| lower left (A), lower right (B) | m4 straight out to its own capacitor's top plate, fed at both frames | m3 strap under the quad to the riser on the far side |
-| upper left (B), upper right (A) | m4 track above the quad to the capacitor on the far side, fed at both frames | m3 strap straight out to its own riser |
+| Pair | Crossing at the axis |
+|---|---|
+| ga, gb | upper groups, two m4 lanes above the quad (near on the own half, far on the other); each net dips into m3 through two via3 |
+| sp, sn | lower groups, two m3 bands below the quad; sp hops from its near band to its far band through m4, sn runs over sp's far band in m4, each through two via3 |
+| dp, dn | channel; the four bars end on two m3-m5 stacks beside the axis. The lower-left bar reaches dp's stack in m4, the lower-right bar dn's in m3, each through one via3 and one via4 |
 
-Each crossing uses two lanes, the near one on its own half and the far one on the other half, and
-the two nets swap lanes at the axis. sp therefore sees the same surroundings as sn, and ga the same as
-gb. At the axis sp steps down between its bands in m3 while sn passes under it in m4, and ga steps up
-between its tracks in m4 while gb passes under it in m3. dp joins its two bars in m3 at the axis and
-dn crosses under it in m2. The risers join the bottom plates of the capacitors (sn on the left, sp on
-the right), and the p+ guard ring round the quad is strapped in m1 with a contact all along it.
+From the stacks the drains run down in m5. They jog outwards under the quad, over the other side's
+lower gate line, and end on the bottom edge 13.6 um apart. The risers (sp, sn) join the lower bands
+and the upper straps to the capacitors' bottom plates. The gates of the lower groups run straight out
+in m4 to their own capacitor's top plate.
 
-The replica finger MR sits between the upper groups, so it sees the same surroundings as the pair. Its
-gate is tied to its drain in li, and vbr and rs rise in m3 to the bias tracks.
+The replica MR has two fingers shaped like the pair's in a diffusion of its own, in the gap of the
+upper row, with a dummy at each end. Its drains are the outer columns and its source the shared middle
+column, as for the pair's inner fingers, so both see the same contact drop per finger. Every poly finger
+sits on vbr and the drain columns reach both gate straps in li, so the dummies have drain, gate and
+source on vbr.
+
+The loop senses the pair's sources with a Kelvin tap: an m2 line from the middle of each upper
+group's source bar, which carries no current once it leaves the bar, runs to the foot of R_SA (R_SB).
+On the replica side rs leaves twice. The force line takes MR's current to the rs track, R0 and MJ,
+and the sense line goes to MEA's gate alone, so the loop holds MR's own source at V(sense). vbr rises
+on the axis, the two rs lines between the strips at x = -5 and 5 um, and the two Kelvin taps between
+the outer strips and the dummies, so the A and B strips see the same metal.
+
+The p+ guard ring round the quad is strapped in m1 all round, in m2 along both sides and in m3 along
+the bottom, where the vss port sits. Two m3 risers take vss from its top corners to the bias block and
+the decoupling.
 
 Each capacitor has its bottom plate (m3) on the source and its top plate (m4) on the gate, the way
 round that costs the least noise.
@@ -63,12 +95,14 @@ from the netlist with measure/wiring.py, which solves the resistor network from 
 
 | Figure | Side a (ga, sp, dp) | Side b (gb, sn, dn) | Budget |
 |---|---|---|---|
-| Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm |
-| Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm |
-| Drain to own gate coupling, dp-ga (dn-gb) | 6.72 fF | 6.78 fF | 2 fF |
+| Gate wiring, ga (gb) to every finger gate | 5.02 ohm | 4.88 ohm | 2 ohm |
+| Source wiring, sp (sn) to every finger source | 2.07 ohm | 2.08 ohm | 1 ohm |
+| Drain to own gate coupling, dp-ga (dn-gb) | 7.09 fF | 6.87 fF | 2 fF |
 
-The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. None of the three budgets is met,
-and the reasons are in the fingers rather than in the wires:
+The drawing before this one read 4.59 ohm, 1.80 ohm and 6.72 fF on side a. The source figure now
+includes the capacitor's bottom plate up to the port on the bottom edge, and the gate figure the
+smaller stacks on the lower groups' inner frames, where the drains pass. None of the three budgets is
+met, and the reasons are in the fingers rather than in the wires:
 - Magic ties each finger's gate to the centre of its channel through the poly from each strap, 277 ohm
   a side (half of 1.75 um plus 0.16 um of poly at 48.2 ohm/square, over 0.18 um). That alone is 2.3 ohm
   for 60 fingers, and the poly contacts of the straps (152 ohm a cut) add 0.9 ohm. A gate contacted at
@@ -80,9 +114,26 @@ and the reasons are in the fingers rather than in the wires:
   crossings over the inner bus add 0.7 fF a group in m3. Shorter drain contacts and two rows of
   source contacts were tried and dropped (doc/design-notes.md, Layout).
 
-The noise figure is what the budgets stand for. On the RC extraction NF is 0.12-0.15 dB above the
-capacitance-only one at every corner (table below); about 0.07 dB of that is the gate wiring and 0.11 dB
-the source wiring at ss_hot (noise bench, with each net's pieces shorted in turn).
+The halves match on the RC netlist (scratch solve of the same network, port to the 60 fingers, and
+each net's total capacitance):
+
+| Pair | Side a | Side b | Difference | Target |
+|---|---|---|---|---|
+| Gate wiring, ga / gb | 5.02 ohm | 4.88 ohm | 2.7 % | 5 % |
+| Source wiring, sp / sn | 2.07 ohm | 2.08 ohm | 0.5 % | 5 % |
+| Drain wiring, dp / dn | 2.86 ohm | 2.93 ohm | 2.4 % | 5 % |
+| Capacitance, ga / gb | 225.5 fF | 226.0 fF | 0.2 % | 2 % |
+| Capacitance, sp / sn | 261.3 fF | 261.0 fF | 0.1 % | 2 % |
+| Capacitance, dp / dn | 38.1 fF | 37.9 fF | 0.7 % | 2 % |
+| Capacitance, xp / xn | 13.86 fF | 13.86 fF | 0.0 % | 2 % |
+
+The cmdm bench with no mismatch reads -50.8 dB at tt on the RC core and -50.3 dB capacitance-only
+(`--samples 0`).
+
+The noise figure is what the budgets stand for. Before this drawing NF on the RC extraction was
+0.12-0.15 dB above the capacitance-only one at every corner; about 0.07 dB of that is the gate wiring
+and 0.11 dB the source wiring at ss_hot (noise bench, with each net's pieces shorted in turn). On this
+drawing core_nf reads 3.60 dB at ss_hot (core_noise bench, RC).
 
 ## Bias block
 
@@ -92,17 +143,18 @@ risers, and every fingered device has its sources on the even columns.
 
 | Row | Device | Fingers | Well | Source side |
 |---|---|---|---|---|
-| PMOS | MP1, MP3, MP2 | 8 x 5 um, L 0.5 um | n-well on vdd | vdd rail, below |
+| PMOS | MP1, MP2 | 8 x 5 um, L 0.5 um | n-well on vdd | vdd rail, below |
+| PMOS | MP3 | 16 x 5 um, L 0.5 um | n-well on vdd | vdd rail, below |
 | PMOS | MET | 2 x 5 um, L 0.5 um | n-well on vdd | vdd rail, below |
 | PMOS | MEA, MEB | 2 x 2 um, L 1 um | own n-well on et | et strap, below |
 | NMOS | MN0, MN1 | 1 x 2 um, L 0.5 um | substrate | vss rail, above |
-| NMOS | MJ (lvt) | 4 x 4 um, L 0.18 um | substrate | rs, below |
+| NMOS | MJ (lvt) | 8 x 4 um, L 0.18 um | substrate | rs, below |
 | NMOS | MLA, MLB | 1 x 2 um, L 1 um | substrate | vss rail, above |
 
 MJ is drawn with the same MOS procedure as the rest and its channels are then repainted as nfetlvt, so
 Magic extracts it as nfet_01v8_lvt. Its drain is vdd, which is not on a track. It goes across in m2 to
 the vdd strap that rises in m4 from the load rail to the decoupling capacitor. MEA takes its gate from
-the rs track and MEB from the sense track.
+the rs sense line and MEB from the sense track.
 
 R0 is placed where R_VB's mirror image would be. Its upper end drops onto the rs track, and its lower
 end rises in m3 to the vss bottom plate of the decoupling capacitors.
@@ -115,19 +167,20 @@ so a Magic extraction outside signoff must keep them.
 
 The README's results come from `signoff run`, whose signoff/tabrix.toml simulates the core's
 capacitance-only extraction, and core_nf from signoff/core.toml on the RC extraction. The table at the
-end of this page is the RC extraction with the benches that run in minutes on it.
+end of this page is the RC extraction with the benches that run in minutes on it, from the drawing
+before this one.
 
-dp (dn) carries 30.6 fF of wiring, against the 10 fF budget. Most of it, 19 fF, is to the device's own
-source, between the interleaved drain and source columns inside the fingers, and it helps the match:
-contacting the drains over a third of their length took 11 fF of it away and cost 0.24 dB of S11 at
-ss_cold. The drain-gate part (6.7 fF) works the other way. On the capacitance-only extraction, S11 at
-ss_cold is about 1.3 dB worse than on the schematic and about 0.8 dB worse than on the RC extraction,
-where the gate wiring damps the input. The RC figure misses the -9 dB budget by 0.01 dB, and both
-hold the -8 dB row.
+dp (dn) carries 38 fF of wiring, against the 10 fF budget. Most of it, 21 fF, is to the device's own
+source, between the interleaved drain and source columns inside the fingers, and it helps the match.
+The drain-gate part (7.1 fF) and the drain-drain part (5.5 fF, the stacks and the m5 run beside the
+axis) work the other way. On this drawing S11 at ss_cold reads -8.84 dB on the RC extraction (ac bench
+on an RC copy of signoff/tabrix.toml), against -8.99 dB before the drains were brought out, so the
+-9 dB budget is missed by 0.16 dB and the -8 dB row holds.
 
-The bias loop senses V(sp) and V(sn) at the capacitors' bottom plates, and M1's sources sit one wiring
-drop (about 5 mV at 2.9 mA) above them on the RC extraction, so M1 carries 2.76 mA there against
-2.88 mA capacitance-only at tt (record dc on an RC copy of the configuration).
+M1 carries 2.817 mA on the RC extraction against 2.878 mA capacitance-only at tt (op bench), 2.1 %
+less. At the fingers the two views agree on V_GS within 1 mV, because the loop senses the pair's own
+sources and MR's own source. The rest is V_DS. The RC netlist puts about 12 ohm in each load strip's
+contact heads and 27 mV of drop on vdd, and xp sits 36 mV below its capacitance-only level.
 
 The loop bench runs on the drawn core too, because eo and rs keep their names. The 9.2 fF of wiring
 between the neighbouring eo and rs tracks costs about 10 dB of its gain margin (doc/bias-loop.md).
