@@ -95,27 +95,27 @@ tables for the RC extraction of this commit's layout:
 
 | Figure | Side a (ga, sp, dp) | Side b (gb, sn, dn) | Budget | Met |
 |---|---|---|---|---|
-| Gate wiring, ga (gb) to every finger gate | 4.59 ohm | 4.90 ohm | 2 ohm a side | no |
-| Source wiring, sp (sn) to every finger source | 1.80 ohm | 1.92 ohm | 1 ohm a side | no |
-| Drain to own gate coupling, dp-ga (dn-gb) | 6.72 fF | 6.78 fF | 2 fF a side | no |
-| Wiring capacitance of dp (dn) | 31.32 fF | 31.53 fF | 10 fF a side | no |
+| Gate wiring, ga (gb) to every finger gate | 5.02 ohm | 4.88 ohm | 2 ohm a side | no |
+| Source wiring, sp (sn) to every finger source | 2.07 ohm | 2.08 ohm | 1 ohm a side | no |
+| Drain to own gate coupling, dp-ga (dn-gb) | 7.09 fF | 6.87 fF | 2 fF a side | no |
+| Wiring capacitance of dp (dn) | 38.13 fF | 37.86 fF | 10 fF a side | no |
 
 | Mirror pair | Side a | Side b | Mismatch | Larger | Target | Met |
 |---|---|---|---|---|---|---|
-| Gate wiring, ga and gb | 4.59 ohm | 4.90 ohm | 6.65 % | gb | 5 % | no |
-| Source wiring, sp and sn | 1.80 ohm | 1.92 ohm | 6.70 % | sn | 5 % | no |
-| Drain wiring, dp and dn | 2.18 ohm | 4.01 ohm | 58.98 % | dn | 5 % | no |
-| Wiring capacitance, ga and gb | 223.33 fF | 223.81 fF | 0.21 % | gb | 2 % | yes |
-| Wiring capacitance, sp and sn | 253.60 fF | 253.60 fF | 0.00 % | equal | 2 % | yes |
-| Wiring capacitance, dp and dn | 31.32 fF | 31.53 fF | 0.64 % | dn | 2 % | yes |
-| Wiring capacitance, xp and xn | 7.65 fF | 9.31 fF | 19.57 % | xn | 2 % | no |
+| Gate wiring, ga and gb | 5.02 ohm | 4.88 ohm | 2.73 % | ga | 5 % | yes |
+| Source wiring, sp and sn | 2.07 ohm | 2.08 ohm | 0.52 % | sn | 5 % | yes |
+| Drain wiring, dp and dn | 2.86 ohm | 2.93 ohm | 2.41 % | dn | 5 % | yes |
+| Wiring capacitance, ga and gb | 225.46 fF | 225.96 fF | 0.22 % | gb | 2 % | yes |
+| Wiring capacitance, sp and sn | 261.33 fF | 261.02 fF | 0.12 % | sp | 2 % | yes |
+| Wiring capacitance, dp and dn | 38.13 fF | 37.86 fF | 0.73 % | dp | 2 % | yes |
+| Wiring capacitance, xp and xn | 13.85 fF | 13.86 fF | 0.03 % | xn | 2 % | yes |
 
 Wiring resistance is solved from the port to every finger terminal of its side at once, with the
 terminals shorted together. Wiring capacitance is the sum of the extracted capacitors with one end
 on the net, to vss and to other nets. The devices' junctions and MIM plates stay out. Mismatch is
 the difference between the two sides over their mean.
 
-The drawing before this one read 53.6 ohm, 4.0 ohm and 5.4 fF. The gate and source budgets cannot
+Before the drains were brought out and the halves mirrored, the same tables read gate 4.59 / 4.90 ohm, source 1.80 / 1.92 ohm, drain 2.18 / 4.01 ohm (59 % apart) and xp / xn 7.65 / 9.31 fF (20 % apart), and the first repaired drawing 53.6 ohm of gate and 4.0 ohm of source wiring. The gate and source budgets cannot
 be met by any wiring, because the fingers and their contacts take them up. Counted at the values of
 Magic's extraction rules (sky130A.tech, within 5 % of the kit's typical ngspice corner), with the cuts
 counted in the GDS, a side holds:
@@ -165,19 +165,6 @@ copy of signoff/tabrix.toml whose core takes core.toml's extraction (`parasitics
 predict, but a 1.0 um column holds two diffusion contacts instead of five, so the source wiring rose,
 and the drains gained 10 fF. M1 also lost 14 % of its current, since the replica's 1.75 um finger no
 longer matches the pair's fingers (doc/design-notes.md, Layout).
-
-The halves match on the RC netlist (scratch solve of the same network, port to the 60 fingers, and
-each net's total capacitance):
-
-| Pair | Side a | Side b | Difference | Target |
-|---|---|---|---|---|
-| Gate wiring, ga / gb | 5.02 ohm | 4.88 ohm | 2.7 % | 5 % |
-| Source wiring, sp / sn | 2.07 ohm | 2.08 ohm | 0.5 % | 5 % |
-| Drain wiring, dp / dn | 2.86 ohm | 2.93 ohm | 2.4 % | 5 % |
-| Capacitance, ga / gb | 225.5 fF | 226.0 fF | 0.2 % | 2 % |
-| Capacitance, sp / sn | 261.3 fF | 261.0 fF | 0.1 % | 2 % |
-| Capacitance, dp / dn | 38.1 fF | 37.9 fF | 0.7 % | 2 % |
-| Capacitance, xp / xn | 13.86 fF | 13.86 fF | 0.0 % | 2 % |
 
 The cmdm bench with no mismatch reads -50.8 dB at tt on the RC core and -50.3 dB capacitance-only
 (`--samples 0`).
