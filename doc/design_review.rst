@@ -290,6 +290,84 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        177.2 fF at ff_cold, within 0.5 fF over the inputs' dc range. At ss_hot, metal_tc 0.003
        moves the most NF from 3.47 to 3.60 dB and the least port gain from 16.43 to 16.26 dB, so
        the cost is 0.13 dB of NF, more than the estimate. The tests pass.
+   * - R35
+     - The drains ended inside the quad: dp and dn were labelled between the rows, where the gate
+       lines, source bands and capacitor plates closed every way out, so their route to the coils was
+       neither drawn nor extracted.
+     - dp and dn rise on two m3-m5 stacks beside the axis and run down in m5 to the bottom edge, where
+       the secondaries connect. Every port sits at the edge it serves (doc/layout.md, Floorplan).
+     - `make wiring` (dp-ga and dp's wiring capacitance include the route); ac on the RC core at
+       ss_cold; core_nf in the CI run.
+     - The route adds about 7 fF a drain: dp 38.1 fF, dp-ga 7.09 fF, dn-gb 6.87 fF. S11 on RC at
+       ss_cold reads -8.84 dB against -8.99 dB before (row -8 dB met, budget -9 dB missed and listed
+       in signoff/pending). Taking dp-ga out of the netlist alone gives -9.41 dB, dp-dn alone
+       -9.10 dB. core_nf at ss_hot 3.60 dB, as before.
+   * - R36
+     - The halves were not mirror images: drain wiring 2.18 against 4.01 ohm, xp 7.65 against
+       9.31 fF, cmdm with no mismatch -40.5 dB on the RC core.
+     - Both nets of each crossing pair pass through the same cuts; the loads sit B B A A and the
+       risers over them come in mirror pairs.
+     - `make wiring` (measure/wiring.py prints each pair's mismatch beside its target;
+       tests/test_wiring.py: hand-worked ladder, sides swapped, missing net, open drain, garbled
+       line). cmdm with `--samples 0` at tt on the RC copy of signoff/tabrix.toml and on signoff/tabrix.toml.
+     - Resistance apart by 2.73 % (gate), 0.52 % (source), 2.41 % (drain), target 5 %; capacitance
+       by 0.22 % (ga/gb), 0.12 % (sp/sn), 0.73 % (dp/dn), 0.03 % (xp/xn), target 2 %. cmdm with no
+       mismatch -50.8 dB on RC and -50.3 dB capacitance-only (target -50 dB).
+   * - R37
+     - The replica was one lone finger, sensed at the capacitor plates: M1 carried 2.765 mA on the RC
+       core against 2.878 mA capacitance-only at tt (-3.9 %).
+     - MR is two 1.75 um fingers with a dummy at each end, fed 100 uA (MP3 doubled, R0 halved, MJ
+       doubled); Kelvin taps from the pair's source bars feed RSA and RSB, and rs has its own line to
+       MEA's gate.
+     - op at tt on both views; loop and startup at tt, ff_cold and ss_hot_rh, rdc 0.3 and 1.0; the
+       CI run at every corner.
+     - V_GS at the fingers agrees within 1 mV, but M1 reads 2.817 against 2.878 mA (-2.1 %, target
+       1 %, listed in signoff/pending): the load strips' contact heads and the vdd wiring take 36 mV
+       off xp on RC, and M1's g_ds turns that into current. Loop and start-up rows met (CI run).
+   * - R38
+     - The guard ring reached vss through one stack and one 75 um m3 riser, 13.7 ohm to each side's
+       bulk.
+     - The ring is strapped in m1 all round, in m2 along both sides and in m3 along the bottom to
+       the vss port, with two m3 risers from its top corners.
+     - RC netlist, resistance from vss to the bulk nodes.
+     - 7.1 ohm; the substrate under the ring sets the rest.
+   * - R39
+     - The gate and source budgets cannot be met by wires: the 1.75 um fingers and their contacts take
+       1.96 ohm of the gate's 2 ohm and 1.16 ohm of the source's 1 ohm.
+     - The analysis stands in doc/layout.md; 1.0 um fingers were drawn once (four groups of 52) and
+       not kept. The budgets stay listed, with the buffer's share of F-1 and dp's capacitance.
+     - make wiring, ac at ss_cold and core_noise at ss_hot on both RC netlists.
+     - 1.0 um: gate 2.89 / 3.15 ohm, source 2.30 / 2.42 ohm, S11 -8.95 dB, NF 3.86 dB (3.69 dB at
+       M1's current), against 4.59 / 4.90 ohm, 1.80 / 1.92 ohm, -8.99 dB and 3.60 dB with 1.75 um.
+   * - R40
+     - The datasheet described a view that does not ship: dc table, power and IIP3 came from the
+       capacitance-only run while the IP carries the RC core; ibias read 0.982 V at ss_hot on RC; IIP3
+       stood as +1.18, +0.99 and -2.18 dBm in three documents; nine prose figures were stale.
+     - Record runs on both views (`make records`, `make ip3-rc`) and doc/figures.toml, from which
+       `make figures` (doc/tables.py --figures) writes every figure table of README and datasheet.
+       The README's ibias compliance covers both views at every corner.
+     - tests/test_tables.py (figure tables from run logs and report.json, missing and garbled
+       runs); `make records` and `make ip3-rc` at this layout.
+     - The RC core's -2.18 dBm at -30 dBm per tone is a numerical floor, not distortion: its IM3 rises
+       2.2 dB per dB from -30 to -24 dBm against 3.25 for capacitance-only, and at -24 dBm the two
+       views read +0.17 and +0.35 dBm (previous layout). The IIP3 row stays as specified.
+   * - R41
+     - One layout gave two RC netlists: 5,768 resistors through signoff/core.toml, 5,911 through the
+       RC copy of signoff/tabrix.toml, with nominal CM to DM 2.5 dB apart.
+     - signoff's analog kind runs Magic with `extresist simplify off`, the models kind without it.
+       Every RC consumer now reads build/extracted/core.spice (core.toml's `extracted`, the RC copies,
+       make wiring, make ip); a 'tool:' row in signoff/pending records the difference.
+     - `make shipped` after the sign-off in CI (ip/check_shipped.py; tests/test_ip_shipped.py:
+       identical netlists, a changed value, a missing device or file).
+     - The IP's core matches the core_nf run card for card at every corner, and the buffer and pads
+       match the ac run (CI run).
+   * - R42
+     - Corners could not be reproduced from the IP alone: a user needed 13 include lines from a run
+       folder, and `.lib ... ss` gave typical resistors and capacitors.
+     - `make ip` writes build/ip/tabrix_corners.lib, a section a corner, taken from signoff's own
+       bench headers and checked against signoff/tabrix.limits.toml.
+     - tests/test_ip_corners.py; `make example` runs the example at tt and ss_hot from the library.
+     - Example gain 18.49 dB at tt and 17.26 dB at ss_hot (previous layout; both within 12-25 dB).
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
