@@ -169,6 +169,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 
 # the IIP3 bench at its -30 dBm and the record at -24 dBm, side by side
 ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml
+	@mkdir -p $(RECORDS)
 	signoff sim build/rc/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3_rc >$(RECORDS)/ip3_rc.log 2>&1 & bench=$$!; \
 	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_rc_24; record=$$?; \
 	wait $$bench; status=$$?; cat $(RECORDS)/ip3_rc.log; test $$status = 0 && test $$record = 0
