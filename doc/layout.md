@@ -5,7 +5,7 @@ build/layout/core.mag (and core.gds). It is a mirror image about a vertical axis
 pair, with side B (sn, dn, xn, the C_GA plate) on the left and side A (sp, dp, xp, the C_GB plate) on
 the right, and measures 133.6 um x 146.3 um (19,537 um2). signoff/core.toml checks it: DRC (KLayout
 deck and Magic's full rules), LVS against build/xschem/core.spice, extraction, and the core_nf row on
-the RC netlist. doc/plots/core_layout.png still shows the drawing before this one.
+the RC netlist.
 
 ![core layout](plots/core_layout.png)
 
@@ -206,14 +206,14 @@ so a Magic extraction outside signoff must keep them.
 
 The README's results come from `signoff run`, whose signoff/tabrix.toml simulates the core's
 capacitance-only extraction, and core_nf from signoff/core.toml on the RC extraction. The table at the
-end of this page is the RC extraction with the benches that run in minutes on it, from the drawing
-before this one.
+end of this page is the RC extraction with the benches that run in minutes on it. On this drawing
+the capacitance-only view reads S11 -8.04 dB at ss_cold, so the RC view, where the gate wiring damps
+the input, is the better-matched one by 0.8 dB.
 
 dp (dn) carries 38 fF of wiring, against the 10 fF budget. Most of it, 21 fF, is to the device's own
 source, between the interleaved drain and source columns inside the fingers, and it helps the match.
 The drain-gate part (7.1 fF) and the drain-drain part (5.5 fF, the stacks and the m5 run beside the
-axis) work the other way. On this drawing S11 at ss_cold reads -8.84 dB on the RC extraction (ac bench
-on an RC copy of signoff/tabrix.toml), against -8.99 dB before the drains were brought out, so the
+axis) work the other way. On this drawing S11 at ss_cold reads -8.84 dB on the RC extraction (`make rc`), against -8.99 dB before the drains were brought out, so the
 -9 dB budget is missed by 0.16 dB and the -8 dB row holds.
 
 M1 carries 2.817 mA on the RC extraction against 2.878 mA capacitance-only at tt (op bench), 2.1 %
