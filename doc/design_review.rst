@@ -349,8 +349,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - tests/test_tables.py (figure tables from run logs and report.json, missing and garbled
        runs); `make records` and `make ip3-rc` at this layout.
      - The RC core's -2.18 dBm at -30 dBm per tone is a numerical floor, not distortion: its IM3 rises
-       2.2 dB per dB from -30 to -24 dBm against 3.25 for capacitance-only, and at -24 dBm the two
-       views read +0.17 and +0.35 dBm (previous layout). The IIP3 row stays as specified.
+       2.2 dB per dB from -30 to -24 dBm against 3.25 for capacitance-only (previous drawing). On this
+       drawing the RC core reads -1.79 dBm at -30 dBm and +0.46 dBm at -24 dBm, against +1.15 and
+       +0.54 dBm capacitance-only (make records, make ip3-rc). The IIP3 row stays as specified.
    * - R41
      - One layout gave two RC netlists: 5,768 resistors through signoff/core.toml, 5,911 through the
        RC copy of signoff/tabrix.toml, with nominal CM to DM 2.5 dB apart.
@@ -367,7 +368,7 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - `make ip` writes build/ip/tabrix_corners.lib, a section a corner, taken from signoff's own
        bench headers and checked against signoff/tabrix.limits.toml.
      - tests/test_ip_corners.py; `make example` runs the example at tt and ss_hot from the library.
-     - Example gain 18.49 dB at tt and 17.26 dB at ss_hot (previous layout; both within 12-25 dB).
+     - Example gain 18.39 dB at tt and 17.15 dB at ss_hot (both within 12-25 dB, CI run).
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
