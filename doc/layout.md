@@ -3,7 +3,7 @@
 The core is drawn flat by one Magic Tcl script, layout/core.tcl, which `make layout` runs into
 build/layout/core.mag (and core.gds). It is a mirror image about a vertical axis through the input
 pair, with side B (sn, dn, xn, the C_GA plate) on the left and side A (sp, dp, xp, the C_GB plate) on
-the right, and measures 133.6 um x 146.3 um (19,537 um2). signoff/core.toml checks it: DRC (KLayout
+the right, and measures 133.6 um x 146.3 um (its area is in doc/datasheet.md, from the core.toml run). signoff/core.toml checks it: DRC (KLayout
 deck and Magic's full rules), LVS against build/xschem/core.spice, extraction, and the core_nf row on
 the RC netlist.
 
@@ -172,7 +172,7 @@ The cmdm bench with no mismatch reads -50.8 dB at tt on the RC core and -50.3 dB
 The noise figure is what the budgets stand for. Before this drawing NF on the RC extraction was
 0.12-0.15 dB above the capacitance-only one at every corner; about 0.07 dB of that is the gate wiring
 and 0.11 dB the source wiring at ss_hot (noise bench, with each net's pieces shorted in turn). On this
-drawing core_nf reads 3.60 dB at ss_hot (core_noise bench, RC).
+drawing core_nf is the last row of the README's results table.
 
 ## Bias block
 
@@ -206,18 +206,19 @@ so a Magic extraction outside signoff must keep them.
 
 The README's results come from `signoff run`, whose signoff/tabrix.toml simulates the core's
 capacitance-only extraction, and core_nf from signoff/core.toml on the RC extraction. The table at the
-end of this page is the RC extraction with the benches that run in minutes on it. On this drawing
-the capacitance-only view reads S11 -8.04 dB at ss_cold, so the RC view, where the gate wiring damps
-the input, is the better-matched one by 0.8 dB.
+end of this page is the RC extraction with the benches that run in minutes on it. S11 is worst at
+ss_cold on both views, and the RC view, where the gate wiring damps the input, is the better-matched
+one (README's results table against the table below).
 
 dp (dn) carries 38 fF of wiring, against the 10 fF budget. Most of it, 21 fF, is to the device's own
 source, between the interleaved drain and source columns inside the fingers, and it helps the match.
 The drain-gate part (7.1 fF) and the drain-drain part (5.5 fF, the stacks and the m5 run beside the
-axis) work the other way. On this drawing S11 at ss_cold reads -8.84 dB on the RC extraction (`make rc`), against -8.99 dB before the drains were brought out, so the
--9 dB budget is missed by 0.16 dB and the -8 dB row holds.
+axis) work the other way. S11 at ss_cold on the RC extraction (table below) read -8.99 dB before the
+drains were brought out, so the route costs about 0.15 dB there, and the -9 dB budget is missed while
+the -8 dB row holds.
 
-M1 carries 2.817 mA on the RC extraction against 2.878 mA capacitance-only at tt (op bench), 2.1 %
-less. At the fingers the two views agree on V_GS within 1 mV, because the loop senses the pair's own
+M1 carries 2.1 % less current on the RC extraction than capacitance-only at tt (op bench; the
+datasheet's dc table gives both). At the fingers the two views agree on V_GS within 1 mV, because the loop senses the pair's own
 sources and MR's own source. The rest is V_DS. The RC netlist puts about 12 ohm in each load strip's
 contact heads and 27 mV of drop on vdd, and xp sits 36 mV below its capacitance-only level.
 
