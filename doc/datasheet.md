@@ -602,6 +602,5 @@ bench's folder. The FoM and the 3-dB band are printed by the wide runs
 
 On the finished drawing the whole of CI (`.ci/run`: the builds from source, 323 pytest tests, the
 example at two corners, `signoff run` on both configurations with the four planted faults, and the
-check that the IP holds the simulated cells) took 25 min 38 s on a clean clone with an empty HOME on an
-8-core machine, with `make rc` and the RC two-tone records running beside it. The last quiet run, at
-an earlier drawing, took 16 min 20 s. The iip2 bench's 300 mismatch samples take most of it.
+check that the IP holds the simulated cells) took 18 min 21 s on a clean clone with an empty HOME on a
+quiet 8-core machine. The iip2 bench's 300 mismatch samples take most of it.
