@@ -59,7 +59,9 @@ benches: netlists model
 
 # needs the klayout Python module, which $(PYTHON_EXE) has on these machines
 layout-plot: layout
-	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/core.gds doc/plots/core_layout.png
+	@for cell in $(CELLS); do \
+	  $(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # needs matplotlib, which CI does not install
 plots: netlists layout
