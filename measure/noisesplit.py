@@ -9,7 +9,7 @@ from wrdata import InputError
 
 # in the order of the printed table
 GROUPS = ["M1A, M1B", "gate wiring", "source wiring", "drain and load wiring", "other core wiring",
-          "loads R_LA, R_LB", "gate bias R_GA, R_GB", "followers", "follower sinks", "follower bias",
+          "loads R_LA, R_LB", "gate bias R_GA, R_GB", "followers", "follower sinks", "follower bias", "buffer wiring",
           "primary loss", "secondary loss", "bondwires", "pads", "bias and the rest"]
 GATES, SOURCES, DRAINS = ("ga", "gb"), ("sp", "sn"), ("dp", "dn", "xp", "xn")
 
@@ -39,15 +39,16 @@ def read_raw(path):
     return data.pop("frequency"), data
 
 
-def core_cards(path):
-    """{lower-case instance name: [node, ...]} of the X and R cards of the core subckt."""
+def subckt_cards(path, name):
+    """{lower-case instance name: [node, ...]} of the X and R cards of subckt NAME, or None when the
+    file does not define it."""
     try:
         text = Path(path).read_text().replace("\n+", " ")
     except OSError as error:
         raise InputError(f"{path}: cannot read ({error.strerror})") from None
-    body = re.search(r"^\.subckt core .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    body = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
-        raise InputError(f"{path}: no .subckt core")
+        return None
     cards = {}
     for line in body[0].splitlines()[1:-1]:
         words = line.split()
@@ -55,11 +56,38 @@ def core_cards(path):
             nodes = [word for word in words[1:] if "=" not in word and not word.startswith("sky130")]
             if words[0][0] in "Rr":
                 nodes = nodes[:2]
-            cards[words[0].lower()] = [node.split("__")[0] for node in nodes]
+            cards[words[0].lower()] = [node.split("__")[0].lower() for node in nodes]
     return cards
 
 
-def group(device, cards):
+def core_cards(path):
+    cards = subckt_cards(path, "core")
+    if cards is None:
+        raise InputError(f"{path}: no .subckt core")
+    return cards
+
+
+def buffer_group(name, cards):
+    """Group of a device of the drawn buffer, found by its nets: the followers run from vdd to an
+    output, the sinks from an output to vss, and the bias resistors end on a follower's gate."""
+    nodes = cards.get(name)
+    if nodes is None:
+        raise InputError(f"xbuf.{name} is not in the buffer's netlist")
+    outputs = {"outp", "outn"}
+    followers = [card for card in cards.values() if len(card) >= 4 and card[0] == "vdd" and card[2] in outputs]
+    gates = {card[1] for card in followers}
+    if name.startswith("rw"):
+        return "buffer wiring"
+    if len(nodes) >= 4 and nodes[0] == "vdd" and nodes[2] in outputs:
+        return "followers"
+    if set(nodes[:2]) & outputs and "vss" in nodes[:2]:
+        return "follower sinks"
+    if set(nodes[:2]) & gates:
+        return "follower bias"
+    return "bias and the rest"
+
+
+def group(device, cards, buffer=None):
     """Group of one device's total contribution (onoise.m.PATH, onoise_r.PATH or onoise_d.PATH)."""
     head, _, path = device.partition(".")
     if head == "onoise":
@@ -87,6 +115,8 @@ def group(device, cards):
             if set(nodes) & set(GATES):
                 return "gate bias R_GA, R_GB"
         return "bias and the rest"
+    if block == "xbuf" and buffer is not None:
+        return buffer_group(name, buffer)
     if block == "xbuf":
         return {"xmfa": "followers", "xmfb": "followers", "xrka": "follower sinks",
                 "xrkb": "follower sinks", "xrba": "follower bias", "xrbb": "follower bias"}.get(
@@ -104,6 +134,7 @@ def split(raw, netlist):
     """(frequencies, {group: [share of the output noise power per point]})."""
     frequencies, data = read_raw(raw)
     cards = core_cards(netlist)
+    buffer = subckt_cards(netlist, "buffer")
     # a generator inside a device is named after the device's total, as onoise.m.X.id or onoise_r.X_thermal
     noisy = {name for name in data if name.startswith("onoise") and name != "onoise_spectrum"}
     totals = [name for name in noisy
@@ -112,7 +143,7 @@ def split(raw, netlist):
         raise InputError(f"{raw}: no generator in the summary")
     power = {name: [0.0] * len(frequencies) for name in GROUPS}
     for device in totals:
-        target = power[group(device, cards)]
+        target = power[group(device, cards, buffer)]
         for index, density in enumerate(data[device]):
             target[index] += density ** 2
     spectrum = [density ** 2 for density in data["onoise_spectrum"]]
