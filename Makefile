@@ -26,7 +26,7 @@ build/include/%.spice: build/xschem/%.spice
 	@mkdir -p build/include
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
-layout: build/layout/core.mag
+layout: build/layout/core.mag build/layout/esd_pad.mag
 
 model: build/model/tabrix.osdi
 
@@ -46,6 +46,11 @@ model-cards: netlists layout
 build/layout/core.mag: layout/core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
+
+build/layout/esd_pad.mag: layout/esd_pad.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/esd_pad.tcl </dev/null >esd_pad.log 2>&1
 	@test -s $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder

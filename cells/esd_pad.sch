@@ -8,8 +8,6 @@ T {pad to vss diode
 70 um2, pad near 200 fF} -60 -250 0 0 0.25 0.25 {}
 T {pad to vdd diode
 70 um2, pad near 200 fF} 180 -250 0 0 0.25 0.25 {}
-T {pad metal estimate
-73 fF, 200 fF in all} 420 -250 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -310 -420 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -310 -390 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -310 -360 0 0 {name=p3 lab=vss}
@@ -29,9 +27,3 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -270 0 0 {name=l3 lab=pad}
 C {devices/lab_pin.sym} 240 -330 0 0 {name=l4 lab=vdd}
-C {devices/capa.sym} 480 -300 0 0 {name=CPAD
-value=73f
-m=1
-}
-C {devices/lab_pin.sym} 480 -330 0 0 {name=l5 lab=pad}
-C {devices/lab_pin.sym} 480 -270 0 0 {name=l6 lab=vss}
