@@ -26,6 +26,15 @@ build/include/%.spice: build/xschem/%.spice
 	@mkdir -p build/include
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
+# the pad is drawn, so its includable copy is the extraction that signoff/esd_pad.toml signs off
+build/include/esd_pad.spice: build/extracted/esd_pad.spice
+	@mkdir -p build/include
+	cp $< $@
+
+build/extracted/esd_pad.spice: build/layout/esd_pad.mag build/xschem/esd_pad.spice signoff/esd_pad.toml
+	signoff extract signoff/esd_pad.toml
+	@test -s $@
+
 layout: build/layout/core.mag build/layout/esd_pad.mag
 
 model: build/model/tabrix.osdi

@@ -1,4 +1,4 @@
-* Tabrix noise with the drawn core; the buffer and the pads stay schematics
+* Tabrix noise with the drawn core and pads; the buffer stays a schematic
 
 .include ../build/include/buffer.spice
 .include ../build/include/esd_pad.spice

@@ -18,8 +18,10 @@ vleakss leakss 0 0
 xleak leak leakdd leakss esd_pad
 
 .control
-* Each diode's current from anode to cathode, negative in reverse. ngspice warns 'IKR too
-* small' because the kit gives them ikr = 0, and the knee only acts at large reverse currents.
+* Each diode's current from anode to cathode, negative in reverse. The figures hold ngspice's
+* gmin (1 pS across each junction), which is most of the diode to vdd's 1.7 pA at tt. ngspice
+* warns 'IKR too small' because the kit gives the diodes ikr = 0, and the knee only acts at
+* large reverse currents.
 op
 let ndiode_pa = -1e12 * i(vleakss)
 let pdiode_pa = 1e12 * i(vleakdd)

@@ -7,10 +7,10 @@ import pytest
 
 from support import CASES, ROOT
 
-NETLIST = ROOT / "build" / "xschem" / "esd_pad.spice"
+NETLIST = ROOT / "build" / "extracted" / "esd_pad.spice"
 
 
-def test_pad_with_its_diodes_is_200_ff_at_the_input_level(tmp_path):
+def test_drawn_pad_with_its_diodes_is_188_ff_at_the_input_level(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert NETLIST.exists(), f"{NETLIST} is missing: run 'make netlists'"
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -22,4 +22,4 @@ def test_pad_with_its_diodes_is_200_ff_at_the_input_level(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     found = re.findall(r"(?m)^pad_capacitance\s*=\s*(\S+)", done.stdout)
     assert len(found) == 1, done.stdout
-    assert float(found[0]) == pytest.approx(200e-15, rel=0.05)
+    assert float(found[0]) * 1e15 == pytest.approx(188, rel=0.05)

@@ -6,6 +6,7 @@
 vsupply vdd 0 1.8
 vground vss 0 0
 vpad pad 0 dc 0.09 ac 1
+xpad pad vdd vss esd_pad
 
 .control
 ac lin 3 1.49g 1.51g
