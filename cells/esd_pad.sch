@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {pad to vss diode
-70 um2, pad near 200 fF} -60 -250 0 0 0.25 0.25 {}
+70 um2, pad near 190 fF} -60 -250 0 0 0.25 0.25 {}
 T {pad to vdd diode
-70 um2, pad near 200 fF} 180 -250 0 0 0.25 0.25 {}
+70 um2, pad near 190 fF} 180 -250 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -310 -420 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -310 -390 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -310 -360 0 0 {name=p3 lab=vss}
