@@ -252,6 +252,27 @@ but M1 still reads 2.817 mA on RC (-2.1 %): the load strips' contact heads and t
 36 mV off xp on RC. Heads with three rows of contacts instead of one brought that from 56 mV and the
 current from -2.6 %. The 1 % target is not met.
 
+**The kit's bare pad is too heavy.** A first trial of the pad followed sky130_ef_io__bare_pad, with an
+m4 plate under the m5 and a ring of via4. The m4 plate sits nearer the substrate than m5, and Magic
+gave 76.0 fF from pad to vss against 56.2 fF for m5 alone, which puts the pad at 229.9 fF at ss_hot
+against the 225 fF row. The pad is m5 alone with the bare pad's 60 um x 70 um opening.
+
+**A shield under the pad.** An m4 plate on vss under the whole pad passes DRC and LVS and takes the
+pad to 495.6 fF at tt (pad_cap bench), since m5 couples to m4 about ten times as strongly as to the
+substrate. We draw no shield, and tests/faults/pad_shield.patch keeps the case as a fault for the
+pad_cap row.
+
+**Pad metal gone from the core's noise bench.** benches/core_noise.sp includes the pads from
+build/include/esd_pad.spice, which was the schematic's netlist. Once the ideal 73 fF capacitor left the
+schematic, core_nf would have been judged on bare diodes. build/include/esd_pad.spice is now a copy of
+the pad's extraction (`signoff extract signoff/esd_pad.toml`), and core_nf at tt reads 2.811 dB against
+2.809 dB with the old schematic pad.
+
+**A pad test that could not fail.** tests/test_esd_pad.py compared the pad's capacitance in farads with
+pytest.approx, whose default absolute tolerance (1e-12) covers any femtofarad value. Its deck also
+instantiated nothing once the netlist was a real subcircuit, and 0 F passed. The deck now places the
+pad and the test compares in fF (188 fF within 5 %).
+
 ## Model
 
 **The input shorted by a branch shared with a contribution.** The first model drew the primary's

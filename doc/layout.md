@@ -258,3 +258,65 @@ views: the transistors read IIP3 -2.18 dBm on the RC extraction against +1.18 dB
 (CI run), and the model +0.31 dBm, so the model, calibrated on the RC netlist's small-signal ports
 and block tones, misses that part of the third-order distortion. Both stay well above the -10 dBm row,
 which the specification holds on the schematic.
+
+## Input pad
+
+Each input has one esd_pad, drawn by layout/esd_pad.tcl into build/layout/esd_pad.mag (65.4 um x
+88.5 um, 5,788 um^2). The bond pad is a 65.4 um x 75.4 um plate of m5 with a 60 um x 70 um
+passivation opening, the opening of the kit's own bare pad (sky130_ef_io__bare_pad), which the kit's
+KLayout deck and Magic's full rules accept. Nothing is drawn under the pad. The kit's bare pad also
+carries an m4 plate under the m5, and that plate alone adds 19.8 fF of pad to vss, which would take
+the pad to 229.9 fF at ss_hot (doc/design-notes.md, Layout).
+
+The two ESD diodes sit below the pad, each a single 10 um x 7 um junction (70 um^2, 34 um, as in
+cells/esd_pad.sch) with contacts over its whole area and a via stack from m1 to m5 straight above it.
+A short m5 strap joins each stack to the pad. The diode to vss (diode_pw2nd_05v5) has a p+ ring on
+vss round it, which is the cell's only substrate tap. The diode to vdd (diode_pd2nw_05v5) sits in its
+own n-well, 1.1 um beyond the junction, with an n+ ring on vdd round it.
+
+| Port | Layer | Where |
+|---|---|---|
+| pad | m5 | the pad, label at its centre |
+| vss | m1 | lower side of the p+ ring, x 14.2 to 25.8 um |
+| vdd | m1 | lower side of the n+ ring, x 39.6 to 51.2 um |
+
+The pad stays on a capacitance-only extraction (signoff/esd_pad.toml), since Magic's resistance
+extraction can fail on a cell with no MOS. Magic gives 56.2 fF from pad to vss and 5.5 fF from pad to
+vdd, 61.7 fF of pad metal in all against the 73 fF that the schematic used to carry as an ideal
+capacitor. These values do not follow the cap corner. The pad_cap row (benches/pad_cap.sp) reads one
+pad at 2 GHz at 0.078, 0.086 and 0.095 V, the ends of the inputs' dc range over the corners and the
+tt level, and holds the largest, which is always at 0.078 V because the diode to vss dominates. The
+dc currents are those of each diode from anode to cathode at 0.086 V. They include ngspice's gmin
+(1 pS across each junction), which is nearly all of the diode to vdd's figure at tt and both figures at
+the cold corners.
+
+| Corner | Pad, largest (0.078 V) | At 0.086 V | Diode to vss / to vdd, dc |
+|---|---|---|---|
+| tt | 188.8 fF | 188.5 fF | -0.23 / -1.73 pA |
+| ss_hot | 210.1 fF | 209.6 fF | -38.25 / -33.07 pA |
+| ss_hot_rh | 210.1 fF | 209.6 fF | -38.25 / -33.07 pA |
+| ss_cold | 198.6 fF | 198.2 fF | -0.09 / -1.62 pA |
+| ff_cold | 166.1 fF | 165.8 fF | -0.09 / -1.80 pA |
+
+The row's limit is 225 fF. Figures from `signoff run signoff/esd_pad.toml`, on the
+capacitance-only extraction of the drawn pad.
+
+signoff/tabrix.toml simulates the drawn pad too. Against the schematic with its 73 fF capacitor, the
+amplifier changes little, and S11 at ss_cold gains 0.06 dB because the drawn pad carries 11 fF less:
+
+| Figure | Schematic pad | Drawn pad | Run |
+|---|---|---|---|
+| Gain, least over 1.0-2.5 GHz, tt | 17.77 dB | 17.77 dB | ac bench |
+| S11, most over 1.0-2.5 GHz, tt | -8.51 dB | -8.58 dB | ac bench |
+| S11, most over 1.0-2.5 GHz, ss_cold | -8.04 dB | -8.10 dB | ac bench |
+| NF, most over 1.0-2.5 GHz, tt | 2.67 dB | 2.67 dB | noise bench |
+| core_nf at tt (RC core) | 2.809 dB | 2.811 dB | core_noise bench, signoff/core.toml |
+
+The ac and noise rows come from `signoff sim signoff/tabrix.toml ac|noise --corner C` with the
+capacitance-only core, and the schematic column from a copy of that configuration whose esd_pad is the
+former schematic. No other bench or corner of the amplifier has been run on the drawn pad yet.
+
+![input pad layout](plots/esd_pad_layout.png)
+
+The plot shows the diffusion, li, m1 to m5 and the n-well of build/layout/esd_pad.gds (`make
+layout-plot`).
