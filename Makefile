@@ -26,7 +26,16 @@ build/include/%.spice: build/xschem/%.spice
 	@mkdir -p build/include
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
-layout: build/layout/core.mag
+# the pad is drawn, so its includable copy is the extraction that signoff/esd_pad.toml signs off
+build/include/esd_pad.spice: build/extracted/esd_pad.spice
+	@mkdir -p build/include
+	cp $< $@
+
+build/extracted/esd_pad.spice: build/layout/esd_pad.mag build/xschem/esd_pad.spice signoff/esd_pad.toml
+	signoff extract signoff/esd_pad.toml
+	@test -s $@
+
+layout: build/layout/core.mag build/layout/esd_pad.mag
 
 model: build/model/tabrix.osdi
 
@@ -46,6 +55,11 @@ model-cards: netlists layout
 build/layout/core.mag: layout/core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
+
+build/layout/esd_pad.mag: layout/esd_pad.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/esd_pad.tcl </dev/null >esd_pad.log 2>&1
 	@test -s $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
