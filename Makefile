@@ -89,9 +89,9 @@ crossings: netlists
 
 # one includable netlist of the whole IP, for testbenches outside the project, and the corners of
 # the benches as a library with a section for each, taken from the headers that signoff writes
-ip: $(NETLISTS) $(IP_CORE_$(VIEW))
+ip: $(NETLISTS) $(IP_CORE_$(VIEW)) build/extracted/esd_pad.spice
 	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
-	  build/xschem/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
+	  build/extracted/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
 	signoff sim signoff/tabrix.toml op --corner $(CORNERS) --schematic --out build/ip/corners \
 	  >build/ip/corners.log 2>&1 || { tail -5 build/ip/corners.log; exit 1; }
 	python3 ip/corners.py signoff/tabrix.limits.toml build/ip/corners/spec/op --output build/ip/tabrix_corners.lib
@@ -175,11 +175,10 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	$(WIDE) --at primary=5.5n --at secondary=5.3n --out $(RECORDS)/papercoils
 	$(WIDE) --at coil_q=1000 --at dc_kept=1 --out $(RECORDS)/lossless_dc
 	$(WIDE) --at coil_q=1000 --out $(RECORDS)/lossless
-	$(WIDE) -D esd_pad=records/esd_pad_none.spice --out $(RECORDS)/nopads
+	$(WIDE) -D esd_pad_layout= -D esd_pad=records/esd_pad_none.spice --out $(RECORDS)/nopads
 	signoff sim records/records.toml zout --corner tt --out $(RECORDS)/zout
 	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
 	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
-	signoff sim records/records.toml pad --corner $(CORNERS) --samples 0 --out $(RECORDS)/pad
 	signoff sim signoff/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3
 	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 

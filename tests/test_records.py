@@ -135,8 +135,16 @@ def test_records_configuration_follows_the_amplifiers():
     for cell in records["cell"]:
         assert records["vars"][cell["name"]] == template.format(cell=cell["name"])
         assert cell["schematic"] == f"${cell['name']}"
-    drawn = {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in amplifier["cell"]}
-    assert {cell["name"]: (cell.get("layout"), cell.get("parasitics")) for cell in records["cell"]
+
+    # a drawn cell's layout may be a variable, so that a record can take the cell out
+    def resolved(value):
+        if isinstance(value, str) and value.startswith("$"):
+            return records["vars"][value[1:]]
+        return value
+
+    keys = ("layout", "parasitics", "extracted")
+    drawn = {cell["name"]: tuple(cell.get(key) for key in keys) for cell in amplifier["cell"]}
+    assert {cell["name"]: tuple(resolved(cell.get(key)) for key in keys) for cell in records["cell"]
             if cell["name"] in drawn} == drawn
 
 
