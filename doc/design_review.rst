@@ -280,16 +280,20 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        temperature coefficient (about +0.05 dB of NF at ss_hot by estimate).
      - The datasheet states both (Corner dependences). The lumped models take tc1 on every loss
        resistor, 0 by default, and the record top passes it as metal_tc, 0 by default.
-     - `signoff sim records/records.toml pad` at every corner (esd_pad schematic at 2 GHz, at
-       0.078, 0.086 and 0.095 V). `signoff sim records/records.toml wide --corner ss_hot` with
-       metal_tc 0 and 0.003, on the capacitance-only extracted core. tests/test_pad.py (stand-in
-       pad, missing cell), tests/test_lumped.py (loss at 85 C 1.174 times that at 27 C with tc1
-       0.003 in each winding and the bondwire, unchanged with 0), tests/test_records.py (metal_tc
-       reaches both bondwires and primaries, defaults equal the models').
-     - Pad at 0.086 V: 199.8 fF at tt, 221.0 fF at ss_hot and ss_hot_rh, 209.6 fF at ss_cold,
-       177.2 fF at ff_cold, within 0.5 fF over the inputs' dc range. At ss_hot, metal_tc 0.003
-       moves the most NF from 3.47 to 3.60 dB and the least port gain from 16.43 to 16.26 dB, so
-       the cost is 0.13 dB of NF, more than the estimate. The tests pass.
+     - `signoff run signoff/esd_pad.toml`, row pad_cap at every corner (the drawn pad's
+       capacitance-only extraction at 2 GHz, largest of 0.078, 0.086 and 0.095 V).
+       `signoff sim records/records.toml wide --corner ss_hot` with metal_tc 0 and 0.003, on the
+       capacitance-only extracted core. tests/test_pad_cap.py (stand-in junctions with the largest
+       at either end of the range, missing cell), tests/test_lumped.py (loss at 85 C 1.174 times that
+       at 27 C with tc1 0.003 in each winding and the bondwire, unchanged with 0),
+       tests/test_records.py (metal_tc reaches both bondwires and primaries, defaults equal the
+       models').
+     - Drawn pad: 188.8 fF at tt, 210.1 fF at ss_hot and ss_hot_rh, 198.6 fF at ss_cold, 166.1 fF at
+       ff_cold, each at 0.078 V and within 0.5 fF of the reading at 0.086 V. The schematic pad with
+       its 73 fF estimate of pad metal read 199.8, 221.0, 209.6 and 177.2 fF at 0.086 V; Magic gives
+       the drawn m5 pad 61.7 fF. At ss_hot, metal_tc 0.003 moves the most NF from 3.47 to 3.60 dB
+       and the least port gain from 16.43 to 16.26 dB, so the cost is 0.13 dB of NF, more than the
+       estimate. The tests pass.
    * - R35
      - The drains ended inside the quad: dp and dn were labelled between the rows, where the gate
        lines, source bands and capacitor plates closed every way out, so their route to the coils was
