@@ -26,7 +26,7 @@ build/include/%.spice: build/xschem/%.spice
 	@mkdir -p build/include
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
-layout: build/layout/core.mag
+layout: build/layout/core.mag build/layout/buffer.mag
 
 model: build/model/tabrix.osdi
 
@@ -46,6 +46,11 @@ model-cards: netlists layout
 build/layout/core.mag: layout/core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
+
+build/layout/buffer.mag: layout/buffer.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl </dev/null >magic_buffer.log 2>&1
 	@test -s $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
@@ -86,6 +91,12 @@ build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signof
 	signoff extract signoff/core.toml -D extracted=
 	@test -s $@
 
+# The buffer's extracted netlist with the p-wells' junctions to the deep n-well added; both
+# signoff/buffer.toml and signoff/tabrix.toml name it as the buffer's extracted netlist.
+build/extracted/buffer_wells.spice: build/layout/buffer.mag build/xschem/buffer.spice signoff/buffer.toml layout/wells.py
+	signoff extract signoff/buffer.toml -D extracted=
+	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --output $@
+
 # the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice
 	python3 measure/wiring.py --markdown build/extracted/core.spice
@@ -115,7 +126,7 @@ test: pytest example signoff shipped pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout model build/extracted/core.spice
+signoff: netlists layout model build/extracted/core.spice build/extracted/buffer_wells.spice
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core

@@ -23,15 +23,9 @@ T {follower bias A
 half the noise of 3.9 k} 140 -550 0 0 0.25 0.25 {}
 T {follower A
 30 x 4 um, 1:30 replica} 360 -550 0 0 0.25 0.25 {}
-T {well junction A
-50 fF at 1.1 V, estimated} 660 -550 0 0 0.25 0.25 {}
 T {sink A
 400 ohm poly: low g_m,
 little noise beside a mirror} 940 -550 0 0 0.25 0.25 {}
-T {output wiring A
-10 fF estimate} 1240 -550 0 0 0.25 0.25 {}
-T {gate wiring A
-5 fF estimate} 1400 -550 0 0 0.25 0.25 {}
 T {ac coupling B
 1 pF, above follower Cin} -60 -300 0 0 0.25 0.25 {}
 T {follower bias B
@@ -39,15 +33,9 @@ T {follower bias B
 half the noise of 3.9 k} 140 -300 0 0 0.25 0.25 {}
 T {follower B
 30 x 4 um, 1:30 replica} 360 -300 0 0 0.25 0.25 {}
-T {well junction B
-50 fF at 1.1 V, estimated} 660 -300 0 0 0.25 0.25 {}
 T {sink B
 400 ohm poly: low g_m,
 little noise beside a mirror} 940 -300 0 0 0.25 0.25 {}
-T {output wiring B
-10 fF estimate} 1240 -300 0 0 0.25 0.25 {}
-T {gate wiring B
-5 fF estimate} 1400 -300 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=xp}
 C {devices/ipin.sym} -300 -870 0 0 {name=p2 lab=xn}
 C {devices/opin.sym} -320 -840 0 0 {name=p3 lab=outp}
@@ -127,18 +115,6 @@ C {devices/lab_pin.sym} 440 -380 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 400 -350 0 0 {name=l14 lab=gb}
 C {devices/lab_pin.sym} 440 -320 0 1 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 540 -350 0 1 {name=l16 lab=outn}
-C {devices/capa.sym} 720 -600 0 0 {name=CDWA
-value=50f
-m=1
-}
-C {devices/lab_pin.sym} 720 -630 0 0 {name=l17 lab=outp}
-C {devices/lab_pin.sym} 720 -570 0 0 {name=l18 lab=vdd}
-C {devices/capa.sym} 720 -350 0 0 {name=CDWB
-value=50f
-m=1
-}
-C {devices/lab_pin.sym} 720 -380 0 0 {name=l19 lab=outn}
-C {devices/lab_pin.sym} 720 -320 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/res_generic_po.sym} 1000 -600 2 1 {name=RKA
 W=4
 L=33
@@ -153,30 +129,6 @@ model=res_generic_po
 spiceprefix=X
 mult=1
 }
-C {devices/capa.sym} 1300 -600 0 0 {name=CWOP
-value=10f
-m=1
-}
-C {devices/lab_pin.sym} 1300 -630 0 0 {name=l29 lab=outp}
-C {devices/lab_pin.sym} 1300 -570 0 0 {name=l30 lab=vss}
-C {devices/capa.sym} 1300 -350 0 0 {name=CWON
-value=10f
-m=1
-}
-C {devices/lab_pin.sym} 1300 -380 0 0 {name=l31 lab=outn}
-C {devices/lab_pin.sym} 1300 -320 0 0 {name=l32 lab=vss}
-C {devices/capa.sym} 1460 -600 0 0 {name=CWGA
-value=5f
-m=1
-}
-C {devices/lab_pin.sym} 1460 -630 0 0 {name=l33 lab=ga}
-C {devices/lab_pin.sym} 1460 -570 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 1460 -350 0 0 {name=CWGB
-value=5f
-m=1
-}
-C {devices/lab_pin.sym} 1460 -380 0 0 {name=l35 lab=gb}
-C {devices/lab_pin.sym} 1460 -320 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1000 -630 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 1000 -570 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l23 lab=outn}
