@@ -244,7 +244,7 @@ foreach side {-1 1} {
     set b [expr {$side * 19.0}]
     stack $a [expr {$y1 + 0.1}] $b [expr {$y1 + 1.6}] 2 3
     rect m3 $a [expr {$y1 + 0.1}] $b $top
-    rect m3 [expr {$side * 19.0}] 68.3 [expr {$side * 37.6}] $top
+    rect m3 [expr {$side * 19.0}] 68.3 [expr {$side * 32.8}] $top
 }
 
 # ---------------------------------------------------------------------------
@@ -258,22 +258,17 @@ foreach side {-1 1} {
 }
 
 # ---------------------------------------------------------------------------
-# Sinks, two 4 um x 16.5 um strips a side beside the wells: the outer end on
-# the output strap, the inner end on the guard ring
+# Sinks: one 4 um x 33 um strip a side beside the wells, the output strap on
+# its top head and a wide m1 plate from its bottom head to the vss rail. Heads
+# of three contact rows, because one row put about 20 ohm in series.
 
 foreach {side name} {1 RKA -1 RKB} {
-    set x [expr {$side > 0 ? 28.8 : -37.6}]
-    strips $name $x 51.6 4.8 4.0 16.5 2 B
-    set out [expr {$side > 0 ? 1 : 0}]
-    set ring [expr {1 - $out}]
-    lassign $pin($name$out,T) x1 y1 x2 y2
+    set x [expr {$side > 0 ? 28.8 : -32.8}]
+    res $name $x 34.9 4.0 33.0 1.2
+    lassign $pin($name,T) x1 y1 x2 y2
     stack $x1 $y1 $x2 $y2 1 3
-    lassign $pin($name$ring,T) x1 y1 x2 y2
-    if {$side > 0} {
-        rect m1 27.0 67.55 $x2 $y2
-    } else {
-        rect m1 $x1 67.55 -27.0 $y2
-    }
+    lassign $pin($name,B) x1 y1 x2 y2
+    rect m1 [expr {$side * 26.955}] -1.5 [expr {$side > 0 ? $x2 : $x1}] $y2
 }
 
 # Gate bias resistors, four 1 um x 40 um strips a side in the outer columns;
@@ -323,7 +318,7 @@ rect m3 10.0 -1.5 12.0 0.0
 stack 10.0 -1.5 12.0 -0.7 1 3
 
 # vss: rail along the bottom edge and a riser each side to the guard ring
-rect m1 -27.955 -1.5 27.955 -0.7
+rect m1 -32.76 -1.5 32.76 0.1
 foreach side {-1 1} {
     rect m1 [expr {$side * 26.955}] -1.5 [expr {$side * 27.955}] [expr {$wy0 - 2.0}]
 }
@@ -341,7 +336,7 @@ label_port outp m3 10.0 [expr {$top - 0.5}] 19.0 $top
 label_port outn m3 -19.0 [expr {$top - 0.5}] -10.0 $top
 label_port vbg m3 -1.2 -1.5 -0.2 -1.0
 label_port vdd m5 -3.6 -1.5 -2.0 -0.9
-label_port vss m1 6.0 -1.5 8.0 -0.7
+label_port vss m1 0.0 -1.5 1.2 -0.7
 
 select top cell
 save buffer
