@@ -65,6 +65,7 @@ benches: netlists model
 # needs the klayout Python module, which $(PYTHON_EXE) has on these machines
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/core.gds doc/plots/core_layout.png
+	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/buffer.gds doc/plots/buffer_layout.png
 
 # needs matplotlib, which CI does not install
 plots: netlists layout

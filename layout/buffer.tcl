@@ -232,9 +232,9 @@ rect m2 [lindex $pin(MFR,GL) 0] [expr {$y0 - 1.1}] [lindex $pin(MFR,GR) 2] [expr
 rect m2 -0.35 [expr {$y0 - 1.1}] 0.35 [expr {$y0 + 0.36}]
 stack -1.2 [expr {$y0 - 1.1}] -0.2 [expr {$y0 - 0.6}] 2 3
 rect m3 -1.2 -1.5 -0.2 [expr {$y0 - 0.6}]
-stack 1.7 [expr {$y1 + 0.1}] 2.7 [expr {$y1 + 1.6}] 2 4
-rect m4 1.7 0.64 2.7 [expr {$y1 + 1.6}]
-label_net fr m4 1.7 40.0 2.7 40.5
+stack -0.5 [expr {$y1 + 0.1}] 0.5 [expr {$y1 + 1.6}] 2 4
+rect m4 -0.5 0.64 0.5 [expr {$y1 + 1.6}]
+label_net fr m4 -0.5 40.0 0.5 40.5
 
 # Outputs: the source bar steps up to a wide m3 strap that runs to the top
 # edge and across to the sink
@@ -300,7 +300,7 @@ mim 4.5 0.14 20.0 20.0
 # RFR: fr at the inner end, vss at the outer
 lassign $pin(RFR9,B) x1 y1 x2 y2
 stack $x1 $y1 $x2 $y2 1 4
-rect m4 $x1 $y1 2.7 $y2
+rect m4 $x1 $y1 0.5 $y2
 lassign $pin(RFR0,B) x1 y1 x2 y2
 rect m1 $x1 -1.5 $x2 $y2
 
@@ -323,9 +323,13 @@ foreach side {-1 1} {
     rect m1 [expr {$side * 26.955}] -1.5 [expr {$side * 27.955}] [expr {$wy0 - 2.0}]
 }
 
-# vdd: m5 from the rail down to the bottom edge
-stack -3.6 [expr {$rail + 0.2}] -2.0 [expr {$wy0 - 0.2}] 2 5
-rect m5 -3.6 -1.5 -2.0 [expr {$wy0 - 0.2}]
+# vdd: m5 from the rail down the axis to the bottom edge, so that it passes
+# both coupling capacitors alike. The stacks sit off the axis, clear of vbg.
+foreach x {-4.9 3.3} {
+    stack $x [expr {$rail + 0.2}] [expr {$x + 1.6}] [expr {$wy0 - 0.2}] 2 5
+}
+rect m5 -4.9 [expr {$rail + 0.2}] 4.9 [expr {$wy0 - 0.2}]
+rect m5 -0.8 -1.5 0.8 [expr {$wy0 - 0.2}]
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -335,8 +339,8 @@ label_port xn m3 -$edge 39.5 [expr {0.5 - $edge}] 41.5
 label_port outp m3 10.0 [expr {$top - 0.5}] 19.0 $top
 label_port outn m3 -19.0 [expr {$top - 0.5}] -10.0 $top
 label_port vbg m3 -1.2 -1.5 -0.2 -1.0
-label_port vdd m5 -3.6 -1.5 -2.0 -0.9
-label_port vss m1 0.0 -1.5 1.2 -0.7
+label_port vdd m5 -0.8 -1.5 0.8 -0.9
+label_port vss m1 1.2 -1.5 2.4 -0.7
 
 select top cell
 save buffer

@@ -1,4 +1,4 @@
-"""Render the drawn core to doc/plots/core_layout.png (needs the klayout Python module)."""
+"""Render a drawn cell's GDS to a PNG (needs the klayout Python module)."""
 
 import os
 import sys
@@ -26,5 +26,5 @@ def main(gds, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: layout_plot.py CORE.gds OUT.png")
+        sys.exit("usage: layout_plot.py CELL.gds OUT.png")
     main(*sys.argv[1:])

@@ -252,6 +252,28 @@ but M1 still reads 2.817 mA on RC (-2.1 %): the load strips' contact heads and t
 36 mV off xp on RC. Heads with three rows of contacts instead of one brought that from 56 mV and the
 current from -2.6 %. The 1 % target is not met.
 
+**A label that moved the buffer's output onto its p-well.** The first buffer drawing labelled each
+isolated p-well with its net (outp, outn, fr), so that layout/wells.py could find it. Magic then
+placed the net's name, and with it the port, on the well, and the RC netlist reached outp through the
+p-well's resistance. The buffer gain row read -3.23 dB at tt (-1.54 dB from gate to output at 1 GHz
+and -2.66 dB at 2.5 GHz). The nets now sit in a cell property (well_nets, a point inside each well)
+that extraction ignores, and the row reads -2.05 dB at tt (buffer_gain bench, RC extraction).
+
+**Contact heads in the buffer's bias resistors.** RFR is ten 25 um strips, and each head with one row
+of contacts added about 100 ohm on the RC netlist. fr rose from 0.599 V to 0.694 V, and outp with it.
+Three rows (1.2 um heads) cut the excess to about 9 % (fr 0.657 V). Heads of 2.0 um read 0.665 V,
+since the longer head poly outweighs the added contacts. The sinks RKA/RKB were first two 16.5 um
+strips each with one row of contacts, returning to vss through the guard ring. They read 470 ohm
+against 403 ohm on the schematic (24.8 ohm in the join, 12.8 ohm at the output head and 28.8 ohm of
+vss wiring), and the supply current fell by 0.35 mA. Each sink is now one 33 um strip with three rows
+of contacts and a wide m1 plate from its lower head to the vss rail: 431 ohm, and the follower current
+lies within 1 % of the schematic's. Both resistors keep their schematic sizes, so the outputs sit
+about 50 mV above the schematic's level at tt (0.673 V against 0.623 V, buffer_gain bench).
+
+**Via stacks drawn right to left.** layout/buffer.tcl first drew the mirrored output stacks with
+x1 > x2, and the cuts came out larger than their metal (met3.4). The buffer's copy of `stack` now
+sorts its corners.
+
 ## Model
 
 **The input shorted by a branch shared with a contribution.** The first model drew the primary's
