@@ -96,7 +96,7 @@ build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signof
 # signoff/buffer.toml and signoff/tabrix.toml name it as the buffer's extracted netlist.
 build/extracted/buffer_wells.spice: build/layout/buffer.mag build/xschem/buffer.spice signoff/buffer.toml layout/wells.py
 	signoff extract signoff/buffer.toml -D extracted=
-	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --output $@
+	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --prune 100 --tolerance 0.1 --output $@
 
 # the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice

@@ -1,17 +1,22 @@
-"""Adds the junction of each isolated p-well to its deep n-well to an extracted netlist.
+"""Writes the buffer's own extracted netlist: Magic's RC extraction with the wells' junctions added.
 
 Magic's sky130 technology has no device for a p-well inside a deep n-well, and it extracts only
 an area overlap capacitance between the two. We size the kit's pw2dn junction (tt parameters) from
 the drawn p-well's area and perimeter at a stated reverse bias, take off what Magic already holds,
 and add the rest as a linear capacitor from the well's net to the deep n-well's net.
+
+With --prune, resistors that carry almost nothing are dropped as well. Magic's network of the
+buffer is nearly complete within each net (about 5,000 resistors among 480 nodes), and most of them
+lie beside paths many times stronger; the whole amplifier's transient ran out of time on it.
 """
 
 import argparse
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 MODEL = "libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn.model.spice"
 CORNER = "libs.tech/ngspice/corners/tt/nonfet.spice"
@@ -173,9 +178,91 @@ def junction_ff(area, perimeter, bias, kit):
     return bottom + side
 
 
+# Resistor network
+
+def effective(pseudo):
+    """Effective resistance between every pair of nodes, from the Laplacian's pseudo-inverse."""
+    diagonal = np.diag(pseudo)
+    return diagonal[:, None] + diagonal[None, :] - 2 * pseudo
+
+
+def prune(resistors, ratio, tolerance):
+    """Indices of the resistors to drop, and the largest change of effective resistance.
+
+    Going from the largest resistor down, one is dropped when it is at least `ratio` times the
+    rest of its network between its two ends. A connected network is kept whole if the drops
+    would move the effective resistance between any two of its nodes by more than `tolerance`.
+    """
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for _, a, b, _ in resistors:
+        parent[root(a)] = root(b)
+    groups = {}
+    for resistor in resistors:
+        groups.setdefault(root(resistor[1]), []).append(resistor)
+
+    dropped, worst = set(), 0.0
+    for group in groups.values():
+        nodes = sorted({node for _, a, b, _ in group for node in (a, b)})
+        if len(nodes) < 3:
+            continue
+        index = {node: k for k, node in enumerate(nodes)}
+        laplacian = np.zeros((len(nodes), len(nodes)))
+        for _, a, b, value in group:
+            i, j = index[a], index[b]
+            laplacian[[i, j], [i, j]] += 1 / value
+            laplacian[i, j] -= 1 / value
+            laplacian[j, i] -= 1 / value
+        pseudo = np.linalg.pinv(laplacian)
+        before = effective(pseudo)
+        chosen = []
+        for number, a, b, value in sorted(group, key=lambda resistor: -resistor[3]):
+            i, j = index[a], index[b]
+            through = pseudo[i, i] + pseudo[j, j] - 2 * pseudo[i, j]
+            if through >= value * (1 - 1e-12):
+                continue
+            rest = 1 / (1 / through - 1 / value)
+            if value < ratio * rest:
+                continue
+            # the network without it: a rank-one update of the pseudo-inverse
+            column = pseudo[:, i] - pseudo[:, j]
+            pseudo = pseudo + np.outer(column, column) / (value - through)
+            chosen.append(number)
+        if not chosen:
+            continue
+        after = effective(pseudo)
+        off = ~np.eye(len(nodes), dtype=bool)
+        change = float(np.max(np.abs(after[off] / before[off] - 1)))
+        if change <= tolerance:
+            dropped.update(chosen)
+            worst = max(worst, change)
+    return dropped, worst
+
+
 # Netlist
 
-def write_netlist(extracted, output, caps, well_net, source_names):
+def read_resistors(lines, extracted):
+    resistors = []
+    for number, line in enumerate(lines):
+        if line[:1] in "Rr":
+            fields = line.split()
+            try:
+                value = float(fields[3])
+            except (IndexError, ValueError):
+                raise InputError(f"{extracted}:{number + 1}: resistor without a plain value") from None
+            if value <= 0:
+                raise InputError(f"{extracted}:{number + 1}: resistor of {value} ohm")
+            resistors.append((number, fields[1], fields[2], value))
+    return resistors
+
+
+def write_netlist(extracted, output, caps, well_net, source_names, ratio=None, tolerance=0.01):
     text = read_text(extracted, "extracted netlist")
     lines = text.splitlines()
     head = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -192,8 +279,17 @@ def write_netlist(extracted, output, caps, well_net, source_names):
     if any(line.lower().startswith("cwell_") for line in lines):
         raise InputError(f"{extracted}: already holds well capacitors")
     added = [f"Cwell_{name} {name} {well_net} {value:.4f}f" for name, value in caps.items()]
-    header = f"* Generated by layout/wells.py from {source_names}; do not edit"
-    Path(output).write_text("\n".join([header, *lines[:ends[0]], *added, *lines[ends[0]:]]) + "\n")
+    header = [f"* Generated by layout/wells.py from {source_names}; do not edit"]
+    dropped = set()
+    if ratio is not None:
+        resistors = read_resistors(lines[head[0]:ends[0]], extracted)
+        resistors = [(number + head[0], a, b, value) for number, a, b, value in resistors]
+        dropped, change = prune(resistors, ratio, tolerance)
+        header.append(f"* {len(dropped)} of {len(resistors)} resistors dropped, each at least {ratio:g} "
+                      f"times the rest of its network; effective resistances move by {100 * change:.2f} % at most")
+        print(header[-1][2:])
+    kept = [line for number, line in enumerate(lines[:ends[0]]) if number not in dropped]
+    Path(output).write_text("\n".join([*header, *kept, *added, *lines[ends[0]:]]) + "\n")
 
 
 def main():
@@ -204,9 +300,16 @@ def main():
     parser.add_argument("--bias", type=float, default=1.2, help="reverse bias of the junction, V")
     parser.add_argument("--well-net", default="vdd", help="net of the deep n-well")
     parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A"))
+    parser.add_argument("--prune", type=float, help="drop resistors this many times the rest of their network")
+    parser.add_argument("--tolerance", type=float, default=0.01,
+                        help="largest change of effective resistance that a pruned network may show")
     arguments = parser.parse_args()
     if arguments.bias < 0:
         raise InputError("--bias is a reverse bias and must not be negative")
+    if arguments.prune is not None and arguments.prune <= 1:
+        raise InputError("--prune must be above 1")
+    if not 0 <= arguments.tolerance < 1:
+        raise InputError("--tolerance must lie in [0, 1)")
 
     wells = read_wells(arguments.layout)
     kit = junction_parameters(arguments.kit)
@@ -221,7 +324,8 @@ def main():
         print(f"well {name}: {area:.2f} um^2, {perimeter:.2f} um, junction {junction:.2f} fF "
               f"at {arguments.bias:g} V, Magic {held:.2f} fF, added {caps[name]:.2f} fF")
     write_netlist(arguments.extracted, arguments.output, caps, arguments.well_net,
-                  f"{arguments.extracted} and {arguments.layout} at {arguments.bias:g} V reverse bias")
+                  f"{arguments.extracted} and {arguments.layout} at {arguments.bias:g} V reverse bias",
+                  arguments.prune, arguments.tolerance)
 
 
 if __name__ == "__main__":

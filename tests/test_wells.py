@@ -137,3 +137,32 @@ def test_buffer_wells_against_layout(tmp_path):
         side = perimeter * 0.3743 * 0.96304 / (1 + 1.2 / 0.5348) ** 0.23357
         assert values[net] == ("vdd", pytest.approx(bottom + side - 0.12 * area, abs=0.01))
     assert 30 < values["outp"][1] < 45
+
+
+def kept_resistors(path):
+    return sorted(line.split()[0] for line in Path(path).read_text().splitlines() if line.startswith("R"))
+
+
+@pytest.mark.parametrize("ratio, tolerance, kept", [
+    (100, 0.01, ["R1", "R3", "R5", "R6", "R7"]),
+    (100, 0.001, ["R1", "R2", "R3", "R4", "R5", "R6", "R7"]),
+    (50, 0.01, ["R1", "R2", "R3", "R4", "R5", "R6", "R7"]),
+    (50, 0.02, ["R1", "R3", "R5", "R7"]),
+])
+def test_prune(tmp_path, ratio, tolerance, kept):
+    output = tmp_path / "out.spice"
+    result = wells(CASES / "wells_two.mag", CASES / "wells_prune.spice", "--output", output,
+                   "--kit", KIT, "--prune", ratio, "--tolerance", tolerance)
+    assert result.returncode == 0, result.stderr
+    assert kept_resistors(output) == kept
+    assert "C1 n1 vdd 1f" in output.read_text()
+    assert set(added(output)) == {"a", "b"}
+
+
+def test_prune_garbled(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text((CASES / "wells_prune.spice").read_text().replace("R3 n1 n2 50", "R3 n1 n2 fifty"))
+    assert_fails(wells(CASES / "wells_two.mag", netlist, "--output", tmp_path / "out.spice",
+                       "--kit", KIT, "--prune", 100), "plain value")
+    assert_fails(wells(CASES / "wells_two.mag", CASES / "wells_prune.spice", "--output",
+                       tmp_path / "out.spice", "--kit", KIT, "--prune", 1), "above 1")
