@@ -8,6 +8,8 @@ BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the buffer as signoff/buffer.toml signs it off, and as signoff/tabrix.toml simulates it
+BUFFER_NETLIST := build/extracted/buffer_wells.spice
 CORNERS := tt,ss_hot,ss_hot_rh,ss_cold,ff_cold
 
 # core of the includable netlist: extracted (default) or schematic
@@ -35,7 +37,7 @@ build/model/tabrix.osdi: model/tabrix.va
 	openvaf $< -o $@
 
 # the model's parameters at every corner, from the model bench on the extracted core
-model-cards: netlists layout
+model-cards: netlists layout $(BUFFER_NETLIST)
 	signoff sim signoff/tabrix.toml model --corner $(CORNERS)
 	@mkdir -p model/cards
 	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
@@ -59,7 +61,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-benches: netlists model
+benches: netlists model $(BUFFER_NETLIST)
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 
 # needs the klayout Python module, which $(PYTHON_EXE) has on these machines
@@ -68,13 +70,13 @@ layout-plot: layout
 	$(or $(PYTHON_EXE),python3) doc/plots/layout_plot.py build/layout/buffer.gds doc/plots/buffer_layout.png
 
 # needs matplotlib, which CI does not install
-plots: netlists layout
+plots: netlists layout $(BUFFER_NETLIST)
 	@for bench in ac noise stab; do signoff sim signoff/tabrix.toml $$bench --corner $(CORNERS) || exit 1; done
 	@for bench in ip3 loop startup; do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 	python3 doc/plots/make_plots.py
 
 # once, outside CI: the specification's other crossings, table in doc/crossings.md
-crossings: netlists
+crossings: netlists $(BUFFER_NETLIST)
 	python3 crossings/run.py
 
 # one includable netlist of the whole IP, for testbenches outside the project, and the corners of
@@ -94,7 +96,7 @@ build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signof
 
 # The buffer's extracted netlist with the p-wells' junctions to the deep n-well added; both
 # signoff/buffer.toml and signoff/tabrix.toml name it as the buffer's extracted netlist.
-build/extracted/buffer_wells.spice: build/layout/buffer.mag build/xschem/buffer.spice signoff/buffer.toml layout/wells.py
+$(BUFFER_NETLIST): build/layout/buffer.mag build/xschem/buffer.spice signoff/buffer.toml layout/wells.py
 	signoff extract signoff/buffer.toml -D extracted=
 	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --prune 100 --tolerance 0.1 --output $@
 
@@ -127,7 +129,7 @@ test: pytest example signoff shipped pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout model build/extracted/core.spice build/extracted/buffer_wells.spice
+signoff: netlists layout model build/extracted/core.spice $(BUFFER_NETLIST)
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
@@ -139,7 +141,7 @@ tables:
 # capacitance-only core because its transient benches would outrun CI on this one. The model bench
 # at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
 RC_BENCHES := ac noise stab model
-rc: netlists layout model build/rc/tabrix.toml
+rc: netlists layout model build/rc/tabrix.toml $(BUFFER_NETLIST)
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
@@ -161,7 +163,7 @@ build/rc/tabrix.toml build/rc/records.toml:
 # (about 5 minutes). ip3-rc runs the two-tone bench and record on the RC core, about 17 minutes.
 RECORDS := build/records
 WIDE := signoff sim records/records.toml wide --corner tt
-records: netlists layout build/rc/tabrix.toml build/rc/records.toml
+records: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NETLIST)
 	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
 	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
@@ -180,7 +182,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 
 # the IIP3 bench at its -30 dBm and the record at -24 dBm, side by side
-ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml
+ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NETLIST)
 	@mkdir -p $(RECORDS)
 	signoff sim build/rc/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3_rc >$(RECORDS)/ip3_rc.log 2>&1 & bench=$$!; \
 	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_rc_24; record=$$?; \
