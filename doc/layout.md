@@ -1,4 +1,4 @@
-# Layout of the core
+# Layout
 
 The core is drawn flat by one Magic Tcl script, layout/core.tcl, which `make layout` runs into
 build/layout/core.mag (and core.gds). It is a mirror image about a vertical axis through the input
@@ -258,3 +258,98 @@ views: the transistors read IIP3 -2.18 dBm on the RC extraction against +1.18 dB
 (CI run), and the model +0.31 dBm, so the model, calibrated on the RC netlist's small-signal ports
 and block tones, misses that part of the third-order distortion. Both stay well above the -10 dBm row,
 which the specification holds on the schematic.
+
+## The buffer
+
+The buffer is drawn flat by layout/buffer.tcl, which `make layout` runs into build/layout/buffer.mag
+(and buffer.gds). It is a mirror image about a vertical axis, with side B (xn, gb, outn) on the left
+and side A (xp, ga, outp) on the right, and measures 92 um x 72 um. signoff/buffer.toml checks it:
+DRC, LVS against build/xschem/buffer.spice, the extraction, and the buffer gain row on the RC netlist.
+
+![buffer layout](plots/buffer_layout.png)
+
+The plot shows the drawn layers of build/layout/buffer.gds (`make layout-plot`). m5 is not shown.
+
+### Floorplan
+
+The core is taken to lie below, sending xp and xn in from the sides, and the mixer above. Every port
+is labelled on the cell's edge (x from the axis, y from the bottom edge):
+
+| Port | Edge | Layer | Position (um) |
+|---|---|---|---|
+| xp, xn | right, left | m3, onto the coupling capacitor's bottom plate | y 41.0 to 43.0 |
+| outp, outn | top | m3, the output strap | x 10.0 to 19.0 (outp), -19.0 to -10.0 (outn) |
+| vbg | bottom | m3 | x -1.2 to -0.2 |
+| vdd | bottom | m5 | x -0.8 to 0.8 |
+| vss | bottom | m1, the vss rail | x 1.2 to 2.4 |
+
+From the bottom up:
+
+| Region | Contents |
+|---|---|
+| Bottom row | RFR (ten 1 um x 25 um strips) and RVG (two 1 um x 20 um strips) left of the axis, CVBG (20 um x 20 um) right of it, the vss rail along the edge |
+| Middle row | CBB and CBA, 22 um x 22 um, each under its follower; vbg, fr and vdd run up the axis between them |
+| Top row | MFB, MFR and MFA, each in its own p-well inside one deep n-well, with a p-tap guard ring on vss round it |
+| Beside the wells | the sinks RKB and RKA, one 4 um x 33 um strip each |
+| Outer columns | RBB and RBA, four 1 um x 40 um strips each, from the bottom of the middle row to the top |
+
+The bias row is not symmetric about the axis. It carries only dc, and the wiring capacitances of the
+two halves agree within 0.2 fF on the gates and outputs and 0.18 fF on xp and xn (Magic's extraction).
+
+### Followers
+
+Each follower has 30 fingers of 4 um x 0.15 um (nfet_01v8_lvt) with no dummies, and MFR is one such
+finger. The sources are the even columns and step up to m2 at their top ends into a source bar, and
+the drains step up at their bottom ends into an m2 bar that runs straight down onto the vdd rail
+over the n-well frame. Both gate straps carry an m1 bus contacted at every finger, and m1 frames at
+both ends join them. The frames rise to m4, and one m4 plate over the device joins them and runs down
+onto the coupling capacitor's top plate, so the gate wiring is that plate. The output leaves the
+source bar on a 9 um wide m3 strap straight up to the top edge and across to the sink's top head.
+
+Each p-well has a p-tap ring, stacked into the source bar along its upper side, so the body sits on
+the source (fr for MFR). The n-well frame round the deep n-well is 2 um wide, 0.5 um outside and
+1.5 um inside its edge, with taps all round and in the two bars between the wells, all on vdd.
+
+### The wells' junctions
+
+Magic's sky130 technology has no device for a p-well in a deep n-well. It extracts 120 aF/um^2
+between the two (`defaultoverlap` in sky130A.tech) and nothing for the perimeter, while the kit's
+pw2dn junction at tt is 0.382 fF/um^2 and 0.360 fF/um at zero bias. layout/wells.py sizes that
+junction from each drawn p-well's area and perimeter at 1.2 V of reverse bias (vdd less the outputs'
+0.6-0.7 V at tt), takes off Magic's share and adds the rest to vdd in build/extracted/buffer_wells.spice,
+the netlist that both signoff/buffer.toml and signoff/tabrix.toml simulate:
+
+| Well | Net | Area | Perimeter | Junction at 1.2 V | In Magic's extraction | Added |
+|---|---|---|---|---|---|---|
+| MFA, MFB | outp, outn | 153.01 um^2 | 53.98 um | 54.88 fF | 18.36 fF | 36.51 fF |
+| MFR | fr | 49.65 um^2 | 28.46 um | 20.80 fF | 5.96 fF | 14.85 fF |
+
+tests/test_wells.py checks these values against the areas and perimeters in Magic's own extraction of
+the layout. Note that the capacitor is linear and sized at tt. The kit scales the junction's area
+term by 0.774 at ff and 1.189 at ss (0.982 at tt), which would move each output's junction by about
+-9 fF and +9 fF.
+
+The same script drops the resistors of Magic's network that lie beside paths a hundred times
+stronger (doc/design-notes.md, Layout). Only resistors go, and the capacitances stay as extracted.
+
+### Results
+
+The buffer gain bench (benches/buffer_gain.sp) drives xp and xn from 265 ohm per side at 1.03 V,
+the x nodes' dc level at tt, loads each output with 150 fF and feeds vbg with 46.9 uA from vdd, the
+drain current of the core's MP2 in the amplifier's operating point at tt (`signoff sim
+signoff/tabrix.toml op --corner tt --schematic`). The gain is taken from v(xp) - v(xn) to
+v(outp) - v(outn), least over 1.0-2.5 GHz, against a limit of -2.6 dB:
+
+| Corner | RC extraction with the wells | Schematic |
+|---|---|---|
+| tt | -2.05 dB | -1.85 dB |
+| ss_hot | -2.27 dB | -2.04 dB |
+| ss_hot_rh | -1.95 dB | -1.72 dB |
+| ss_cold | -1.72 dB | -1.54 dB |
+| ff_cold | -2.19 dB | -2.03 dB |
+
+Runs: `signoff run signoff/buffer.toml` for the extracted column, and `signoff sim signoff/buffer.toml
+buffer_gain --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold --schematic` for the schematic, which has
+neither wiring nor well junction. On the extraction the outputs sit at 0.673 V at tt against 0.623 V
+on the schematic, because the contact heads of RFR and RKA/RKB add about 9 % and 7 % to their
+resistance (doc/design-notes.md, Layout).
