@@ -327,7 +327,7 @@ the netlist that both signoff/buffer.toml and signoff/tabrix.toml simulate:
 tests/test_wells.py checks these values against the areas and perimeters in Magic's own extraction of
 the layout. Note that the capacitor is linear and sized at tt. The kit scales the junction's area
 term by 0.774 at ff and 1.189 at ss (0.982 at tt), which would move each output's junction by about
--9 fF and +9 fF.
+-9 fF at ff and +9 fF at ss.
 
 The same script drops the resistors of Magic's network that lie beside paths a hundred times
 stronger (doc/design-notes.md, Layout). Only resistors go, and the capacitances stay as extracted.
