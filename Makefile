@@ -8,6 +8,11 @@ BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the buffer as signoff/buffer.toml signs it off (RC) and as signoff/tabrix.toml simulates it
+# (capacitance only), each with the wells' junctions
+BUFFER_NETLIST := build/extracted/buffer_wells.spice
+BUFFER_C_NETLIST := build/extracted/buffer_c_wells.spice
+BUFFER_NETLISTS := $(BUFFER_NETLIST) $(BUFFER_C_NETLIST)
 CORNERS := tt,ss_hot,ss_hot_rh,ss_cold,ff_cold
 
 # core of the includable netlist: extracted (default) or schematic
@@ -19,23 +24,13 @@ IP_CORE_schematic := build/xschem/core.spice
 
 all: netlists layout model benches
 
-netlists: $(NETLISTS) build/include/buffer.spice build/include/esd_pad.spice
-
-# includable copies of the blocks that the drawn core's bench keeps as schematics
-build/include/%.spice: build/xschem/%.spice
-	@mkdir -p build/include
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
-
-# the pad is drawn, so its includable copy is the extraction that signoff/esd_pad.toml signs off
-build/include/esd_pad.spice: build/extracted/esd_pad.spice
-	@mkdir -p build/include
-	cp $< $@
+netlists: $(NETLISTS)
 
 build/extracted/esd_pad.spice: build/layout/esd_pad.mag build/xschem/esd_pad.spice signoff/esd_pad.toml
 	signoff extract signoff/esd_pad.toml
 	@test -s $@
 
-layout: build/layout/core.mag build/layout/esd_pad.mag
+layout: build/layout/core.mag build/layout/buffer.mag build/layout/esd_pad.mag
 
 model: build/model/tabrix.osdi
 
@@ -44,7 +39,7 @@ build/model/tabrix.osdi: model/tabrix.va
 	openvaf $< -o $@
 
 # the model's parameters at every corner, from the model bench on the extracted core
-model-cards: netlists layout
+model-cards: netlists layout $(BUFFER_NETLISTS)
 	signoff sim signoff/tabrix.toml model --corner $(CORNERS)
 	@mkdir -p model/cards
 	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
@@ -62,13 +57,18 @@ build/layout/esd_pad.mag: layout/esd_pad.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/esd_pad.tcl </dev/null >esd_pad.log 2>&1
 	@test -s $@
 
+build/layout/buffer.mag: layout/buffer.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl </dev/null >magic_buffer.log 2>&1
+	@test -s $@
+
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-benches: netlists model
+benches: netlists model $(BUFFER_NETLISTS)
 	@for bench in $(BENCHES); do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 
 # needs the klayout Python module, which $(PYTHON_EXE) has on these machines
@@ -78,19 +78,19 @@ layout-plot: layout
 	done
 
 # needs matplotlib, which CI does not install
-plots: netlists layout
+plots: netlists layout $(BUFFER_NETLISTS)
 	@for bench in ac noise stab; do signoff sim signoff/tabrix.toml $$bench --corner $(CORNERS) || exit 1; done
 	@for bench in ip3 loop startup; do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 	python3 doc/plots/make_plots.py
 
 # once, outside CI: the specification's other crossings, table in doc/crossings.md
-crossings: netlists
+crossings: netlists $(BUFFER_NETLISTS)
 	python3 crossings/run.py
 
 # one includable netlist of the whole IP, for testbenches outside the project, and the corners of
 # the benches as a library with a section for each, taken from the headers that signoff writes
-ip: $(NETLISTS) $(IP_CORE_$(VIEW)) build/extracted/esd_pad.spice
-	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) build/xschem/buffer.spice \
+ip: $(NETLISTS) $(IP_CORE_$(VIEW)) $(BUFFER_NETLIST) build/extracted/esd_pad.spice
+	python3 ip/netlist.py netlist/tabrix.spice $(IP_CORE_$(VIEW)) $(BUFFER_NETLIST) \
 	  build/extracted/esd_pad.spice --schematics build/xschem --view $(VIEW) --output build/ip/tabrix_ip.spice
 	signoff sim signoff/tabrix.toml op --corner $(CORNERS) --schematic --out build/ip/corners \
 	  >build/ip/corners.log 2>&1 || { tail -5 build/ip/corners.log; exit 1; }
@@ -101,6 +101,18 @@ ip: $(NETLISTS) $(IP_CORE_$(VIEW)) build/extracted/esd_pad.spice
 build/extracted/core.spice: build/layout/core.mag build/xschem/core.spice signoff/core.toml
 	signoff extract signoff/core.toml -D extracted=
 	@test -s $@
+
+# The buffer's RC netlist with the p-wells' junctions to the deep n-well added, which
+# signoff/buffer.toml signs off, the IP ships and make rc simulates
+$(BUFFER_NETLIST): build/layout/buffer.mag build/xschem/buffer.spice signoff/buffer.toml layout/wells.py
+	signoff extract signoff/buffer.toml -D extracted=
+	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --output $@
+
+# signoff extract writes Magic's netlist to build/extracted/buffer.spice for either kind, so the
+# capacitance-only netlist is made after the RC one
+$(BUFFER_C_NETLIST): $(BUFFER_NETLIST) signoff/tabrix.toml
+	signoff extract signoff/tabrix.toml buffer -D buffer_extracted=
+	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --output $@
 
 # the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice
@@ -131,7 +143,7 @@ test: pytest example signoff shipped pending
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists layout model build/extracted/core.spice
+signoff: netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) build/extracted/esd_pad.spice
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
@@ -143,7 +155,7 @@ tables:
 # capacitance-only core because its transient benches would outrun CI on this one. The model bench
 # at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
 RC_BENCHES := ac noise stab model
-rc: netlists layout model build/rc/tabrix.toml
+rc: netlists layout model build/rc/tabrix.toml $(BUFFER_NETLISTS)
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
@@ -152,20 +164,23 @@ rc: netlists layout model build/rc/tabrix.toml
 
 # RC copies of the models-kind configurations, whose core is the netlist above
 RC_CORE := -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' \
-  -e '/^layout = "build\/layout\/core.mag"$$/a extracted = "build/extracted/core.spice"' -e '1a patience = 3'
+  -e '/^layout = "build\/layout\/core.mag"$$/a extracted = "build/extracted/core.spice"' -e '1a patience = 3' \
+  -e '/^layout = "build\/layout\/buffer.mag"$$/a parasitics = "rc"' \
+  -e 's|^buffer_extracted = "$(BUFFER_C_NETLIST)"$$|buffer_extracted = "$(BUFFER_NETLIST)"|'
 build/rc/tabrix.toml: signoff/tabrix.toml build/extracted/core.spice
 build/rc/records.toml: records/records.toml build/extracted/core.spice
 build/rc/tabrix.toml build/rc/records.toml:
 	@mkdir -p build/rc
 	sed $(RC_CORE) $< >$@
 	@test "$$(grep -c '^extracted = "build/extracted/core.spice"$$' $@)" = 1
+	@test "$$(grep -c '^buffer_extracted = "$(BUFFER_NETLIST)"$$' $@)" = 1
 
 # Outside CI: the record runs that doc/figures.toml quotes, each into build/records/NAME, on the
 # capacitance-only core that signoff/tabrix.toml signs off and on the RC core that the IP ships
 # (about 5 minutes). ip3-rc runs the two-tone bench and record on the RC core, about 17 minutes.
 RECORDS := build/records
 WIDE := signoff sim records/records.toml wide --corner tt
-records: netlists layout build/rc/tabrix.toml build/rc/records.toml
+records: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NETLISTS)
 	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
 	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
@@ -183,7 +198,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml
 	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 
 # the IIP3 bench at its -30 dBm and the record at -24 dBm, side by side
-ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml
+ip3-rc: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NETLISTS)
 	@mkdir -p $(RECORDS)
 	signoff sim build/rc/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3_rc >$(RECORDS)/ip3_rc.log 2>&1 & bench=$$!; \
 	signoff sim build/rc/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_rc_24; record=$$?; \
@@ -197,11 +212,12 @@ figures:
 noise-split:
 	python3 records/noise_split.py build/rc/sim/spec/noise/ss_hot build/rc/split
 
-# after the sign-off: the IP's cells are those that its runs simulated, the core on the RC
-# extraction of signoff/core.toml and the schematic cells in signoff/tabrix.toml
+# after the sign-off: the IP's cells are those that its runs simulated, the core and the buffer on
+# their RC extractions (core.toml, buffer.toml) and the pads as signoff/tabrix.toml simulates them
 shipped:
 	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/core/spec/core_noise core
-	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/tabrix/spec/ac buffer esd_pad
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/buffer/spec/buffer_gain buffer
+	python3 ip/check_shipped.py build/ip/tabrix_ip.spice build/signoff/tabrix/spec/ac esd_pad
 
 pending:
 	@echo "signoff/pending:"

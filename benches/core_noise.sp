@@ -1,6 +1,6 @@
-* Tabrix noise with the drawn core and pads; the buffer stays a schematic
+* Tabrix noise with the drawn core, buffer and pads, as their own sign-offs simulate them
 
-.include ../build/include/buffer.spice
-.include ../build/include/esd_pad.spice
+.include ../build/extracted/buffer_wells.spice
+.include ../build/extracted/esd_pad.spice
 .include noise.sp
 .end

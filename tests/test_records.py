@@ -137,15 +137,16 @@ def test_records_configuration_follows_the_amplifiers():
         assert cell["schematic"] == f"${cell['name']}"
 
     # a drawn cell's layout may be a variable, so that a record can take the cell out
-    def resolved(value):
+    def resolved(value, configuration):
         if isinstance(value, str) and value.startswith("$"):
-            return records["vars"][value[1:]]
+            return configuration["vars"][value[1:]]
         return value
 
     keys = ("layout", "parasitics", "extracted")
-    drawn = {cell["name"]: tuple(cell.get(key) for key in keys) for cell in amplifier["cell"]}
-    assert {cell["name"]: tuple(resolved(cell.get(key)) for key in keys) for cell in records["cell"]
-            if cell["name"] in drawn} == drawn
+    drawn = {cell["name"]: tuple(resolved(cell.get(key), amplifier) for key in keys)
+             for cell in amplifier["cell"]}
+    assert {cell["name"]: tuple(resolved(cell.get(key), records) for key in keys)
+            for cell in records["cell"] if cell["name"] in drawn} == drawn
 
 
 # metal temperature coefficient of the record top

@@ -252,6 +252,39 @@ but M1 still reads 2.817 mA on RC (-2.1 %): the load strips' contact heads and t
 36 mV off xp on RC. Heads with three rows of contacts instead of one brought that from 56 mV and the
 current from -2.6 %. The 1 % target is not met.
 
+**A label that moved the buffer's output onto its p-well.** The first buffer drawing labelled each
+isolated p-well with its net (outp, outn, fr), so that layout/wells.py could find it. Magic then
+placed the net's name, and with it the port, on the well, and the RC netlist reached outp through the
+p-well's resistance. The buffer gain row read -3.23 dB at tt (-1.54 dB from gate to output at 1 GHz
+and -2.66 dB at 2.5 GHz). The nets now sit in a cell property (well_nets, a point inside each well)
+that extraction ignores, and the row reads -2.05 dB at tt (buffer_gain bench, RC extraction).
+
+**Contact heads in the buffer's bias resistors.** RFR is ten 25 um strips, and each head with one row
+of contacts added about 100 ohm on the RC netlist. fr rose from 0.599 V to 0.694 V, and outp with it.
+Three rows (1.2 um heads) cut the excess to about 9 % (fr 0.657 V). Heads of 2.0 um read 0.665 V,
+since the longer head poly outweighs the added contacts. The sinks RKA/RKB were first two 16.5 um
+strips each with one row of contacts, returning to vss through the guard ring. They read 470 ohm
+against 403 ohm on the schematic (24.8 ohm in the join, 12.8 ohm at the output head and 28.8 ohm of
+vss wiring), and the supply current fell by 0.35 mA. Each sink is now one 33 um strip with three rows
+of contacts and a wide m1 plate from its lower head to the vss rail: 431 ohm, and the follower current
+lies within 1 % of the schematic's. Both resistors keep their schematic sizes, so the outputs sit
+about 50 mV above the schematic's level at tt (0.673 V against 0.623 V, buffer_gain bench).
+
+**The amplifier's transient on the buffer's RC netlist.** Magic's RC extraction of the buffer holds
+5,073 resistors among 482 nodes, nearly a complete network within outp, outn, vdd and the gates,
+with values up to 3e11 ohm. The func bench on it had not finished after signoff's 30 minutes at tt,
+and a 10 ns piece of its deck ran 25 s against 1.5 s with the schematic buffer and 4 s with a
+capacitance-only one (plain ngspice, tt). layout/wells.py now drops each resistor that is at least
+100 times the rest of its network between its ends, going from the largest down, and keeps a net
+whole if that would move any effective resistance in it by more than 10 %. That drops 2,963
+resistors, the largest change is 6.7 % (an inner pair of outp's p-well, 149 to 159 ohm), and the
+buffer gain row moves by 0.0007 dB at tt. The same piece then runs 10 s, and func at tt took
+19 min 23 s (signoff sim, with one other bench beside it), inside the 30 minutes with little margin.
+
+**Via stacks drawn right to left.** layout/buffer.tcl first drew the mirrored output stacks with
+x1 > x2, and the cuts came out larger than their metal (met3.4). The buffer's copy of `stack` now
+sorts its corners.
+
 **The kit's bare pad is too heavy.** A first trial of the pad followed sky130_ef_io__bare_pad, with an
 m4 plate under the m5 and a ring of via4. The m4 plate sits nearer the substrate than m5, and Magic
 gave 76.0 fF from pad to vss against 56.2 fF for m5 alone, which puts the pad at 229.9 fF at ss_hot
@@ -264,9 +297,9 @@ pad_cap row.
 
 **Pad metal gone from the core's noise bench.** benches/core_noise.sp includes the pads from
 build/include/esd_pad.spice, which was the schematic's netlist. Once the ideal 73 fF capacitor left the
-schematic, core_nf would have been judged on bare diodes. build/include/esd_pad.spice is now a copy of
-the pad's extraction (`signoff extract signoff/esd_pad.toml`), and core_nf at tt reads 2.811 dB against
-2.809 dB with the old schematic pad.
+schematic, core_nf would have been judged on bare diodes. The bench now includes the pad's extraction
+(`signoff extract signoff/esd_pad.toml`) and the buffer's RC netlist directly, and core_nf at tt read
+2.811 dB on the drawn pad against 2.809 dB with the old schematic pad.
 
 **A pad test that could not fail.** tests/test_esd_pad.py compared the pad's capacitance in farads with
 pytest.approx, whose default absolute tolerance (1e-12) covers any femtofarad value. Its deck also
