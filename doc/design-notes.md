@@ -274,12 +274,12 @@ about 50 mV above the schematic's level at tt (0.673 V against 0.623 V, buffer_g
 5,073 resistors among 482 nodes, nearly a complete network within outp, outn, vdd and the gates,
 with values up to 3e11 ohm. The func bench on it had not finished after signoff's 30 minutes at tt,
 and a 10 ns piece of its deck ran 25 s against 1.5 s with the schematic buffer and 4 s with a
-capacitance-only one (plain ngspice, tt). layout/wells.py now drops each resistor that is at least
-100 times the rest of its network between its ends, going from the largest down, and keeps a net
-whole if that would move any effective resistance in it by more than 10 %. That drops 2,963
-resistors, the largest change is 6.7 % (an inner pair of outp's p-well, 149 to 159 ohm), and the
-buffer gain row moves by 0.0007 dB at tt. The same piece then runs 10 s, and func at tt took
-19 min 23 s (signoff sim, with one other bench beside it), inside the 30 minutes with little margin.
+capacitance-only one (plain ngspice, tt). Thinning the network (each resistor at least 100 times
+the rest of its network between its ends dropped, 2,963 in all, effective resistances within 6.7 %)
+brought that piece to 10 s, but func at tt still took 19 min 23 s, too little margin for CI's 30
+minutes with every corner running at once. signoff/tabrix.toml therefore simulates the buffer's
+capacitance-only extraction with the same wells, as it does the core, and the RC netlist (unthinned)
+is what signoff/buffer.toml signs off, `make rc` simulates and the IP ships.
 
 **Via stacks drawn right to left.** layout/buffer.tcl first drew the mirrored output stacks with
 x1 > x2, and the cuts came out larger than their metal (met3.4). The buffer's copy of `stack` now

@@ -316,8 +316,11 @@ Magic's sky130 technology has no device for a p-well in a deep n-well. It extrac
 between the two (`defaultoverlap` in sky130A.tech) and nothing for the perimeter, while the kit's
 pw2dn junction at tt is 0.382 fF/um^2 and 0.360 fF/um at zero bias. layout/wells.py sizes that
 junction from each drawn p-well's area and perimeter at 1.2 V of reverse bias (vdd less the outputs'
-0.6-0.7 V at tt), takes off Magic's share and adds the rest to vdd in build/extracted/buffer_wells.spice,
-the netlist that both signoff/buffer.toml and signoff/tabrix.toml simulate:
+0.6-0.7 V at tt), takes off Magic's share and adds the rest to vdd. It writes two netlists, which
+differ only in wire resistance: build/extracted/buffer_wells.spice from the RC extraction, which
+signoff/buffer.toml signs off, `make rc` simulates and the IP ships, and
+build/extracted/buffer_c_wells.spice from the capacitance-only one, which signoff/tabrix.toml
+simulates because its transients would outrun CI on the RC netlist (doc/design-notes.md, Layout):
 
 | Well | Net | Area | Perimeter | Junction at 1.2 V | In Magic's extraction | Added |
 |---|---|---|---|---|---|---|
@@ -328,9 +331,6 @@ tests/test_wells.py checks these values against the areas and perimeters in Magi
 the layout. Note that the capacitor is linear and sized at tt. The kit scales the junction's area
 term by 0.774 at ff and 1.189 at ss (0.982 at tt), which would move each output's junction by about
 -9 fF at ff and +9 fF at ss.
-
-The same script drops the resistors of Magic's network that lie beside paths a hundred times
-stronger (doc/design-notes.md, Layout). Only resistors go, and the capacitances stay as extracted.
 
 ### Results
 
