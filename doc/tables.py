@@ -11,7 +11,9 @@ from pathlib import Path
 MARKER = "results"
 TYPICAL = "tt"
 RUNS = [("signoff/tabrix.toml", "build/signoff/tabrix/spec/values.csv"),
-        ("signoff/core.toml", "build/signoff/core/spec/values.csv")]
+        ("signoff/core.toml", "build/signoff/core/spec/values.csv"),
+        ("signoff/buffer.toml", "build/signoff/buffer/spec/values.csv"),
+        ("signoff/esd_pad.toml", "build/signoff/esd_pad/spec/values.csv")]
 DOCUMENTS = ["README.md", "doc/datasheet.md"]
 
 
