@@ -287,7 +287,7 @@ by our estimate is about 0.07 dB at an NF of 2.7 dB.
 | signoff/ | sign-off configurations (tabrix.toml for the amplifier, core.toml, buffer.toml and esd_pad.toml for the drawn cells), the locked limits and the pending list |
 | records/ | the record benches that doc/datasheet.md quotes (records.toml). gainx and m1 probe devices by name and run on the schematic only, as does every record with M1 at L = 0.15 um (core_short.spice, written by core_short.py). dc, p1db, zout and wide run on the extracted core, and wide on the schematic too. wide and m1 take the changes from CG LNA-1 as parameters of the record top tabrix_variants.spice, which also takes a fixed pad and bondwire imbalance (cmdm) and a metal temperature coefficient of the coils' loss. noise_split.py splits a noise run by source. ip3 is the IIP3 bench's two tones at a level set by pin_dbm |
 | crossings/ | the crossings run outside CI (`make crossings`, table in doc/crossings.md) |
-| tests/ | pytest tests of the measurement scripts, the model's parameter fit, the compiled model against hand-computed gain and IIP2, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance, the core netlist, the record top, the includable netlist's generator, the corners library, the shipped-cells check and the tables' generator; planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement scripts, the model's parameter fit, the compiled model against hand-computed gain and IIP2, the headroom bench, the arithmetic of the ac and stab decks, the lumped models, the pad capacitance bench, the buffer's well junctions, the core netlist, the record top, the includable netlist's generator, the corners library, the shipped-cells check and the tables' generator; planted faults in tests/faults/ |
 | doc/ | the datasheet, design notes, the review table with its runs and results, the bias loop, the layout, the crossings, plots, and tables.py, which writes the results tables and, from doc/figures.toml, the figure tables |
 
 ## Licence
