@@ -265,6 +265,33 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - The clashing testbench gets the example's gain within 0.01 dB; the two instances' input dc
        levels stand in the ratio 0.318 (test window 0.30-0.34). Without hsa the followers' V_th
        moves 43 mV and the example's gain by 0.01 dB (tt, extracted core). The tests pass.
+   * - R30
+     - The buffer's own row at -1.5 dB fails as built. A follower with a 400 ohm sink gains about
+       -1.1 dB (g_m R 7.6), and C_B against the gate takes another 0.5 dB: the model cards give
+       -1.80 to -2.37 dB over the corners.
+     - The buffer's row is at least -2.6 dB, from 265 ohm per side into 150 fF per side over
+       1.0-2.5 GHz. Lower sinks are no way to it (300 ohm costs 1.9 mW, over the power budget).
+     - signoff/buffer.toml, row buffer_gain at every corner on the drawn buffer's RC extraction with
+       the wells' junctions (benches/buffer_gain.sp, vbg fed 46.9 uA as MP2 feeds it at tt); the
+       schematic for comparison with `--schematic`.
+     - Met at every corner: -2.05 dB tt, -2.27 dB ss_hot, -1.95 dB ss_hot_rh, -1.72 dB ss_cold,
+       -2.19 dB ff_cold (schematic -1.85, -2.04, -1.72, -1.54, -2.03 dB). The drawn buffer loses
+       0.16-0.23 dB to its wiring and wells (CI run).
+   * - R32
+     - The deep n-well junction leaves the extracted buffer. Magic's sky130 technology has no device
+       for a p-well in a deep n-well and keeps only an area overlap of 120 aF/um^2, so each output
+       loses about 37 fF of its 55 fF junction. The kit's pw2dn diode cannot stand in, since LVS
+       cannot match it and its model stops the supply-ramp transient.
+     - layout/wells.py sizes the kit's pw2dn junction (tt) from each drawn p-well's area and
+       perimeter at 1.2 V of reverse bias, takes off Magic's overlap and adds the rest as a linear
+       capacitor to vdd, in both the RC and the capacitance-only netlist of the buffer. Both
+       configurations name that netlist as the buffer's `extracted`.
+     - tests/test_wells.py (known junction on a stand-in kit, bias and order, garbled and missing
+       inputs, and the drawn buffer's wells against the areas and perimeters of Magic's own
+       extraction).
+     - 36.51 fF added at outp and at outn (153.01 um^2, 53.98 um, 54.88 fF at 1.2 V, 18.36 fF in
+       Magic's netlist) and 14.85 fF at fr. The capacitor is linear and sized at tt, and the kit's
+       spread would move it by about -9 fF at ff and +9 fF at ss. The tests pass.
    * - R33
      - A subckt parameter would silently void the rdc rows: a bench's global .param after the
        include no longer reaches the coils.
@@ -364,8 +391,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        make wiring, make ip); a 'tool:' row in signoff/pending records the difference.
      - `make shipped` after the sign-off in CI (ip/check_shipped.py; tests/test_ip_shipped.py:
        identical netlists, a changed value, a missing device or file).
-     - The IP's core matches the core_nf run card for card at every corner, and the buffer and pads
-       match the ac run (CI run).
+     - The IP's core matches the core_nf run card for card at every corner, the buffer the
+       buffer_gain run and the pads the ac run (CI run).
    * - R42
      - Corners could not be reproduced from the IP alone: a user needed 13 include lines from a run
        folder, and `.lib ... ss` gave typical resistors and capacitors.
@@ -373,6 +400,42 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        bench headers and checked against signoff/tabrix.limits.toml.
      - tests/test_ip_corners.py; `make example` runs the example at tt and ss_hot from the library.
      - Example gain 18.39 dB at tt and 17.15 dB at ss_hot (both within 12-25 dB, CI run).
+   * - R43
+     - The buffer's RC extraction is too slow for the amplifier's transients: Magic's network holds
+       5,073 resistors among 482 nodes, and func at tt did not finish in signoff's 30 minutes.
+       Thinned to 2,110 resistors it still took 19 min 23 s.
+     - signoff/tabrix.toml simulates the buffer's capacitance-only extraction with the same wells, as
+       it does the core. signoff/buffer.toml judges the buffer on RC, `make rc` runs the RC rows with
+       the RC core and buffer, and the IP ships the RC buffer.
+     - func at tt on the capacitance-only buffer (sim); CI's whole time; `make rc`.
+     - See the datasheet (Results at the corners) for the RC against capacitance-only figures.
+   * - R44
+     - Net labels on the buffer's p-wells moved the outp port onto the well, so the RC netlist reached
+       outp through the well's kilohms and the buffer row read -3.23 dB at tt.
+     - The wells' nets go in a cell property that extraction ignores, and only the ports are labels.
+     - buffer_gain at tt on the RC extraction.
+     - -2.05 dB at tt.
+   * - R45
+     - The kit's bare pad carries an m4 plate under its m5, which adds 19.8 fF from pad to vss and
+       takes the pad to 229.9 fF at ss_hot, over the 225 fF row. A grounded shield under the whole pad
+       would give 495.6 fF at tt.
+     - The pad is m5 only, with the kit's 60 um x 70 um opening and nothing under it.
+     - signoff/esd_pad.toml, row pad_cap at every corner; planted fault pad_shield (an m4 shield on
+       vss under the pad), caught by the row.
+     - 188.8 fF at tt and 210.1 fF at ss_hot (CI run); the fault is caught.
+   * - R46
+     - The core's noise bench took the pads and the buffer from their schematics, so once the ideal
+       pad capacitor left esd_pad.sch, core_nf would have been judged on bare diodes and without the
+       drawn buffer.
+     - benches/core_noise.sp includes the buffer's RC netlist with its wells and the pad's extraction.
+     - core_nf in the CI run; `make shipped` checks the IP's buffer and pads against their runs.
+     - See the results table for core_nf at every corner.
+   * - R47
+     - tests/test_esd_pad.py could never fail: pytest.approx's default absolute tolerance covers any
+       value in farads, and its deck placed no pad once the netlist was a real subckt.
+     - The deck places the pad and the test compares in femtofarads.
+     - tests/test_esd_pad.py.
+     - The drawn pad reads 188 fF at tt, within the test's 5 %. The test passes.
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to
