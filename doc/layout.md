@@ -268,7 +268,7 @@ DRC, LVS against build/xschem/buffer.spice, the extraction, and the buffer gain 
 
 ![buffer layout](plots/buffer_layout.png)
 
-The plot shows the drawn layers of build/layout/buffer.gds (`make layout-plot`). m5 is not shown.
+The plot shows the drawn layers of build/layout/buffer.gds (`make layout-plot`).
 
 ### Floorplan
 
