@@ -88,6 +88,16 @@ sensed through 9.6 k poly resistors that draw no dc current (doc/bias-loop.md).
 Beyond the pair's current, the supply feeds the followers and the bias (Pins, below). The transformer and the bondwire are lumped models in
 models/, whose loss resistors make noise, and they are kept outside the drawn core.
 
+### Layout
+
+Each leaf cell is drawn by its own Magic script (layout/core.tcl, buffer.tcl and esd_pad.tcl) and
+checked by its own configuration (DRC, LVS and extraction). The plots show the drawn layers
+(`make layout-plot`), and doc/layout.md describes each floorplan.
+
+| Core | Buffer | Input pad |
+|---|---|---|
+| ![core layout](plots/core_layout.png) | ![buffer layout](plots/buffer_layout.png) | ![input pad layout](plots/esd_pad_layout.png) |
+
 ## Operating conditions
 
 | Condition | Min | Typical | Max | Unit |
