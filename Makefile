@@ -140,7 +140,7 @@ example: ip
 
 test: pytest example signoff shipped pending
 
-pytest: netlists
+pytest: netlists build/extracted/esd_pad.spice
 	python3 -m pytest -q tests
 
 signoff: netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) build/extracted/esd_pad.spice
