@@ -151,7 +151,8 @@ def tables(runs, benches=None):
     if typical:
         lines += ["", f"Rows held at {TYPICAL} alone:", ""] if lines else []
         lines += markdown(["Row", "Limit", TYPICAL], typical)
-    files = " and ".join(str(values_path) for _, values_path in runs)
+    paths = [str(values_path) for _, values_path in runs]
+    files = " and ".join(paths) if len(paths) < 3 else ", ".join(paths[:-1]) + " and " + paths[-1]
     return lines + ["", f"Figures from {files}."]
 
 

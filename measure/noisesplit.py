@@ -39,9 +39,9 @@ def read_raw(path):
     return data.pop("frequency"), data
 
 
-def subckt_cards(path, name):
+def subckt_cards(path, name, models=None):
     """{lower-case instance name: [node, ...]} of the X and R cards of subckt NAME, or None when the
-    file does not define it."""
+    file does not define it. A dict given as models gets each X card's model."""
     try:
         text = Path(path).read_text().replace("\n+", " ")
     except OSError as error:
@@ -56,6 +56,9 @@ def subckt_cards(path, name):
             nodes = [word for word in words[1:] if "=" not in word and not word.startswith("sky130")]
             if words[0][0] in "Rr":
                 nodes = nodes[:2]
+            elif models is not None:
+                models[words[0].lower()] = next((word.lower() for word in words[1:]
+                                                 if word.lower().startswith("sky130")), "")
             cards[words[0].lower()] = [node.split("__")[0].lower() for node in nodes]
     return cards
 
@@ -67,27 +70,55 @@ def core_cards(path):
     return cards
 
 
-def buffer_group(name, cards):
-    """Group of a device of the drawn buffer, found by its nets: the followers run from vdd to an
-    output, the sinks from an output to vss, and the bias resistors end on a follower's gate."""
+def bias_resistors(cards, models, gates):
+    """Poly resistors on the chains from the followers' gates: a chain goes on through a node that
+    only two poly resistors touch, as between the strips of one bent resistor."""
+    poly = {name for name, model in models.items() if "res_generic_po" in model}
+    touching = {}
+    for name, nodes in cards.items():
+        if name.startswith("rw") and len(set(nodes)) == 1:
+            continue
+        for node in set(nodes):
+            touching.setdefault(node, set()).add(name)
+    found, todo = set(), list(gates)
+    while todo:
+        node = todo.pop()
+        for name in touching.get(node, ()):
+            if name not in poly or name in found:
+                continue
+            found.add(name)
+            for other in cards[name]:
+                if other != node and touching[other] <= poly and len(touching[other]) == 2:
+                    todo.append(other)
+    return found
+
+
+def buffer_group(name, cards, models):
+    """Group of a device of the drawn buffer, found by its nets: the followers' fingers run between
+    vdd and an output (Magic orders drain and source either way), the sinks from an output to vss,
+    and the bias resistors from a follower's gate."""
     nodes = cards.get(name)
     if nodes is None:
         raise InputError(f"xbuf.{name} is not in the buffer's netlist")
     outputs = {"outp", "outn"}
-    followers = [card for card in cards.values() if len(card) >= 4 and card[0] == "vdd" and card[2] in outputs]
-    gates = {card[1] for card in followers}
+
+    def follower(card):
+        ends = {card[0], card[2]} if len(card) >= 4 else set()
+        return "vdd" in ends and len(ends & outputs) == 1
+
+    gates = {card[1] for card in cards.values() if follower(card)}
     if name.startswith("rw"):
         return "buffer wiring"
-    if len(nodes) >= 4 and nodes[0] == "vdd" and nodes[2] in outputs:
+    if follower(nodes):
         return "followers"
-    if set(nodes[:2]) & outputs and "vss" in nodes[:2]:
+    if len(nodes) == 2 and set(nodes) & outputs and "vss" in nodes:
         return "follower sinks"
-    if set(nodes[:2]) & gates:
+    if name in bias_resistors(cards, models, gates):
         return "follower bias"
     return "bias and the rest"
 
 
-def group(device, cards, buffer=None):
+def group(device, cards, buffer=None, models=None):
     """Group of one device's total contribution (onoise.m.PATH, onoise_r.PATH or onoise_d.PATH)."""
     head, _, path = device.partition(".")
     if head == "onoise":
@@ -116,7 +147,7 @@ def group(device, cards, buffer=None):
                 return "gate bias R_GA, R_GB"
         return "bias and the rest"
     if block == "xbuf" and buffer is not None:
-        return buffer_group(name, buffer)
+        return buffer_group(name, buffer, models or {})
     if block == "xbuf":
         return {"xmfa": "followers", "xmfb": "followers", "xrka": "follower sinks",
                 "xrkb": "follower sinks", "xrba": "follower bias", "xrbb": "follower bias"}.get(
@@ -134,7 +165,8 @@ def split(raw, netlist):
     """(frequencies, {group: [share of the output noise power per point]})."""
     frequencies, data = read_raw(raw)
     cards = core_cards(netlist)
-    buffer = subckt_cards(netlist, "buffer")
+    models = {}
+    buffer = subckt_cards(netlist, "buffer", models)
     # a generator inside a device is named after the device's total, as onoise.m.X.id or onoise_r.X_thermal
     noisy = {name for name in data if name.startswith("onoise") and name != "onoise_spectrum"}
     totals = [name for name in noisy
@@ -143,7 +175,7 @@ def split(raw, netlist):
         raise InputError(f"{raw}: no generator in the summary")
     power = {name: [0.0] * len(frequencies) for name in GROUPS}
     for device in totals:
-        target = power[group(device, cards, buffer)]
+        target = power[group(device, cards, buffer, models)]
         for index, density in enumerate(data[device]):
             target[index] += density ** 2
     spectrum = [density ** 2 for density in data["onoise_spectrum"]]

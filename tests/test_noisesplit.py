@@ -57,7 +57,10 @@ GENERATORS = ["onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8",
               "onoise_r.xdut.xbuf.x1.rsky130_fd_pr__res_generic_po",
               "onoise_r.xdut.xbuf.x2.rsky130_fd_pr__res_generic_po",
               "onoise.m.xdut.xbuf.x3.msky130_fd_pr__nfet_01v8_lvt",
-              "onoise_r.xdut.xbuf.rw0"]
+              "onoise_r.xdut.xbuf.rw0",
+              "onoise.m.xdut.xbuf.x4.msky130_fd_pr__nfet_01v8_lvt",
+              "onoise_r.xdut.xbuf.x5.rsky130_fd_pr__res_generic_po",
+              "onoise_r.xdut.xbuf.x7.rsky130_fd_pr__res_generic_po"]
 
 
 def drawn_raw(path, points):
@@ -77,31 +80,34 @@ def drawn_raw(path, points):
 
 
 def test_drawn_buffer_devices_are_grouped_by_their_nets(tmp_path):
-    # 1 GHz: 4 + 9 + 4 + 1 + 1 + 1 = 20; 2.5 GHz: 1 + 4 + 1 + 0 + 0 + 4 = 10
-    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1]), (2.5e9, [1, 2, 2, 1, 0, 0, 2])])
+    # x4 is a follower finger with drain and source the other way round, x2 and x5 are the two
+    # strips of one bias resistor, and x7 (vbgf to vbg) lies beyond the node that the MIM shares
+    # 1 GHz: 4 + 9 + 4 + 1 + 1 + 1 + 4 + 1 + 1 = 26; 2.5 GHz: 1 + 4 + 1 + 0 + 0 + 4 + 0 + 0 + 0 = 10
+    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1, 2, 1, 1]),
+                                             (2.5e9, [1, 2, 2, 1, 0, 0, 2, 0, 0, 0])])
     _, shares = noisesplit.split(raw, DRAWN)
-    assert shares["M1A, M1B"] == pytest.approx([4 / 20, 1 / 10])
-    assert shares["followers"] == pytest.approx([9 / 20, 4 / 10])
-    assert shares["follower sinks"] == pytest.approx([4 / 20, 1 / 10])
-    assert shares["follower bias"] == pytest.approx([1 / 20, 0])
-    assert shares["buffer wiring"] == pytest.approx([1 / 20, 4 / 10])
-    assert shares["bias and the rest"] == pytest.approx([1 / 20, 0])
+    assert shares["M1A, M1B"] == pytest.approx([4 / 26, 1 / 10])
+    assert shares["followers"] == pytest.approx([13 / 26, 4 / 10])
+    assert shares["follower sinks"] == pytest.approx([4 / 26, 1 / 10])
+    assert shares["follower bias"] == pytest.approx([2 / 26, 0])
+    assert shares["buffer wiring"] == pytest.approx([1 / 26, 4 / 10])
+    assert shares["bias and the rest"] == pytest.approx([2 / 26, 0])
 
 
-def test_follower_and_sink_swapped_change_groups(tmp_path):
-    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1])])
+def test_a_device_from_vss_is_no_follower(tmp_path):
+    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1, 2, 1, 1])])
     cells = tmp_path / "cells.spice"
     text = DRAWN.read_text()
     cells.write_text(text.replace("X0 vdd__label1xt0 a_10_20# outp__label2xt0 outp",
                                   "X0 vss a_10_20# outp__label2xt0 outp"))
     _, shares = noisesplit.split(raw, cells)
-    assert shares["followers"] == pytest.approx([0])
-    assert shares["follower bias"] == pytest.approx([0])
+    assert shares["followers"] == pytest.approx([4 / 26])
+    assert shares["follower bias"] == pytest.approx([2 / 26])
 
 
 def test_buffer_device_missing_from_the_netlist_fails(tmp_path):
-    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1])])
+    raw = drawn_raw(tmp_path / "split.raw", [(1e9, [2, 3, 3, 2, 1, 1, 1, 2, 1, 1])])
     cells = tmp_path / "cells.spice"
-    cells.write_text(DRAWN.read_text().replace("X2 vbgf", "X7 vbgf"))
+    cells.write_text(DRAWN.read_text().replace("X2 vbgf", "X9 vbgf"))
     with pytest.raises(InputError, match="xbuf.x2 is not in the buffer"):
         noisesplit.split(raw, cells)
