@@ -408,7 +408,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        it does the core. signoff/buffer.toml judges the buffer on RC, `make rc` runs the RC rows with
        the RC core and buffer, and the IP ships the RC buffer.
      - func at tt on the capacitance-only buffer (sim); CI's whole time; `make rc`.
-     - See the datasheet (Results at the corners) for the RC against capacitance-only figures.
+     - func at tt took 5 min 15 s (function 18.53 dB). The whole of CI took 28 min 7 s on a clean
+       clone, most of it the iip2 bench, whose 300 per-sample block benches run about 35 % longer
+       with the drawn buffer's 60 fingers than with its two schematic devices.
    * - R44
      - Net labels on the buffer's p-wells moved the outp port onto the well, so the RC netlist reached
        outp through the well's kilohms and the buffer row read -3.23 dB at tt.
