@@ -609,7 +609,7 @@ own folders (tabrix, lossless_dc, nopads, papercoils) because every run of a ben
 bench's folder. The FoM and the 3-dB band are printed by the wide runs
 (measure/fom.py), the S11 band by measure/band.py, and the compression point by measure/p1db.py.
 
-On the finished drawing the whole of CI (`.ci/run`: the builds from source, 323 pytest tests, the
-example at two corners, `signoff run` on both configurations with the four planted faults, and the
-check that the IP holds the simulated cells) took 18 min 21 s on a clean clone with an empty HOME on a
-quiet 8-core machine. The iip2 bench's 300 mismatch samples take most of it.
+With every leaf drawn, the whole of CI (`.ci/run`: the builds from source, 339 pytest tests, the
+example at two corners, `signoff run` on the four configurations with their seven planted faults, and
+the check that the IP holds the simulated cells) took 28 min 7 s on a clean clone of 87c0677 with an
+empty HOME on a quiet 8-core machine. The iip2 bench's 300 mismatch samples take 21 minutes of it.
