@@ -415,3 +415,70 @@ former schematic. No other bench or corner of the amplifier has been run on the 
 
 The plot shows the diffusion, li, m1 to m5 and the n-well of build/layout/esd_pad.gds (`make
 layout-plot`).
+
+## The amplifier with every cell drawn
+
+Drawing the buffer and the pads moved every row by little, and every row of signoff/tabrix.toml and
+signoff/core.toml is still met at every corner. The table gives each row's worst figure and its
+corner before (buffer and pads simulated from their schematics, with 10 fF of output wiring, 5 fF of
+gate wiring and 50 fF of well junction per side estimated on the buffer and 73 fF of pad metal on
+each pad) and after. Both columns come from `signoff run` in a clean-clone CI run, the first at
+5908feb and the second at 87c0677, with the core on its capacitance-only extraction except in
+core_nf.
+
+| Row | Limit | Schematic buffer and pads | Every cell drawn |
+|---|---|---|---|
+| gain | >= 11 dB | 16.44 (ss_hot) | 16.28 (ss_hot) |
+| nf | <= 4.0 dB | 3.47 (ss_hot) | 3.50 (ss_hot) |
+| s11 | <= -8 dB | -8.04 (ss_cold) | -8.46 (ss_cold) |
+| mu | >= 1.0 | 1.36 (ss_hot_rh) | 1.28 (ss_hot_rh) |
+| cm_to_dm | <= -30 dB | -39.47 (tt) | -38.15 (tt) |
+| iip3 | >= -10 dBm | 1.15 (tt) | 0.55 (tt) |
+| power | <= 20 mW | 17.11 (tt) | 17.11 (tt) |
+| function_tt | >= 11 dB | 18.90 (tt) | 18.53 (tt) |
+| function | >= 11 dB | 17.58 (ss_hot) | 17.20 (ss_hot) |
+| model | <= 1.0 dB | 0.01 (ff_cold) | 0.01 (ff_cold) |
+| nf_stretch | <= 3.0 dB | 2.67 (tt) | 2.69 (tt) |
+| iip2 | >= 30 dBm | 32.65 (tt) | 31.62 (tt) |
+| loop_pm | >= 45 deg | 93.23 (ss_cold) | 93.23 (ss_cold) |
+| loop_gm | >= 10 dB | 30.50 (ff_cold) | 30.50 (ff_cold) |
+| startup_settle | <= 800 ns | 586 (ss_cold) | 586 (ss_cold) |
+| startup_supply_settle | <= 800 ns | 602 (ss_cold) | 605 (ss_cold) |
+| headroom | >= 0.1 V | 0.13 (ss_hot_rh) | 0.13 (ss_hot_rh) |
+| bias_hold | within +-10 % | 7.81 (ff_cold) | 7.81 (ff_cold) |
+| model_band_gain | <= 0.5 dB | 0.18 (ss_hot_rh) | 0.22 (ss_hot_rh) |
+| model_band_nf | <= 0.3 dB | 0.19 (ff_cold) | 0.19 (ff_cold) |
+| core_nf | <= 4.0 dB | 3.60 (ss_hot) | 3.68 (ss_hot) |
+
+The gain and the gain-based figures fall by about 0.15-0.4 dB, because the drawn buffer loses
+0.16-0.23 dB more than its schematic (The buffer, Results). S11 at ss_cold gains 0.42 dB. Most of it comes
+from the drawn buffer, whose input loads x differently from the schematic's estimates (S11 at tt
+-8.43 dB with the schematic buffer less its estimated loads, -8.89 dB drawn, ac bench with the
+schematic pad), and the drawn pad, with 11 fF less metal than the estimate, adds 0.06 dB. mu falls to
+1.28 at ss_hot_rh, still well above 1.
+
+The output noise at ss_hot, split by source with records/noise_split.py on the noise bench's run
+(capacitance-only core), is:
+
+| Source | 1 GHz, before | 1 GHz, after | 2.5 GHz, before | 2.5 GHz, after |
+|---|---|---|---|---|
+| M1A, M1B | 50.5 % | 50.0 % | 53.4 % | 51.7 % |
+| gate wiring | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| source wiring | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| drain and load wiring | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| other core wiring | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| loads R_LA, R_LB | 17.7 % | 17.5 % | 6.4 % | 6.2 % |
+| gate bias R_GA, R_GB | 0.3 % | 0.3 % | 0.4 % | 0.4 % |
+| followers | 15.6 % | 16.5 % | 29.5 % | 31.5 % |
+| follower sinks | 1.1 % | 1.2 % | 2.1 % | 2.2 % |
+| follower bias | 1.4 % | 1.3 % | 0.5 % | 0.5 % |
+| buffer wiring | - | 0.0 % | - | 0.0 % |
+| primary loss | 9.0 % | 8.9 % | 0.5 % | 0.5 % |
+| secondary loss | 0.2 % | 0.2 % | 1.8 % | 1.7 % |
+| bondwires | 3.2 % | 3.1 % | 3.9 % | 3.8 % |
+| pads | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| bias and the rest | 1.1 % | 1.1 % | 1.6 % | 1.5 % |
+
+The followers' share grows from 15.6 % to 16.5 % at 1 GHz and from 29.5 % to 31.5 % at 2.5 GHz,
+because the wells' junctions and the output wiring lower the buffer's gain while its own noise
+stays. The pads make no noise, as before. The split on the RC view is in the next table.
