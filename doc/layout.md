@@ -409,7 +409,8 @@ amplifier changes little, and S11 at ss_cold gains 0.06 dB because the drawn pad
 
 The ac and noise rows come from `signoff sim signoff/tabrix.toml ac|noise --corner C` with the
 capacitance-only core, and the schematic column from a copy of that configuration whose esd_pad is the
-former schematic. No other bench or corner of the amplifier has been run on the drawn pad yet.
+former schematic, both with the schematic buffer. The whole amplifier with the drawn buffer and pads
+is in the last section.
 
 ![input pad layout](plots/esd_pad_layout.png)
 
