@@ -79,8 +79,8 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 8
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
 specification's ranges meet every row they were run for (`make crossings`, capacitance-only extracted
 core, doc/crossings.md). S11 is worst at ss_cold on both views, and better on the RC extraction, where
-the gate wiring damps the input. Both hold the -8 dB row, and the RC figure stands just short of the
--9 dB budget (signoff/pending).
+the gate wiring damps the input. Both hold the -8 dB row, and the RC figure (-9.34 dB) also holds the
+-9 dB budget since the buffer and the pads were drawn.
 
 The plots come from the extracted core. doc/plots/tabrix_corners.png shows gain, noise figure and S11
 at every corner, and doc/plots/mu_corners.png mu against frequency at every corner (`signoff sim
@@ -139,9 +139,9 @@ A row whose key has colons (for example tabrix:spec:model) names a check that `s
 fails. A row with no colon names a part that is not built yet, a figure not met yet, or (with a reason
 that starts with "tool:") a fault of signoff that the project works around. At this commit no check
 of `signoff run` fails, and six rows stand: the input pair's gate and source wiring budgets, the
-buffer's share of the noise factor, dp's wiring capacitance, the -9 dB S11 budget on the RC
-extraction, the 0.1 dB agreement of NF between the RC and the capacitance-only extraction, and the
-two RC extractions that signoff makes of one layout. Each row gives its best figure, and
+drawn buffer's share of the noise factor, dp's wiring capacitance, the 0.1 dB agreement of NF between
+the RC and the capacitance-only extractions, M1's current on the RC core, and the two RC extractions
+that signoff makes of one layout. Each row gives its best figure, and
 doc/design-notes.md the attempts.
 
 ## Ports
