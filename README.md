@@ -77,8 +77,8 @@ model row compares the model with the extracted transistors (benches/model.py).
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
-specification's ranges meet every row they were run for (`make crossings`, capacitance-only extracted
-core, doc/crossings.md). S11 is worst at ss_cold on both views, and better on the RC extraction, where
+specification's ranges met every row they were run for (`make crossings`, capacitance-only extracted
+core with the schematic buffer and pads, doc/crossings.md; not rerun since they were drawn). S11 is worst at ss_cold on both views, and better on the RC extraction, where
 the gate wiring damps the input. Both hold the -8 dB row, and the RC figure (-9.34 dB) also holds the
 -9 dB budget since the buffer and the pads were drawn.
 
