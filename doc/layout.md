@@ -482,4 +482,30 @@ The output noise at ss_hot, split by source with records/noise_split.py on the n
 
 The followers' share grows from 15.6 % to 16.5 % at 1 GHz and from 29.5 % to 31.5 % at 2.5 GHz,
 because the wells' junctions and the output wiring lower the buffer's gain while its own noise
-stays. The pads make no noise, as before. The split on the RC view is in the next table.
+stays. The pads make no noise, as before. On the RC view (core and buffer on their RC extractions,
+the noise bench at ss_hot of `make rc`, before on the RC core with the schematic buffer) the split is:
+
+| Source | 1 GHz, before | 1 GHz, after | 2.5 GHz, before | 2.5 GHz, after |
+|---|---|---|---|---|
+| M1A, M1B | 48.4 % | 47.0 % | 50.3 % | 46.9 % |
+| gate wiring | 2.7 % | 2.7 % | 2.4 % | 2.2 % |
+| source wiring | 1.8 % | 1.8 % | 1.6 % | 1.5 % |
+| drain and load wiring | 0.6 % | 0.6 % | 0.3 % | 0.3 % |
+| other core wiring | 0.5 % | 0.5 % | 0.3 % | 0.3 % |
+| loads R_LA, R_LB | 15.9 % | 15.5 % | 5.8 % | 5.4 % |
+| gate bias R_GA, R_GB | 0.2 % | 0.2 % | 0.3 % | 0.3 % |
+| followers | 14.9 % | 15.5 % | 29.3 % | 30.4 % |
+| follower sinks | 1.1 % | 1.0 % | 2.1 % | 2.0 % |
+| follower bias | 1.4 % | 1.1 % | 0.5 % | 0.4 % |
+| buffer wiring | - | 2.1 % | - | 3.6 % |
+| primary loss | 8.5 % | 8.2 % | 0.4 % | 0.4 % |
+| secondary loss | 0.2 % | 0.2 % | 1.8 % | 1.7 % |
+| bondwires | 3.0 % | 2.9 % | 3.7 % | 3.5 % |
+| pads | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| bias and the rest | 0.8 % | 0.8 % | 1.2 % | 1.1 % |
+
+The buffer's wiring resistance now shows as 2.1 % and 3.6 % of the output noise, mostly in the
+output straps and the gate plates, and the buffer as a whole takes 19.7 % and 36.4 %. Relative to
+the noise factor at ss_hot (NF 3.68 dB at 1 GHz and 3.25 dB at 2.5 GHz on this view), that is 0.26
+and 0.41 against the 0.12 budget (signoff/pending). On this view S11 at ss_cold reads -9.34 dB, so the
+-9 dB budget that the RC core missed with the schematic buffer (-8.84 dB) is now met.
