@@ -504,8 +504,8 @@ the noise bench at ss_hot of `make rc`, before on the RC core with the schematic
 | pads | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 | bias and the rest | 0.8 % | 0.8 % | 1.2 % | 1.1 % |
 
-The buffer's wiring resistance now shows as 2.1 % and 3.6 % of the output noise, mostly in the
-output straps and the gate plates, and the buffer as a whole takes 19.7 % and 36.4 %. Relative to
+The wire resistors of the buffer's RC netlist now show as 2.1 % and 3.6 % of the output noise, and
+the buffer as a whole takes 19.7 % and 36.4 %. Relative to
 the noise factor at ss_hot (NF 3.68 dB at 1 GHz and 3.25 dB at 2.5 GHz on this view), that is 0.26
 and 0.41 against the 0.12 budget (signoff/pending). On this view S11 at ss_cold reads -9.34 dB, so the
 -9 dB budget that the RC core missed with the schematic buffer (-8.84 dB) is now met.
