@@ -150,14 +150,17 @@ signoff: netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) bui
 tables:
 	python3 doc/tables.py
 
-# Outside CI: the benches that run in minutes on the core's RC extraction, at every corner and
-# with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml keeps the
-# capacitance-only core because its transient benches would outrun CI on this one. The model bench
-# at tt runs the two-tone deck on the transistors too, which takes past signoff's 30 minutes here.
-RC_BENCHES := ac noise stab model
+# Outside CI: the benches that run in minutes on the RC extractions of the core and the buffer, at
+# every corner and with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml
+# keeps the capacitance-only cells because its transient benches would outrun CI on these. The model
+# bench runs at the corners but tt, where its two-tone deck on the RC transistors ran past signoff's
+# 30 minutes; its figures are in the run's log.
+RC_BENCHES := ac noise stab
+RC_MODEL_CORNERS := ss_hot,ss_hot_rh,ss_cold,ff_cold
 rc: netlists layout model build/rc/tabrix.toml $(BUFFER_NETLISTS)
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
 	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
+	signoff sim build/rc/tabrix.toml model --corner $(RC_MODEL_CORNERS) --samples 0 --out build/rc/model
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/values.csv --benches $(RC_BENCHES) cmdm \
 	  --marker rc doc/layout.md
