@@ -620,5 +620,5 @@ bench's folder. The FoM and the 3-dB band are printed by the wide runs
 
 With every leaf drawn, the whole of CI (`.ci/run`: the builds from source, 339 pytest tests, the
 example at two corners, `signoff run` on the four configurations with their seven planted faults, and
-the check that the IP holds the simulated cells) took 28 min 7 s on a clean clone of 87c0677 with an
+the check that the IP holds the simulated cells) took 28 min 27 s on a clean clone of 164773a with an
 empty HOME on a quiet 8-core machine. The iip2 bench's 300 mismatch samples take 21 minutes of it.

@@ -281,6 +281,13 @@ minutes with every corner running at once. signoff/tabrix.toml therefore simulat
 capacitance-only extraction with the same wells, as it does the core, and the RC netlist (unthinned)
 is what signoff/buffer.toml signs off, `make rc` simulates and the IP ships.
 
+**The model bench at tt on the RC buffer.** With the buffer's RC netlist beside the RC core, the model
+bench of `make rc` at tt, whose two-tone check deck runs on the transistors, ran past signoff's 30
+minutes (with records, model cards and the RC IIP3 runs beside it), and `make rc` stopped there. The
+other four corners finished. `make rc` now runs the model bench at those four corners only, and the
+datasheet's model-against-transistor figures at tt come from the capacitance-only cells
+(`make model-cards`).
+
 **Via stacks drawn right to left.** layout/buffer.tcl first drew the mirrored output stacks with
 x1 > x2, and the cuts came out larger than their metal (met3.4). The buffer's copy of `stack` now
 sorts its corners.
