@@ -79,8 +79,8 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 8
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
 specification's ranges met every row they were run for (`make crossings`, capacitance-only extracted
 core with the schematic buffer and pads, doc/crossings.md; not rerun since they were drawn). S11 is worst at ss_cold on both views, and better on the RC extraction, where
-the gate wiring damps the input. Both hold the -8 dB row, and the RC figure (-9.34 dB) also holds the
--9 dB budget since the buffer and the pads were drawn.
+the gate wiring damps the input. Both hold the -8 dB row, and since the buffer and the pads were
+drawn the RC figure also holds the -9 dB budget (table in doc/layout.md, RC extraction, from `make rc`).
 
 The plots come from the extracted core. doc/plots/tabrix_corners.png shows gain, noise figure and S11
 at every corner, and doc/plots/mu_corners.png mu against frequency at every corner (`signoff sim

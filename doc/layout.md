@@ -339,16 +339,17 @@ drain current of the core's MP2 in the amplifier's operating point at tt (`signo
 signoff/tabrix.toml op --corner tt --schematic`). The gain is taken from v(xp) - v(xn) to
 v(outp) - v(outn), least over 1.0-2.5 GHz, against a limit of -2.6 dB:
 
-| Corner | RC extraction with the wells | Schematic |
-|---|---|---|
-| tt | -2.05 dB | -1.85 dB |
-| ss_hot | -2.27 dB | -2.04 dB |
-| ss_hot_rh | -1.95 dB | -1.72 dB |
-| ss_cold | -1.72 dB | -1.54 dB |
-| ff_cold | -2.19 dB | -2.03 dB |
+| Corner | Schematic |
+|---|---|
+| tt | -1.85 dB |
+| ss_hot | -2.04 dB |
+| ss_hot_rh | -1.72 dB |
+| ss_cold | -1.54 dB |
+| ff_cold | -2.03 dB |
 
-Runs: `signoff run signoff/buffer.toml` for the extracted column, and `signoff sim signoff/buffer.toml
-buffer_gain --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold --schematic` for the schematic, which has
+The drawn buffer's figures (RC extraction with the wells, `signoff run signoff/buffer.toml`) are in
+the README's results table, 0.16-0.23 dB below these. The schematic column comes from `signoff sim
+signoff/buffer.toml buffer_gain --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold --schematic`, which has
 neither wiring nor well junction. On the extraction the outputs sit at 0.673 V at tt against 0.623 V
 on the schematic, because the contact heads of RFR and RKA/RKB add about 9 % and 7 % to their
 resistance (doc/design-notes.md, Layout).
@@ -384,15 +385,8 @@ dc currents are those of each diode from anode to cathode at 0.086 V. They inclu
 (1 pS across each junction), which is nearly all of the diode to vdd's figure at tt and both figures at
 the cold corners.
 
-| Corner | Pad, largest (0.078 V) | At 0.086 V | Diode to vss / to vdd, dc |
-|---|---|---|---|
-| tt | 188.8 fF | 188.5 fF | -0.23 / -1.73 pA |
-| ss_hot | 210.1 fF | 209.6 fF | -38.25 / -33.07 pA |
-| ss_hot_rh | 210.1 fF | 209.6 fF | -38.25 / -33.07 pA |
-| ss_cold | 198.6 fF | 198.2 fF | -0.09 / -1.62 pA |
-| ff_cold | 166.1 fF | 165.8 fF | -0.09 / -1.80 pA |
-
-The row's limit is 225 fF. Figures from `signoff run signoff/esd_pad.toml`, on the
+The row's limit is 225 fF. Its figures at every corner, with the diodes' dc currents, are in
+doc/datasheet.md (Corner dependences), from `signoff run signoff/esd_pad.toml` on the
 capacitance-only extraction of the drawn pad.
 
 signoff/tabrix.toml simulates the drawn pad too. Against the schematic with its 73 fF capacitor, the
@@ -506,5 +500,5 @@ the noise bench at ss_hot of `make rc`, before on the RC core with the schematic
 The wire resistors of the buffer's RC netlist now show as 2.1 % and 3.6 % of the output noise, and
 the buffer as a whole takes 19.7 % and 36.4 %. Relative to
 the noise factor at ss_hot (NF 3.68 dB at 1 GHz and 3.25 dB at 2.5 GHz on this view), that is 0.26
-and 0.41 against the 0.12 budget (signoff/pending). On this view S11 at ss_cold reads -9.34 dB, so the
--9 dB budget that the RC core missed with the schematic buffer (-8.84 dB) is now met.
+and 0.41 against the 0.12 budget (signoff/pending). On this view S11 at ss_cold now meets the -9 dB
+budget (RC extraction table above), which the RC core missed with the schematic buffer (-8.84 dB).
