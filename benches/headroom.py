@@ -21,7 +21,7 @@ vdd vdd 0 {vdd}
 ib vdd ibias 50u
 rib vdd ibias 1meg
 
-xdut rfp rfn outp outn ibias vdd 0 tabrix
+xdut rfp rfn outp outn ibias 0 0 vdd 0 tabrix
 cop outp 0 150f
 con outn 0 150f
 

@@ -27,7 +27,7 @@ CHECK_FIGURES = ["gain_2g_db", "gain_min_db", "s11_max_db"]
 # The model's IM2 and IM3 lie 60-80 dB under the tones, so its runs are solved tighter.
 MODEL_TOP = """\
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 ndut rfp rfn outp outn vss {card}
 .ends tabrix
 """

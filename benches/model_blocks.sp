@@ -23,7 +23,10 @@ vadp dp cdp 0
 vadn dn cdn 0
 vaxp xp cxp 0
 vaxn xn cxn 0
-xcore csp csn cdp cdn cxp cxn vbg ibias vdd 0 core
+xcore csp csn cdp cdn cxp cxn vbg ibias lg 0 vdd 0 core
+* control inputs: high gain (low_gain = 1 sets low gain, at vdd) and powered up
+.param low_gain=0
+vlg lg 0 {low_gain*vdd}
 
 * Each port net is held by a source behind 1 uF, which sets its ac voltage and leaves its dc alone.
 cfsp sp fsp 1u

@@ -19,7 +19,10 @@ xtn sn 0 dn xn xfmr
 * ammeters in the drains
 vadp dp cdp 0
 vadn dn cdn 0
-xcore sp sn cdp cdn xp xn vbg ibias vdd 0 core
+xcore sp sn cdp cdn xp xn vbg ibias lg 0 vdd 0 core
+* control inputs: high gain (low_gain = 1 sets low gain, at vdd) and powered up
+.param low_gain=0
+vlg lg 0 {low_gain*vdd}
 
 * Two tones held on each source behind 1 uF, in opposite phase on the two sides, and the drains
 * held at ac ground, so that the drain currents are the channels' own. Each tone is about what

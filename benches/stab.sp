@@ -6,7 +6,10 @@ vdd vdd 0 {vdd}
 ib vdd ibias 50u
 rib vdd ibias 1meg
 
-xdut rfp rfn outp outn ibias vdd 0 tabrix
+xdut rfp rfn outp outn ibias lg 0 vdd 0 tabrix
+* control inputs: high gain (low_gain = 1 sets low gain, at vdd) and powered up
+.param low_gain=0
+vlg lg 0 {low_gain*vdd}
 cop outp 0 150f
 con outn 0 150f
 

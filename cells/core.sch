@@ -90,6 +90,8 @@ C {devices/iopin.sym} -310 -980 0 0 {name=p5 lab=xp}
 C {devices/iopin.sym} -310 -950 0 0 {name=p6 lab=xn}
 C {devices/opin.sym} -320 -920 0 0 {name=p7 lab=vbg}
 C {devices/ipin.sym} -300 -890 0 0 {name=p9 lab=ibias}
+C {devices/ipin.sym} -300 -770 0 0 {name=p12 lab=low_gain}
+C {devices/ipin.sym} -300 -740 0 0 {name=p13 lab=power_down}
 C {devices/iopin.sym} -310 -860 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -310 -830 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -800 0 0 {name=M1A

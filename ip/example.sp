@@ -1,7 +1,8 @@
 * Tabrix example: gain from the input port to the outputs at 2 GHz
 .lib "tabrix_corners.lib" tt
 .include tabrix_ip.spice
-xlna rfp rfn outp outn ibias vdd 0 tabrix winding=1 rdc=1
+* high gain (low_gain at vss) and powered up (power_down at vss)
+xlna rfp rfn outp outn ibias 0 0 vdd 0 tabrix winding=1 rdc=1
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
 cop outp 0 150f

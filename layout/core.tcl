@@ -681,6 +681,10 @@ rect m4 -14.0 58.3 -10.0 87.0
 stack -14.0 58.3 -10.0 59.1 1 4
 label_port vdd m4 -30.0 124.9 -20.0 125.9
 
+# control inputs, at the left edge
+label_port low_gain m2 -$edge 50.0 [expr {1.0 - $edge}] 50.5
+label_port power_down m2 -$edge 75.8 [expr {1.0 - $edge}] 76.3
+
 select top cell
 save core
 gds write core

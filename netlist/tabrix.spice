@@ -9,7 +9,7 @@
 * dc resistance of each winding as a fraction of its 2 GHz loss (0.3 to 1)
 .param rdc=1
 
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 
 * package and pads
 xbwp rfp sp bondwire
@@ -21,6 +21,6 @@ xpadn sn vdd vss esd_pad
 xtp sp vss dp xp xfmr lp=19n ls=14n cwind={5f*winding} cmutual={20f*winding} rdc={rdc}
 xtn sn vss dn xn xfmr lp=19n ls=14n cwind={5f*winding} cmutual={20f*winding} rdc={rdc}
 
-xcore sp sn dp dn xp xn vbg ibias vdd vss core
+xcore sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss core
 xbuf xp xn outp outn vbg vdd vss buffer
 .ends tabrix

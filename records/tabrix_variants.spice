@@ -30,7 +30,7 @@
 * by default (aluminium is about 0.003)
 .param metal_tc=0
 
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 
 * package and pads
 * The pads stay wired straight to sp, because even a 0 V source in series with one moves M1's
@@ -57,6 +57,6 @@ cdpn pdn vss 1n
 cdsp sdp xp 1n
 cdsn sdn xn 1n
 
-xcore sp sn dp dn xp xn vbg ibias vdd vss core
+xcore sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss core
 xbuf xp xn outp outn vbg vdd vss buffer
 .ends tabrix

@@ -7,7 +7,10 @@ ib vdd ibias 50u
 rib vdd ibias 1meg
 
 * no load: the 150 fF of the next stage is not part of the output impedance
-xdut rfp rfn outp outn ibias vdd 0 tabrix
+xdut rfp rfn outp outn ibias lg 0 vdd 0 tabrix
+* control inputs: high gain (low_gain = 1 sets low gain, at vdd) and powered up
+.param low_gain=0
+vlg lg 0 {low_gain*vdd}
 
 * input terminated in the 100 ohm source, EMF off
 vsp srcp 0 dc 0 ac 0

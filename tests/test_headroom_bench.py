@@ -113,7 +113,7 @@ def test_top_values_refuse(given, fragment):
 ])
 def test_unreadable_cards(tmp_path, text, fragment):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt core sp sn dp dn xp xn vbg ibias vdd vss\n" + text + ".ends core\n")
+    cells.write_text(".subckt core sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss\n" + text + ".ends core\n")
     with pytest.raises(bench.InputError, match=fragment):
         bench.devices(bench.subcircuits([cells, TOP]))
 

@@ -99,14 +99,14 @@ def test_project_netlist_with_the_schematic_core(tmp_path):
     text = output.read_text()
     assert sorted(defined(text)) == ["tabrix", "tabrix_bondwire", "tabrix_buffer", "tabrix_core",
                                      "tabrix_esd_pad", "tabrix_xfmr"]
-    assert ".subckt tabrix rfp rfn outp outn ibias vdd vss winding=1 rdc=1\n" in text
+    assert ".subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss winding=1 rdc=1\n" in text
     assert "xtp sp vss dp xp tabrix_xfmr lp=19n ls=14n cwind={5f*winding} " \
            "cmutual={20f*winding} rdc={rdc}\n" in text
     assert global_params(text) == []
     assert not re.search(r"^\s*\.(include|lib|end)\b", text, re.MULTILINE | re.IGNORECASE)
 
     for line in ("xbwp rfp sp tabrix_bondwire", "xpadn sn vdd vss tabrix_esd_pad",
-                 "xcore sp sn dp dn xp xn vbg ibias vdd vss tabrix_core",
+                 "xcore sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss tabrix_core",
                  "xbuf xp xn outp outn vbg vdd vss tabrix_buffer"):
         assert line + "\n" in text
 

@@ -4,7 +4,7 @@
 
 .param vdd=1.8
 
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 
 * input
 rinp rfp vss 60

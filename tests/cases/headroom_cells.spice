@@ -1,7 +1,7 @@
 * Stand-in cells for the headroom bench, written as extraction leaves them: the input pair split
 * into renumbered fingers, a pmos, and X cards of kit passives. Every MOS sits between ideal nodes.
 
-.subckt core sp sn dp dn xp xn vbg ibias vdd vss
+.subckt core sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss
 X0 vdd vdd vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18
 X1 vdd vdd vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18
 Xload_a vss vss vdd vdd sky130_fd_pr__pfet_01v8

@@ -13,7 +13,7 @@ r2 out 0 1k
 .ends core
 
 .include tabrix_ip.spice
-xlna rfp rfn outp outn ibias vdd 0 tabrix
+xlna rfp rfn outp outn ibias 0 0 vdd 0 tabrix
 vdd vdd 0 1.8
 ib vdd ibias 50u
 cop outp 0 150f

@@ -1,6 +1,6 @@
 * Core in the form of an extracted netlist: MK in three fingers, one with drain and source swapped,
 * one written over a continuation line
-.subckt core sp sn dp dn xp xn vbg ibias vdd vss
+.subckt core sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss
 X0 rs eo vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5
 X1 vss eo rs vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5
 X2 rs eo vss vss

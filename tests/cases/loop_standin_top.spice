@@ -2,7 +2,7 @@
 
 .param rdc=1
 
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 xcore spare vss core
 rrfp rfp vss 1k
 rrfn rfn vss 1k

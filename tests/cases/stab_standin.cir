@@ -6,7 +6,7 @@
 
 .param vdd=1.8
 
-.subckt tabrix rfp rfn outp outn ibias vdd vss
+.subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
 
 * input: 50 ohm per side, 100 ohm across
 rap rfp vss 50

@@ -3,7 +3,7 @@
 .include top_rdc_leaves.spice
 .param rdc=0.3
 
-xdut rfp rfn outp outn ibias vdd 0 tabrix
+xdut rfp rfn outp outn ibias 0 0 vdd 0 tabrix
 vdd vdd 0 1.8
 ip 0 rfp dc 1m
 in 0 rfn dc 1m

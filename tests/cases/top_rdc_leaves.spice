@@ -1,5 +1,5 @@
 * stand-in leaves: every port to vss through 1 Gohm, so only the coils and bondwires carry dc
-.subckt core sp sn dp dn xp xn vbg ibias vdd vss
+.subckt core sp sn dp dn xp xn vbg ibias low_gain power_down vdd vss
 r1 sp vss 1g
 r2 sn vss 1g
 r3 dp vss 1g

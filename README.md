@@ -172,7 +172,9 @@ The file is generated and not committed.
 
 An instance takes the pins in this order, and both parameters default to 1:
 
-    xlna rfp rfn outp outn ibias vdd vss tabrix winding=1 rdc=1
+    xlna rfp rfn outp outn ibias low_gain power_down vdd vss tabrix winding=1 rdc=1
+
+low_gain and power_down are static 1.8 V CMOS inputs; both at vss give the high-gain mode.
 
 | Parameter | Default | Description |
 |---|---|---|
@@ -242,7 +244,8 @@ gain from the input port (rfp, rfn) to the outputs at 2 GHz.
 * Tabrix example: gain from the input port to the outputs at 2 GHz
 .lib "tabrix_corners.lib" tt
 .include tabrix_ip.spice
-xlna rfp rfn outp outn ibias vdd 0 tabrix winding=1 rdc=1
+* high gain (low_gain at vss) and powered up (power_down at vss)
+xlna rfp rfn outp outn ibias 0 0 vdd 0 tabrix winding=1 rdc=1
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
 cop outp 0 150f
