@@ -28,7 +28,7 @@ CHECK_FIGURES = ["gain_2g_db", "gain_min_db", "s11_max_db"]
 MODEL_TOP = """\
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .subckt tabrix rfp rfn outp outn ibias low_gain power_down vdd vss
-ndut rfp rfn outp outn vss {card}
+ndut rfp rfn outp outn low_gain vss {card}
 .ends tabrix
 """
 
@@ -105,7 +105,7 @@ def calibrate(run):
     core, residual = modelfit.core_parameters(run.folder)
     buffer, buffer_output = modelfit.buffer_parameters(run.folder)
     noise = modelfit.noise_parameters(run.folder, buffer_output)
-    parameters = {**core, **buffer, **noise}
+    parameters = {**core, **buffer, **noise, **modelfit.shunt_parameters(run.folder)}
     tones = deck_parameters(BENCHES / "model_half.sp", ["tone", "btone", "f1", "f2", "window"])
     run.deck("model_half.sp")
     terms = modelfit.half_terms(run.folder / "half.txt", tones["f1"], tones["f2"], tones["tone"],
@@ -116,10 +116,17 @@ def calibrate(run):
     return parameters, residual
 
 
-def check(run, top_text, records):
-    """Gain, match and noise figure of one view (model or transistors); with records, IIP3 too."""
+LOW_GAIN_OFF = ".param low_gain=0\n"
+
+
+def check(run, top_text, records, low_gain=False):
+    """Gain, match and noise figure of one view (model or transistors), in high or low gain; with
+    records, IIP3 too."""
     run.write("tabrix.spice", top_text)
-    log = run.deck("model_ac.sp")
+    text = (BENCHES / "model_ac.sp").read_text()
+    if text.count(LOW_GAIN_OFF) != 1:
+        raise InputError("benches/model_ac.sp: expected one '.param low_gain=0' line")
+    log = run.deck("model_ac.sp", text.replace(LOW_GAIN_OFF, ".param low_gain=1\n") if low_gain else text)
     figures = measures(log, CHECK_FIGURES)
     frequency, columns = wrdata.read(run.folder / "check_noise.txt", "frequency", nf.COLUMNS)
     noise_db = nf.noise_figure_db(columns["ndut"], columns["hp2"], columns["hn2"], 50.0, 290.0)
@@ -172,15 +179,15 @@ def main():
     parameters, residual = calibrate(run("blocks"))
     card = modelfit.model_card(CARD, parameters)
     (folder / "model_card.spice").write_text(card)
-    model_run = run("model")
-    model = check(model_run, MODEL_TOP.format(card=CARD) + card, records)
-
+    model_top = MODEL_TOP.format(card=CARD) + card
     top = Path(arguments.top).resolve()
     values = top_values(top)
+    transistor_top = f".include {top}\n" + "".join(f".param {name}={value}\n" for name, value in values)
+
+    model_run = run("model")
+    model = check(model_run, model_top, records)
     transistor_run = run("transistors")
-    transistors = check(transistor_run,
-                        f".include {top}\n" + "".join(f".param {name}={value}\n" for name, value in values),
-                        records)
+    transistors = check(transistor_run, transistor_top, records)
     band = viewband.band_errors(model_run.folder, transistor_run.folder)
 
     wrdata.figure("gain_error_db", abs(model["gain_2g_db"] - transistors["gain_2g_db"]))
@@ -189,6 +196,18 @@ def main():
     wrdata.figure("fit_residual_ms", residual * 1e3)
     for name, value in band.items():
         wrdata.figure(name, value)
+
+    # low gain: the same checks with the shunt switched in on both views
+    model_low_run = run("model_low_gain")
+    model_low = check(model_low_run, model_top, False, low_gain=True)
+    transistor_low_run = run("transistors_low_gain")
+    transistors_low = check(transistor_low_run, transistor_top, False, low_gain=True)
+    band_low = viewband.band_errors(model_low_run.folder, transistor_low_run.folder)
+    wrdata.figure("low_gain_gain_error_db", abs(model_low["gain_2g_db"] - transistors_low["gain_2g_db"]))
+    wrdata.figure("low_gain_model_gain_2g_db", model_low["gain_2g_db"])
+    wrdata.figure("low_gain_transistor_gain_2g_db", transistors_low["gain_2g_db"])
+    for name, value in band_low.items():
+        wrdata.figure(f"low_gain_{name}", value)
     if records:
         for name in ("gain_min_db", "s11_max_db", "nf_max_db", "iip3_dbm"):
             wrdata.figure(f"model_{name}", model[name])

@@ -103,5 +103,13 @@ noise v(outp,outn) vfsp $sweep
 setplot previous
 let psd = onoise_spectrum^2
 wrdata noise_out.txt psd
+
+* the x ports again in differential mode with low gain set, for the shunt
+alterparam low_gain = 1
+reset
+alter vfxp acmag = 0.5
+alter vfxn acmag = -0.5
+ac $sweep
+wrdata core_x_dm_low_gain.txt i(vaxp) i(vaxn)
 .endc
 .end

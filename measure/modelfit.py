@@ -161,6 +161,32 @@ def noise_parameters(folder, buffer_output, frequency=2e9):
     }
 
 
+def shunt_parameters(folder):
+    """R_SH and C_SH of the low-gain shunt per half, from the x ports driven in differential mode
+    with low gain off (core_x_dm.txt) and on (core_x_dm_low_gain.txt), fitted as a series RC
+    over the sweep."""
+    names = ["i(vaxp)", "i(vaxn)"]
+    scale, high = wrdata.read(folder / "core_x_dm.txt", "frequency", names)
+    low_scale, low = wrdata.read(folder / "core_x_dm_low_gain.txt", "frequency", names)
+    if len(scale) != len(low_scale) or np.any(np.abs(scale - low_scale) > 1e-6 * scale):
+        raise InputError("core_x_dm.txt and core_x_dm_low_gain.txt are not on one sweep")
+    for name in names:
+        for columns in (high, low):
+            if not np.iscomplexobj(columns[name]):
+                raise InputError(f"x-port record: column '{name}' is not complex")
+    # each side's extra current into the core per volt on its own x node, +0.5 V on p and -0.5 V on n
+    admittance = ((low["i(vaxp)"] - high["i(vaxp)"]) - (low["i(vaxn)"] - high["i(vaxn)"])) / (2 * DRIVE)
+    if np.any(admittance == 0):
+        raise InputError("low gain does not change the x ports' admittance")
+    impedance = 1 / admittance
+    omega = 2 * math.pi * scale
+    resistance = float(np.mean(impedance.real))
+    elastance = -float(np.sum(impedance.imag / omega) / np.sum(1 / omega ** 2))
+    if resistance <= 0 or elastance <= 0:
+        raise InputError(f"the low-gain shunt is no series RC (R {resistance:.4g} ohm, 1/C {elastance:.4g} per F)")
+    return {"rsh": resistance, "csh": 1 / elastance}
+
+
 def tone_phasor(time, values, frequency):
     """Complex amplitude at one frequency, with phase against t = 0 (cos reference)."""
     return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * time))

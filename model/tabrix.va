@@ -3,10 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tabrix_model(rfp, rfn, outp, outn, vss);
+module tabrix_model(rfp, rfn, outp, outn, lg, vss);
   inout rfp, rfn, outp, outn, vss;
-  electrical rfp, rfn, outp, outn, vss;
-  electrical sp, sn, mp, mn, dp, dn, xp, xn;
+  input lg;
+  electrical rfp, rfn, outp, outn, lg, vss;
+  electrical sp, sn, mp, mn, dp, dn, xp, xn, hp, hn;
 
   // package and pads
   parameter real lb = 1n from (0:inf);
@@ -42,6 +43,12 @@ module tabrix_model(rfp, rfn, outp, outn, vss);
   // load
   parameter real rl = 270 from (0:inf);
   parameter real cx = 0 from (-inf:inf);
+
+  // Low-gain shunt, per half: C_SH from x into R_SH, which ends at the switch (a virtual ground in
+  // differential mode). lg at vdd closes the switch; below vsw it is open.
+  parameter real rsh = 100 from (0:inf);
+  parameter real csh = 4p from (0:inf);
+  parameter real vsw = 0.9 from (0:inf);
 
   // buffer: input admittance, short-circuit transfer and output admittance (Norton)
   parameter real gbi = 0 from (-inf:inf);
@@ -85,7 +92,7 @@ module tabrix_model(rfp, rfn, outp, outn, vss);
 
   real w0, rb, rp, rs, mutual;
   real gmp, gmn, rlp, rln, gbtp, gbtn, cbtp, cbtn;
-  real up, un, vxp, vxn;
+  real up, un, vxp, vxn, closed;
 
   analog begin
     w0 = 2 * `M_PI * fq;
@@ -158,6 +165,16 @@ module tabrix_model(rfp, rfn, outp, outn, vss);
     // loads
     I(xp, vss) <+ V(xp, vss) / rlp + cx * ddt(V(xp, vss)) + white_noise(nld, "load");
     I(xn, vss) <+ V(xn, vss) / rln + cx * ddt(V(xn, vss)) + white_noise(nld, "load");
+
+    // Low-gain shunt. Open, it adds nothing to the high-gain calibration, which already holds the
+    // open switch's load; the gigaohm to vss stands for the poly resistors that hold the channel.
+    closed = 1 / (1 + exp(-(V(lg, vss) - vsw) / 20m));
+    I(xp, hp) <+ csh * ddt(V(xp, hp));
+    I(xn, hn) <+ csh * ddt(V(xn, hn));
+    I(hp, hn) <+ closed * V(hp, hn) / (2 * rsh);
+    I(hp, hn) <+ white_noise(closed * 4 * `P_K * $temperature / (2 * rsh), "shunt");
+    I(hp, vss) <+ 1n * V(hp, vss);
+    I(hn, vss) <+ 1n * V(hn, vss);
 
     // buffer
     I(xp, vss) <+ gbi * V(xp, vss) + cbi * ddt(V(xp, vss));
