@@ -197,6 +197,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NET
 	signoff sim records/records.toml zout --corner tt --out $(RECORDS)/zout
 	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
 	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
+	signoff sim records/records.toml p1db --corner tt --at low_gain=1 --out $(RECORDS)/p1db_low_gain
 	signoff sim signoff/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3
 	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 

@@ -30,7 +30,7 @@ save v(outp) v(outn) v(srcp) v(srcn)
 * Each level gets its own run from the operating point (alterparam, reset), because a second
 * tran in one control block can start from a wrong one. Available power is emf^2/(8*100 ohm).
 set index = 0
-foreach pin -30 -20 -15 -12 -10 -9 -8 -7 -6
+foreach pin -30 -20 -15 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4
   let emf_v = sqrt(800 * 1e-3 * 10^($pin / 10))
   alterparam emf = $&emf_v
   reset

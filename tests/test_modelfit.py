@@ -213,3 +213,60 @@ def test_noise_densities_per_half(tmp_path):
     write_wrdata(tmp_path / "noise_out.txt", "frequency", FREQUENCIES, [("psd", -1 + 0 * FREQUENCIES)])
     with pytest.raises(InputError, match="non-negative"):
         modelfit.noise_parameters(tmp_path, output)
+
+
+def write_shunt(folder, resistance, capacitance, base=1 / 270.0 + 0j, frequencies=FREQUENCIES):
+    """x-port currents with the low-gain shunt open and closed: a series RC per half."""
+    omega = 2 * math.pi * frequencies
+    shunt = 1 / (resistance + 1 / (1j * omega * capacitance))
+    open_currents = [("i(vaxp)", 0.5 * base + 0 * omega), ("i(vaxn)", -0.5 * base + 0 * omega)]
+    write_wrdata(folder / "core_x_dm.txt", "frequency", frequencies, open_currents)
+    closed = [("i(vaxp)", 0.5 * (base + shunt)), ("i(vaxn)", -0.5 * (base + shunt))]
+    write_wrdata(folder / "core_x_dm_low_gain.txt", "frequency", frequencies, closed)
+
+
+def test_shunt_series_rc_comes_back(tmp_path):
+    write_shunt(tmp_path, 120.0, 3.5e-12)
+    shunt = modelfit.shunt_parameters(tmp_path)
+    assert shunt["rsh"] == pytest.approx(120.0, rel=1e-9)
+    assert shunt["csh"] == pytest.approx(3.5e-12, rel=1e-9)
+
+
+def test_shunt_tells_resistance_from_capacitance(tmp_path):
+    write_shunt(tmp_path, 60.0, 7e-12)
+    shunt = modelfit.shunt_parameters(tmp_path)
+    assert shunt["rsh"] == pytest.approx(60.0, rel=1e-9)
+    assert shunt["csh"] == pytest.approx(7e-12, rel=1e-9)
+
+
+def test_shunt_records_swapped_fail(tmp_path):
+    write_shunt(tmp_path, 120.0, 3.5e-12)
+    high = tmp_path / "core_x_dm.txt"
+    low = tmp_path / "core_x_dm_low_gain.txt"
+    text = high.read_text()
+    high.write_text(low.read_text())
+    low.write_text(text)
+    with pytest.raises(InputError, match="no series RC"):
+        modelfit.shunt_parameters(tmp_path)
+
+
+def test_shunt_without_low_gain_record_or_with_a_garbled_one_fails(tmp_path):
+    write_shunt(tmp_path, 120.0, 3.5e-12)
+    low = tmp_path / "core_x_dm_low_gain.txt"
+    lines = low.read_text().splitlines()
+    low.write_text("\n".join(lines[:2] + ["1e9 garbled"] + lines[3:]) + "\n")
+    with pytest.raises(InputError):
+        modelfit.shunt_parameters(tmp_path)
+    low.unlink()
+    with pytest.raises(InputError):
+        modelfit.shunt_parameters(tmp_path)
+
+
+def test_shunt_on_another_sweep_fails(tmp_path):
+    write_shunt(tmp_path, 120.0, 3.5e-12)
+    other = tmp_path / "other"
+    other.mkdir()
+    write_shunt(other, 120.0, 3.5e-12, frequencies=FREQUENCIES * 1.1)
+    (tmp_path / "core_x_dm_low_gain.txt").write_text((other / "core_x_dm_low_gain.txt").read_text())
+    with pytest.raises(InputError, match="one sweep"):
+        modelfit.shunt_parameters(tmp_path)
