@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := core buffer esd_pad
 BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
 CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the buffer as signoff/buffer.toml signs it off (RC) and as signoff/tabrix.toml simulates it
@@ -20,7 +21,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped records ip3-rc figures
+.PHONY: $(SIGNOFF_RUNS) all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped records ip3-rc figures
 
 all: netlists layout model benches
 
@@ -138,13 +139,19 @@ example: ip
 	    build/example/$$corner.log || { echo "example: no gain within 12-25 dB at $$corner, see build/example/$$corner.log" >&2; exit 1; }; \
 	done
 
-test: pytest example signoff shipped pending
+# The tabrix sign-off takes most of the time, so the tests, the example and the other sign-offs
+# run beside it; the shipped check reads what the sign-offs leave.
+test:
+	$(MAKE) --no-print-directory --output-sync=target -j 6 pytest example signoff
+	$(MAKE) --no-print-directory shipped pending
 
 pytest: netlists build/extracted/esd_pad.spice
 	python3 -m pytest -q tests
 
-signoff: netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) build/extracted/esd_pad.spice
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) build/extracted/esd_pad.spice
+	signoff run signoff/$*.toml
 
 # the results tables of README.md and doc/datasheet.md, from the last signoff run of tabrix and core
 tables:
@@ -198,6 +205,8 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NET
 	signoff sim build/rc/records.toml zout --corner tt --out $(RECORDS)/zout_rc
 	signoff sim records/records.toml p1db --corner tt --out $(RECORDS)/p1db
 	signoff sim records/records.toml p1db --corner tt --at low_gain=1 --out $(RECORDS)/p1db_low_gain
+	signoff sim records/records.toml ripple --corner tt --out $(RECORDS)/ripple
+	signoff sim records/records.toml ripple --corner tt --samples 30 --out $(RECORDS)/ripple_mismatch
 	signoff sim signoff/tabrix.toml ip3 --corner tt --out $(RECORDS)/ip3
 	signoff sim records/records.toml ip3 --corner tt --at pin_dbm=-24 --out $(RECORDS)/ip3_24
 
