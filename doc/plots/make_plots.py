@@ -138,7 +138,36 @@ def bias_loop():
     figure.savefig(Path(__file__).with_name("bias_loop_tt.png"), dpi=80)
 
 
-PLOTS = {"amplifier": amplifier, "mu": plot_mu, "bias_loop": bias_loop, "ip3": two_tones}
+def modes():
+    """Gain, NF and S11 in both modes from the last `signoff run signoff/tabrix.toml`: tt as a
+    line, the span of the five corners shaded."""
+    spec = RUNS / "tabrix" / "spec"
+    figure, axes = plt.subplots(3, 1, figsize=(5, 6.5), sharex=True)
+    for mode, suffix, color in (("high gain", "", "tab:blue"), ("low gain", "_low_gain_1.0", "tab:orange")):
+        curves = {"gain": [], "nf": [], "s11": []}
+        for corner in CORNERS:
+            frequency, ac = wrdata.read(spec / "ac" / f"{corner}{suffix}" / "ac.txt", "frequency", ["gain", "s11"])
+            noise_frequency, noise = wrdata.read(spec / "noise" / f"{corner}{suffix}" / "noise.txt", "frequency",
+                                                 nf.COLUMNS)
+            curves["gain"].append(ac["gain"])
+            curves["s11"].append(ac["s11"])
+            curves["nf"].append(nf.noise_figure_db(noise["ndut"], noise["hp2"], noise["hn2"], 50.0, 290.0))
+        for axis, name, scale in zip(axes, ("gain", "nf", "s11"), (frequency, noise_frequency, frequency)):
+            values = np.array(curves[name])
+            axis.fill_between(scale / 1e9, values.min(axis=0), values.max(axis=0), color=color, alpha=0.25)
+            axis.plot(scale / 1e9, values[0], color=color, label=f"{mode}, tt")
+    for axis, label in zip(axes, ("gain (dB)", "NF (dB)", "S11 (dB)")):
+        axis.set_ylabel(label)
+        axis.grid(True, alpha=0.3)
+    axes[2].axhline(-8, color="gray", linestyle="--")
+    axes[0].legend(fontsize=7)
+    axes[2].set_xlabel("frequency (GHz)")
+    axes[0].set_title("Both modes, capacitance-only extracted cells (shaded: the five corners)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).with_name("modes.png"), dpi=80)
+
+
+PLOTS = {"amplifier": amplifier, "mu": plot_mu, "bias_loop": bias_loop, "ip3": two_tones, "modes": modes}
 
 
 def main():
