@@ -82,6 +82,22 @@ T {supply decoupling
 T {replica source resistor
 165 ohm (4 um wide): 16 mV at
 100 uA, below the least V(sp)} 1180 0 0 0 0.25 0.25 {}
+T {power-down switches, gates on power_down} 2100 -200 0 0 0.4 0.4 {}
+T {reference pull-down
+1 um: sinks the 50 uA reference
+at about 30 mV, far below MN0's V_th} 2160 -120 0 0 0.25 0.25 {}
+T {loop output pull-down
+0.42 um, the least: carries only
+CC's charge, and its leakage
+must not offset the loop} 2520 -120 0 0 0.25 0.25 {}
+T {M1 gate bias pull-down
+0.42 um, the least: both C_G
+discharge through R_G, which
+sets the speed, not the switch} 2160 230 0 0 0.25 0.25 {}
+T {follower bias pull-down
+0.42 um, the least: CVBG and
+the follower gates discharge
+through RVG and R_B} 2520 230 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -1100 0 0 {name=p1 lab=sp}
 C {devices/ipin.sym} -300 -1070 0 0 {name=p2 lab=sn}
 C {devices/opin.sym} -320 -1040 0 0 {name=p3 lab=dp}
@@ -473,3 +489,75 @@ mult=1
 }
 C {devices/lab_pin.sym} 1240 -80 0 0 {name=l200 lab=rs}
 C {devices/lab_pin.sym} 1240 -20 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 50 0 0 {name=MSI
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 20 0 1 {name=l300 lab=ibias}
+C {devices/lab_pin.sym} 2180 50 0 0 {name=l301 lab=power_down}
+C {devices/lab_pin.sym} 2220 80 0 1 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 2220 50 0 1 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 50 0 0 {name=MSE
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 20 0 1 {name=l304 lab=eo}
+C {devices/lab_pin.sym} 2540 50 0 0 {name=l305 lab=power_down}
+C {devices/lab_pin.sym} 2580 80 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 2580 50 0 1 {name=l307 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MSB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l308 lab=vb}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l309 lab=power_down}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 2220 400 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 400 0 0 {name=MSG
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 370 0 1 {name=l312 lab=vbg}
+C {devices/lab_pin.sym} 2540 400 0 0 {name=l313 lab=power_down}
+C {devices/lab_pin.sym} 2580 430 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 2580 400 0 1 {name=l315 lab=vss}

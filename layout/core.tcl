@@ -609,6 +609,24 @@ rect m3 4.7 61.75 $x2 62.25
 stack [expr {$x2 - 0.55}] 61.75 $x2 62.25 1 3
 
 # ---------------------------------------------------------------------------
+# Power-down switches: four NMOS right of the NMOS row, in a tap ring that
+# shares the row's right side. Each drain drops to its track and each gate to
+# power_down, which runs from the left edge on m2 just above the vb track.
+
+set track(power_down) {75.8 76.3}
+foreach {name x w net} {MSG 9.4 0.42 vbg MSE 11.2 0.42 eo MSI 13.6 1.0 ibias MSB 15.8 0.42 vb} {
+    mos $name n $x $nrow $w 0.15 1 up left
+    lassign $pin($name,S) x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 83.6
+    drop $net [expr {$x + 0.115}] [expr {$x + 0.615}] 76.3
+    gate $name power_down
+}
+tap_ring p 5.75 75.4 17.45 83.6
+tap p 5.75 83.15 17.45 83.6 1
+rect m1 5.75 83.0 17.45 83.6
+rect m2 [expr {1.0 - $edge}] 75.8 15.65 76.3
+
+# ---------------------------------------------------------------------------
 # Gate, sense and replica resistors above the capacitors, folded in straight
 # strips joined end to end; `side` is -1 to the left of the axis, 1 to the right.
 
