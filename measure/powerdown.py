@@ -123,6 +123,9 @@ def main():
                 raise InputError(
                     f"{what} wakes up to {final:.6g} A against {before:.6g} A before power-down")
             results[name] = (final, settled)
+        if results[SUPPLY][0] <= 0:
+            raise InputError(
+                f"supply current after the wake-up is not positive: check the sign of {SUPPLY}")
     except InputError as error:
         raise InputError(f"{path}: {error}") from None
 
