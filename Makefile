@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := core buffer esd_pad
-BENCHES := ac noise stab cmdm ip3 func headroom op loop startup
+BENCHES := ac noise stab cmdm ip3 func headroom op loop startup powerdown
 CONFIGS := $(wildcard signoff/*.toml)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -79,7 +79,7 @@ layout-plot: layout
 
 # needs matplotlib, which CI does not install
 plots: netlists layout $(BUFFER_NETLISTS)
-	@for bench in ac noise stab; do signoff sim signoff/tabrix.toml $$bench --corner $(CORNERS) || exit 1; done
+	@for bench in ac noise stab powerdown; do signoff sim signoff/tabrix.toml $$bench --corner $(CORNERS) || exit 1; done
 	@for bench in ip3 loop startup; do signoff sim signoff/tabrix.toml $$bench --corner tt || exit 1; done
 	python3 doc/plots/make_plots.py
 

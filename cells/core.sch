@@ -85,7 +85,7 @@ T {replica source resistor
 T {power-down switches, gates on power_down} 2100 -200 0 0 0.4 0.4 {}
 T {reference pull-down
 1 um: sinks the 50 uA reference
-at about 30 mV, far below MN0's V_th} 2160 -120 0 0 0.25 0.25 {}
+at 29-63 mV, far below MN0's V_th} 2160 -120 0 0 0.25 0.25 {}
 T {loop output pull-down
 0.42 um, the least: carries only
 CC's charge, and its leakage

@@ -17,6 +17,7 @@ import ip3
 import loopgain
 import mu
 import nf
+import powerdown
 import wrdata
 
 RUNS = ROOT / "build" / "signoff"
@@ -138,7 +139,44 @@ def bias_loop():
     figure.savefig(Path(__file__).with_name("bias_loop_tt.png"), dpi=80)
 
 
-PLOTS = {"amplifier": amplifier, "mu": plot_mu, "bias_loop": bias_loop, "ip3": two_tones}
+def power_down():
+    figure, axes = plt.subplots(2, 1, figsize=(5, 5.5))
+    names = ["i(l.xdut.xtp.lp)", "i(vdd)", "v(pd)"]
+    for corner in CORNERS:
+        path = RUNS / "tabrix.sim.powerdown" / "spec" / "powerdown" / corner / "powerdown.txt"
+        time, columns = wrdata.read(path, "time", names)
+        # means over 100 ns, because trapezoidal integration rings on i(vdd) around the leakage
+        edges = np.arange(time[0], time[-1], 100e-9)
+        means = [powerdown.mean_between(time, -columns["i(vdd)"], a, a + 100e-9) for a in edges]
+        axes[0].semilogy((edges + 50e-9) * 1e6, np.array(means) * 1e6, label=corner,
+                         linewidth=0.8)
+
+        # time from the falling edge of power_down, at half of vdd
+        control = columns["v(pd)"]
+        half = np.max(control) / 2
+        fall = np.flatnonzero((control[:-1] >= half) & (control[1:] < half))[0]
+        start = time[fall] + (control[fall] - half) / (control[fall] - control[fall + 1]) * (
+            time[fall + 1] - time[fall])
+        after = (time >= start - 50e-9) & (time <= start + 1.5e-6)
+        axes[1].plot((time[after] - start) * 1e9, 1e3 * columns["i(l.xdut.xtp.lp)"][after],
+                     label=corner)
+    axes[0].axhline(10, color="gray", linestyle="--")
+    axes[0].set_ylabel("current into vdd,\n100 ns means (uA)")
+    axes[0].set_xlabel("time (us); power_down high from 0.1 to 10.2 us")
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[1].axvline(1000, color="gray", linestyle="--")
+    axes[1].set_ylabel("M1 current (mA)")
+    axes[1].set_xlabel("time from power_down falling (ns)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title("Power-down and wake-up at every corner, capacitance-only cells",
+                      fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).with_name("powerdown_corners.png"), dpi=80)
+
+
+PLOTS = {"amplifier": amplifier, "mu": plot_mu, "bias_loop": bias_loop, "ip3": two_tones,
+         "powerdown": power_down}
 
 
 def main():

@@ -370,3 +370,37 @@ to 0.98 V on ibias, from record dc on the capacitance-only core. The IP ships th
 pin sits higher at ss_hot, above that figure. The dc levels and the compliance are now generated from
 record dc on the RC copy of records/records.toml at every corner (doc/figures.toml), beside the
 capacitance-only ones.
+
+## Power-down
+
+power_down at vdd turns on four NMOS switches that pull ibias, eo, vb and vbg to vss (cells/core.sch,
+MSI, MSE, MSB and MSG). The powerdown bench steps the amplifier from normal operation into
+power-down, reads the current into vdd 10 us later and lets it wake up again.
+
+**Fewer than four switches.** We left each switch out in turn (powerdown bench, schematic, the current
+into vdd 10 us after power_down rises):
+
+| Left out | tt | ss_hot |
+|---|---|---|
+| none | 0.005 uA | 0.013 uA |
+| MSI (ibias) | 217 uA | 521 uA |
+| MSE (eo) | 162 uA | 36.5 uA |
+| MSB (vb) | 5.96 uA | 6.27 uA |
+| MSG (vbg) | 7.75 uA | 4.41 uA |
+
+Without MSI the reference, still driven from its own supply, keeps the PMOS mirrors on, and they feed
+the other three switches. Without MSE, eo keeps its charge and MJ goes on feeding R0. Without MSB or
+MSG, M1 or the followers fade out through the replica diode's subthreshold current and still draw
+4-8 uA after 10 us, inside the 10 uA row by less than a factor of 2. All four stay.
+
+**A power-down current read at one point.** The first bench read the supply current at the 10 us
+point and got -13 nA at tt. Trapezoidal integration alternates i(vdd) by about 20 nA from step to
+step around a mean near 5 nA, and a negative figure fails a row that has only a maximum. The script
+now takes the mean over the microsecond before the 10 us point, which errs high while the leakage
+still falls: 3.8-13.5 nA over the corners, against 0.37-8.8 nA from an op analysis in power-down.
+The figure, a few thousandths of a uA, also looked to signoff like a value without its unit's
+prefix, so the bench lists it in as_printed.
+
+**The wake-up's time step.** At tt, maximum steps of 0.5, 2, 5, 10 and 20 ns read the M1 wake-up at
+380.08, 380.04, 379.92, 379.59 and 377.76 ns. The bench takes 10 ns, within 0.5 ns of the finest,
+and runs 3.5-4.3 s a corner (ngspice alone, 1.1 s of it loading the netlists).

@@ -22,6 +22,7 @@ the buffer's two followers to its left and right. Every port is labelled on the 
 | xp, xn | right, left | m5 | y 40.0 to 41.6 |
 | vbg, ibias | left | m2, their bias tracks | y 69.4 to 69.9 (vbg), 73.4 to 73.9 (ibias) |
 | vdd | top | m4, top plate of C_DD | x -30 to -20 |
+| power_down | left | m2, its own line above the vb track | y 75.8 to 76.3 |
 
 From the bottom up:
 
@@ -31,7 +32,7 @@ From the bottom up:
 | Left and right of the pair | C_GA and C_GB, 45 um x 45 um each, mirrored |
 | Above the pair | loads R_LB, R_LB, R_LA, R_LA as 4 um x 44 um strips between two dummies tied to vdd |
 | Above the capacitors | R_GA/R_GB (three 40 um strips), R_SA/R_SB (three 33.3 um strips), R_VB (two 4 um strips) on the left, R0 (one 4 um x 14 um strip) on the right; xp and xn cross them on m5 |
-| Above the loads | PMOS row on the vdd rail, ten m2 tracks for the bias nets, NMOS row under the vss rail |
+| Above the loads | PMOS row on the vdd rail, ten m2 tracks for the bias nets, NMOS row under the vss rail with the power-down switches at its right end |
 | Top | C_DD, C_VB, C_S and C_C on one vss bottom plate |
 
 The loads sit B B A A, so that each side's strips, joins and exit are the mirror image of the other's.
@@ -201,6 +202,47 @@ end rises in m3 to the vss bottom plate of the decoupling capacitors.
 The inner nets of the bias block (pg, vbr, et, ed, eo, rs, sense, vb) are labelled on their tracks at
 the left end, and ga and gb on their m4 lines beside the quad. The loop bench finds eo and rs by name,
 so a Magic extraction outside signoff must keep them.
+
+## Power-down switches
+
+The four switches that pull the bias to vss in power-down (cells/core.sch) sit right of the NMOS row,
+at the same height, in a p+ tap ring of their own. The ring shares its left side with the NMOS row's
+ring, and its m1 top side runs on into the row's vss rail. Each switch is one finger of nfet_01v8 with
+L = 0.15 um, drawn by the same MOS procedure as the rest of the block, with its source bar up on the
+vss rail and its drain bar below. From left to right:
+
+| Device | Drain net | W | x (um) | Drain riser to its track |
+|---|---|---|---|---|
+| MSG | vbg | 0.42 um | 9.40 to 10.13 | m1, x 9.52 to 10.02 |
+| MSE | eo | 0.42 um | 11.20 to 11.93 | m1, x 11.32 to 11.82 |
+| MSI | ibias | 1.0 um | 13.60 to 14.33 | m1, x 13.72 to 14.22 |
+| MSB | vb | 0.42 um | 15.80 to 16.53 | m1, x 15.92 to 16.42 |
+
+The x positions are chosen so that each drain riser comes down to its track between the PMOS row's
+risers (et, eo, ed and sense end below the tracks that these risers cross). Every gate drops in m1
+from its pad on the left of the device to power_down, an m2 line at y 75.8-76.3 um, 0.3 um above the
+vb track. That line runs from the port at the left edge, where the stub already was, to x = 15.65 um.
+No existing device moved, and the cell keeps its size.
+
+On the capacitance-only extraction power_down carries 16 fF, 7.2 fF of it to vss. The largest
+couplings are 4.9 fF to vb, along the 80 um that the line runs beside the vb track, and 1.5 fF to
+ibias. Both are static in operation, and 4.9 fF against the 0.8 pF of C_VB moves vb by about 11 mV for
+a full 1.8 V step of power_down. The bias reads as before at tt with the switches drawn and off:
+
+| Figure | Before | With the switches | Bench |
+|---|---|---|---|
+| M1's current | 2.8775 mA | 2.8775 mA | op |
+| Supply power, ibias included | 17.114 mW | 17.114 mW | op |
+| Loop phase margin, least | 94.14 deg | 94.17 deg | loop |
+| Loop gain margin, least | 32.15 dB | 32.14 dB | loop |
+| Least V_DS - V_DSsat | 0.300 V | 0.300 V | headroom |
+| Start-up of M1's current, rdc 0.3 / 1.0 | 448.2 / 441.6 ns | 449.2 / 442.1 ns | startup |
+| core_nf, ss_hot (RC core) | 3.68 dB | 3.678 dB | core_noise, signoff/core.toml |
+
+Both columns come from `signoff sim signoff/tabrix.toml BENCH --corner tt` on the capacitance-only
+cells, before at 6189b94 and after at this drawing, and the last row from `signoff run
+signoff/core.toml`. The loop's crossover moves from 12.73 to 12.64 MHz at rdc 1.0, from the switch's
+drain and its coupling to power_down on eo.
 
 ## Extracted against schematic
 
