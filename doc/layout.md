@@ -244,6 +244,30 @@ cells, before at 6189b94 and after at this drawing, and the last row from `signo
 signoff/core.toml`. The loop's crossover moves from 12.73 to 12.64 MHz at rdc 1.0, from the switch's
 drain and its coupling to power_down on eo.
 
+The powerdown bench (benches/powerdown.sp) starts in normal operation, raises power_down at 0.1 us
+and lowers it at 10.2 us. ibias is driven at 50 uA from a supply of its own, with the 1 MOhm beside it,
+so the current into vdd is the amplifier's alone. The script (measure/powerdown.py) reads that current
+as its mean over the microsecond before the 10 us point, and times the wake-up of M1's current (the
+primary's, the slower side) and of the supply current to 1 % of their final values. A final value is
+the mean of the last 0.8 us of the 4 us after the fall. It must move by less than 0.1 % from the 0.8 us
+before it and lie within 1 % of the value before power-down.
+
+| Corner | Current into vdd in power-down | M1 wake-up | Supply wake-up |
+|---|---|---|---|
+| tt | 6.5 nA | 380 ns | 410 ns |
+| ss_hot | 13.5 nA | 347 ns | 368 ns |
+| ss_hot_rh | 13.5 nA | 479 ns | 522 ns |
+| ss_cold | 3.8 nA | 467 ns | 505 ns |
+| ff_cold | 4.2 nA | 296 ns | 316 ns |
+
+The limits are 10 uA and 1000 ns. The table comes from `signoff sim signoff/tabrix.toml powerdown
+--corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold` on the capacitance-only cells, and so does the plot
+(`make plots`). In power-down the ibias node sits at 29-63 mV while it sinks the reference's current,
+and an op analysis with power_down held high puts the current into vdd at 0.37-8.8 nA over the
+corners. The bench's figure is higher because the leakage is still falling 10 us after the step.
+
+![power-down and wake-up](plots/powerdown_corners.png)
+
 ## Extracted against schematic
 
 The README's results come from `signoff run`, whose signoff/tabrix.toml simulates the core's
