@@ -36,6 +36,17 @@ def simulate(folder, osdi, case, replacements=()):
     return folder
 
 
+@pytest.mark.parametrize("low_gain, shunt, load", [(1.8, 150.0, 100.0), (1.8, 75.0, 60.0), (0.0, 150.0, 300.0)])
+def test_low_gain_shunt_beside_the_load(tmp_path, osdi, low_gain, shunt, load):
+    replacements = [("LOW_GAIN", str(low_gain)), ("R_SH", str(shunt))]
+    folder = simulate(tmp_path, osdi, "model_low_gain.cir", replacements)
+    frequency, columns = wrdata.read(folder / "gain.txt", "frequency")
+    # closed, each half sees R_L || R_SH; open, R_L alone
+    expected_db = 20 * math.log10(24e-3 * 1.85 * load)
+    for gain in columns["gain"]:
+        assert 20 * math.log10(abs(gain)) == pytest.approx(expected_db, abs=0.01)
+
+
 def test_gain_to_x_and_input_match(tmp_path, osdi):
     frequency, columns = wrdata.read(simulate(tmp_path, osdi, "model_gain.cir") / "gain.txt", "frequency")
     # g_m (1 + A) R_L = 24 mS x 1.85 x 300 ohm; 2 / (g_m (1 + A)(1 - n k)) = 100.1 ohm

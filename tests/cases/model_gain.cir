@@ -2,7 +2,7 @@
 
 vp rfp 0 dc 0 ac 0.5
 vn rfn 0 dc 0 ac -0.5
-ndut rfp rfn outp outn 0 known
+ndut rfp rfn outp outn 0 0 known
 
 * No parasitics; L_P of 1 mH leaves the input conductance g_m(1+A)(1-n k) alone.
 * n k = 0.65 sqrt(0.7159763 / 1) = 0.55

@@ -9,7 +9,7 @@ rsp srcp ap 50
 rsn srcn an 50
 cbp ap rfp 100n
 cbn an rfn 100n
-ndut rfp rfn outp outn 0 known
+ndut rfp rfn outp outn 0 0 known
 
 * g_m(1+A) = 20 mS a side matches 50 ohm with k = 0; a2p and a2n come from the test
 .model known tabrix_model lb=1e-15 qb=1e12 cpad=0 lp=1m ls=1n k=0 q=1e12 cwind=0 cmutual=0
