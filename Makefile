@@ -20,7 +20,7 @@ VIEW ?= extracted
 IP_CORE_extracted := build/extracted/core.spice
 IP_CORE_schematic := build/xschem/core.spice
 
-.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example wiring tables rc noise-split shipped records ip3-rc figures
+.PHONY: all netlists layout model model-cards layout-plot benches plots crossings test pytest signoff pending clean ip example xschem-example touchstone wiring tables rc noise-split shipped records ip3-rc figures
 
 all: netlists layout model benches
 
@@ -137,6 +137,11 @@ example: ip
 	    END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
 	    build/example/$$corner.log || { echo "example: no gain within 12-25 dB at $$corner, see build/example/$$corner.log" >&2; exit 1; }; \
 	done
+
+# Outside CI: S-parameters and noise parameters of the IP netlist at every corner and gain mode,
+# as Touchstone files in build/touchstone/ (about 10 minutes)
+touchstone: ip
+	python3 ip/touchstone/run.py build/ip --output build/touchstone
 
 test: pytest example signoff shipped pending
 

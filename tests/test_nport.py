@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from support import CASES  # noqa: F401 (puts measure/ on the path)
+
+import nport
+from wrdata import InputError
+
+
+def series_resistor_ports(resistance, reference):
+    """Port voltages and currents of a series resistor, each port driven in turn by a 2 V EMF
+    behind the reference while the other is terminated in it."""
+    current = 2.0 / (resistance + 2 * reference)
+    near = 2.0 - reference * current
+    far = reference * current
+    voltage = np.array([[[near, far], [far, near]]], dtype=complex)
+    into = np.array([[[current, -current], [-current, current]]], dtype=complex)
+    return voltage, into
+
+
+def test_series_resistor_from_port_runs():
+    voltage, current = series_resistor_ports(50.0, 50.0)
+    s = nport.s_from_ports(voltage, current, 50.0)
+    assert s[0, 0, 0] == pytest.approx(1 / 3)
+    assert s[0, 1, 0] == pytest.approx(2 / 3)
+    assert s[0, 0, 1] == pytest.approx(2 / 3)
+    # the same runs read against 100 ohm are another network
+    assert nport.s_from_ports(voltage, current, 100.0)[0, 1, 0] != pytest.approx(2 / 3, rel=0.1)
+
+
+def test_unequal_through_lines():
+    # rfp to outp with gain 3, rfn to outn with gain 1, nothing back
+    s = np.zeros((1, 4, 4), dtype=complex)
+    s[0, 2, 0] = 3.0
+    s[0, 3, 1] = 1.0
+    mixed = nport.mixed_mode(s)
+    assert mixed[0, 1, 0] == pytest.approx(2.0)   # Sdd21
+    assert mixed[0, 3, 0] == pytest.approx(1.0)   # Scd21
+    assert mixed[0, 1, 2] == pytest.approx(1.0)   # Sdc21
+    assert mixed[0, 3, 2] == pytest.approx(2.0)   # Scc21
+    assert mixed[0, 0, 1] == pytest.approx(0.0)
+    assert np.allclose(nport.differential(s), mixed[:, :2, :2])
+
+    # outputs swapped: the differential gain changes sign, the common-mode one does not
+    swapped = s[:, [0, 1, 3, 2], :]
+    assert nport.mixed_mode(swapped)[0, 1, 0] == pytest.approx(-2.0)
+    assert nport.mixed_mode(swapped)[0, 3, 2] == pytest.approx(2.0)
+
+
+def test_ports_from_any_independent_excitations():
+    generator = np.random.default_rng(3)
+    s = generator.normal(size=(2, 4, 4)) + 1j * generator.normal(size=(2, 4, 4))
+    incident = generator.normal(size=(2, 4, 4)) + 1j * generator.normal(size=(2, 4, 4))
+    reflected = s @ incident
+    voltage = (incident + reflected) * np.sqrt(50.0)
+    current = (incident - reflected) / np.sqrt(50.0)
+    assert np.allclose(nport.s_from_ports(voltage, current, 50.0), s)
+
+
+def test_dependent_excitations_fail():
+    voltage = np.ones((1, 2, 2), dtype=complex)
+    with pytest.raises(InputError, match="independent"):
+        nport.s_from_ports(voltage, np.zeros((1, 2, 2)), 50.0)
+    with pytest.raises(InputError, match="expected"):
+        nport.mixed_mode(np.zeros((1, 2, 2)))
+
+
+def test_voltage_gain_of_a_series_resistor():
+    voltage, current = series_resistor_ports(50.0, 50.0)
+    s = nport.s_from_ports(voltage, current, 50.0)
+    assert nport.voltage_gain(s, np.array([1.0]))[0] == pytest.approx(1.0)
+    assert nport.voltage_gain(s, np.array([0.0]))[0] == pytest.approx(0.5)
+
+
+def test_gamma_from_admittance():
+    assert nport.gamma_from_admittance(1 / 100, 100.0) == pytest.approx(0.0)
+    assert nport.gamma_from_admittance(1 / 200, 100.0) == pytest.approx(1 / 3)
+    assert nport.gamma_from_admittance(1 / 50, 100.0) == pytest.approx(-1 / 3)
