@@ -143,7 +143,24 @@ example: ip
 touchstone: ip
 	python3 ip/touchstone/run.py build/ip --output build/touchstone
 
-test: pytest example signoff shipped pending
+# The xschem testbench beside the symbol, netlisted by xschem and run with plain ngspice at tt. xschem
+# runs in ip/xschem because it looks for tabrix.sym in its working folder too.
+xschem-example: ip
+	rm -rf build/xschem_tb
+	mkdir -p build/xschem_tb $(HOME)/.xschem
+	cd ip/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem_tb -N tabrix_tb.spice tabrix_tb.sch
+	@test -s build/xschem_tb/tabrix_tb.spice
+	@! grep -n "IS MISSING" build/xschem_tb/tabrix_tb.spice || { echo "xschem-example: xschem found no symbol" >&2; exit 1; }
+	cp build/ip/tabrix_ip.spice build/ip/tabrix_corners.lib build/xschem_tb/
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' >build/xschem_tb/.spiceinit
+	(cd build/xschem_tb && PDK_ROOT=$(PDK_ROOT) ngspice -b tabrix_tb.spice >tabrix_tb.log 2>&1) \
+	  || { tail -20 build/xschem_tb/tabrix_tb.log; exit 1; }
+	@awk '$$1 == "gain_db" && $$2 == "=" { print; text = $$3; gain = $$3 + 0 } \
+	  END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
+	  build/xschem_tb/tabrix_tb.log || { echo "xschem-example: no gain within 12-25 dB, see build/xschem_tb/tabrix_tb.log" >&2; exit 1; }
+
+test: pytest example xschem-example signoff shipped pending
 
 pytest: netlists build/extracted/esd_pad.spice
 	python3 -m pytest -q tests

@@ -41,10 +41,29 @@ def differential(s):
     return mixed_mode(s)[:, :2, :2]
 
 
+def terminated(s, gamma, incident, reference):
+    """Port voltages and currents (f, n) of a network whose ports end in reflections gamma (n) and
+    whose sources, matched to the reference, send in the waves incident (n)."""
+    s = np.asarray(s, dtype=complex)
+    gamma = np.asarray(gamma, dtype=complex)
+    incident = np.asarray(incident, dtype=complex)
+    # b = S (incident + gamma b)
+    reflected = np.linalg.solve(np.eye(s.shape[1]) - s * gamma, (s @ incident)[..., None])[..., 0]
+    forward = incident + gamma * reflected
+    root = np.sqrt(reference)
+    return root * (forward + reflected), (forward - reflected) / root
+
+
+def input_reflection(s, gamma_load):
+    """Reflection at port 1 of a two-port loaded by gamma_load at port 2."""
+    s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
+    return s11 + s21 * s12 * gamma_load / (1.0 - s22 * gamma_load)
+
+
 def voltage_gain(s, gamma_load):
     """V2 / V1 of a two-port driven at port 1 and loaded by gamma_load at port 2."""
-    s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
-    gamma_in = s11 + s21 * s12 * gamma_load / (1.0 - s22 * gamma_load)
+    s21, s22 = s[:, 1, 0], s[:, 1, 1]
+    gamma_in = input_reflection(s, gamma_load)
     return s21 * (1.0 + gamma_load) / ((1.0 - s22 * gamma_load) * (1.0 + gamma_in))
 
 

@@ -72,6 +72,19 @@ def test_voltage_gain_of_a_series_resistor():
     assert nport.voltage_gain(s, np.array([0.0]))[0] == pytest.approx(0.5)
 
 
+def test_series_resistor_driven_from_a_source():
+    # 2 V EMF behind 50 ohm into 50 ohm in series, port 2 open and then matched
+    voltage, current = series_resistor_ports(50.0, 50.0)
+    s = nport.s_from_ports(voltage, current, 50.0)
+    incident = [2.0 / (2 * np.sqrt(50.0)), 0.0]
+    voltage, current = nport.terminated(s, [0.0, 1.0], incident, 50.0)
+    assert voltage[0] == pytest.approx([2.0, 2.0])
+    assert current[0] == pytest.approx([0.0, 0.0], abs=1e-12)
+    voltage, current = nport.terminated(s, [0.0, 0.0], incident, 50.0)
+    assert voltage[0] == pytest.approx([4 / 3, 2 / 3])
+    assert current[0] == pytest.approx([2 / 150, -2 / 150])
+
+
 def test_gamma_from_admittance():
     assert nport.gamma_from_admittance(1 / 100, 100.0) == pytest.approx(0.0)
     assert nport.gamma_from_admittance(1 / 200, 100.0) == pytest.approx(1 / 3)

@@ -74,6 +74,9 @@ def test_stand_in_noise_parameters(stand_in):
     assert row["nf100_bench_db"] == pytest.approx(10 * np.log10(f_100), abs=1e-4)
     assert row["nf100_fit_db"] == pytest.approx(10 * np.log10(f_100), abs=1e-4)
     assert row["agreement_db"] < 1e-4
+    assert row["ac_agreement_db"] < 1e-4
+    # into 150 fF alone at 2 GHz the divider is 1000 / 1040 less a little for the capacitance
+    assert row["gain_open_db"] == pytest.approx(20 * np.log10(1000 / 1040), abs=0.01)
 
 
 def test_deck_lines_must_be_there():

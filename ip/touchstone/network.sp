@@ -14,8 +14,9 @@ cop outp 0 150f
 con outn 0 150f
 
 * input ports: EMF, resistor, series C and L per side
-* The resistors are noiseless because the source's noise is added at 290 K afterwards.
-* rbp and rbn keep msp and msn off a floating node when csp and csn are small.
+* The resistors are noiseless because the source's noise is added at 290 K afterwards. rbp and rbn
+* keep msp and msn off a floating node. The dc blocks are 1 uF because 1 F ones cost ngspice's ac
+* solution about 1e-5 of S; S comes from the port nodes, so their impedance does not enter.
 vsp srcp 0 dc 0 ac 0
 rsp srcp msp 50 noisy=0
 rbp msp 0 1e12 noisy=0
@@ -56,6 +57,7 @@ foreach port vsp vsn vop von
 end
 
 * source networks per side: resistance, series capacitance and series inductance
+* These are list variables because a vector made by let stays behind in the plot of the run before.
 set rside = ( 50 25 100 50 50 25 100 )
 set cside = ( 1u 1u 1u 1u 1.6p 1u 0.8p )
 set lside = ( 1e-15 1e-15 1e-15 4n 1e-15 2n 1e-15 )

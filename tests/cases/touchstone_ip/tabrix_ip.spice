@@ -10,4 +10,7 @@ rdn rfn vss 1e12 noisy=0
 rbias ibias vss 10k noisy=0
 rlg low_gain vss 10k noisy=0
 rpd power_down vss 10k noisy=0
+* xp and xn, which the ac bench reads
+rxp xp outp 1 noisy=0
+rxn xn outn 1 noisy=0
 .ends tabrix

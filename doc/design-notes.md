@@ -370,3 +370,24 @@ to 0.98 V on ibias, from record dc on the capacitance-only core. The IP ships th
 pin sits higher at ss_hot, above that figure. The dc levels and the compliance are now generated from
 record dc on the RC copy of records/records.toml at every corner (doc/figures.toml), beside the
 capacitance-only ones.
+
+## Touchstone files and the xschem testbench
+
+**Dc blocks of 1 F cost precision.** The first port runs of ip/touchstone/network.sp put 1 F in series
+with every port. On the resistor stand-in of tests/test_touchstone_run.py the S-parameters then came
+out up to 4e-5 off the answer from the stand-in's admittance matrix near 6 GHz, and on the amplifier
+at tt the noise fit left up to 4e-5 of F at a few frequencies (1.15, 1.75 and 2.35 GHz), where the
+other points left 1e-7. With 1 uF blocks both fell to the 1e-7 level. The blocks' impedance does not
+enter the results, because S and the source impedance are taken from the voltages and currents at the
+port nodes.
+
+**Loop counters in ngspice's control language.** The source networks were first stepped with a `let`
+counter and vectors of values. A vector made by `let` belongs to the plot that was current, so after
+the first `ac` the counter was gone and the loop stopped with "no such variable" while ngspice still
+exited with status 0. The networks are now list variables (`set rside = ( ... )`, read as
+`$rside[$source]`), and ip/touchstone/run.py fails a run whose log holds an error line.
+
+**xschem did not find the symbol.** Netlisting ip/xschem/tabrix_tb.sch from the project's top folder
+wrote "xlna - tabrix IS MISSING" in place of the instance, because tabrix.sym is on no library path of
+the kit's xschemrc. xschem also looks in its working folder, so `make xschem-example` runs it in
+ip/xschem, and the target fails on that message.
