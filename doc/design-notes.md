@@ -376,8 +376,8 @@ capacitance-only ones.
 **Dc blocks of 1 F cost precision.** The first port runs of ip/touchstone/network.sp put 1 F in series
 with every port. On the resistor stand-in of tests/test_touchstone_run.py the S-parameters then came
 out up to 4e-5 off the answer from the stand-in's admittance matrix near 6 GHz, and on the amplifier
-at tt the noise fit left up to 4e-5 of F at a few frequencies (1.15, 1.75 and 2.35 GHz), where the
-other points left 1e-7. With 1 uF blocks both fell to the 1e-7 level. The blocks' impedance does not
+at tt the noise fit left up to 3.6e-5 of F at some frequencies (2.35 GHz the worst), where most
+points left 1e-7. With 1 uF blocks both fell to the 1e-7 level. The blocks' impedance does not
 enter the results, because S and the source impedance are taken from the voltages and currents at the
 port nodes.
 

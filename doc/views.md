@@ -1,0 +1,163 @@
+# Views for RF tools and xschem
+
+Besides the includable netlist (README.md, Using the IP), Tabrix comes as Touchstone files for RF
+simulators and as an xschem symbol with a testbench. Both are made from build/ip/tabrix_ip.spice, the
+view that the datasheet describes: the RC extractions of the core and the buffer, the
+capacitance-only extraction of the pads, and the lumped transformers and bondwires.
+
+## Touchstone files
+
+`make touchstone` simulates the IP netlist at every corner in both gain modes and writes these files
+into build/touchstone/. They are generated and not committed.
+
+| File | Content | Reference |
+|---|---|---|
+| tabrix_CORNER_MODE.s4p | single-ended four-port, 0.1-6 GHz in 50 MHz steps | 50 ohm at each port |
+| tabrix_CORNER_MODE.s2p | differential two-port S_dd over 0.1-6 GHz, and its noise parameters over 1.0-2.5 GHz in 50 MHz steps | 100 ohm |
+| summary.md | the figures at 2 GHz and the checks below, a row for each file pair | |
+
+CORNER is tt, ss_hot, ss_hot_rh, ss_cold or ff_cold (the sections of tabrix_corners.lib). MODE is
+high, with low_gain at vss, or low, with low_gain at vdd. power_down is at vss in both.
+
+| Port of the .s4p | Pin | Port of the .s2p |
+|---|---|---|
+| 1 | rfp | 1 (rfp - rfn) |
+| 2 | rfn | 1 |
+| 3 | outp | 2 (outp - outn) |
+| 4 | outn | 2 |
+
+The network is the amplifier with the next stage's 150 fF on each of outp and outn, so the load
+capacitance is inside the files and must not be added again. The amplifier is biased as on the
+benches: 50 uA into ibias (with 1 MOhm from vdd beside the source), vdd from the corner, winding=1
+and rdc=1. Every port reaches its pin through a dc block, so the ports do not move the bias.
+
+### Format
+
+The files use the version 1 syntax of Touchstone (option line `# Hz S RI R 50`, or `R 100` for the
+two-port), real and imaginary parts. A two-port point is one line in the order S11 S21 S12 S22, and a
+four-port point is four lines, one matrix row each. We chose this pair over one Touchstone 2.0 file
+with `[Mixed-Mode Order]` because version 1 files are read by nearly every RF simulator and network
+analysis package, while support for the 2.0 keywords varies from tool to tool. The .s4p keeps the
+mode conversion, and a tool that works in mixed mode converts it itself with the pairs (1, 2) and
+(3, 4). The .s2p holds the differential two-port against 100 ohm, which is S_dd of the .s4p (a
+common-mode reference of 25 ohm goes with it), and it carries the noise block, which version 1
+allows in two-port files only. Each noise line gives the frequency, NF_min in dB, the magnitude and
+angle in degrees of Gamma_opt against 100 ohm, and R_n divided by 100 ohm.
+
+measure/touchstone.py reads and writes both files. For example, S21dd at 2 GHz from the tt file:
+
+```python
+import sys
+sys.path.insert(0, "measure")
+import numpy as np
+import touchstone
+
+frequency, s, reference, noise = touchstone.read("build/touchstone/tabrix_tt_high.s2p")
+at = np.argmin(abs(frequency - 2e9))
+print(20 * np.log10(abs(s[at, 1, 0])))  # 10.48 dB
+```
+
+### How the S-parameters are taken
+
+ip/touchstone/network.sp drives each of the four ports in turn through 50 ohm, with the other three
+ended in 50 ohm, and records the voltage and the current at every port. With the four runs as the
+columns of V and I, S = (V - Z0 I)(V + Z0 I)^-1 with Z0 = 50 ohm (measure/nport.py). The mixed-mode
+matrix in the order D1 D2 C1 C2 is S_mm = M S M^T, where the rows of M are (1, -1, 0, 0), (0, 0, 1,
+-1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by the square root of 2. S_dd is its upper left
+quarter.
+
+S21dd is the gain into a 100 ohm differential load, so it lies well below the voltage gain into
+150 fF that the datasheet quotes (10.48 dB against 18.06 dB at tt and 2 GHz).
+
+### Noise parameters
+
+ngspice gives noise spectra but no correlations, so the noise parameters come from the noise factor
+at seven source impedances. Each source is a pair of equal networks, one on each side, so the
+differential source impedance Z_s is twice that of a side and the common mode sees half of a side.
+
+| Source | Each side | Z_s at 2 GHz (ohm) |
+|---|---|---|
+| 1 | 50 ohm | 100 |
+| 2 | 25 ohm | 50 |
+| 3 | 100 ohm | 200 |
+| 4 | 50 ohm, 4 nH | 100 + j101 |
+| 5 | 50 ohm, 1.6 pF | 100 - j99 |
+| 6 | 25 ohm, 2 nH | 50 + j50 |
+| 7 | 100 ohm, 0.8 pF | 200 - j199 |
+
+For each source the noise factor is found as in benches/noise.sp: the source resistors are
+noiseless in the run, and their noise is added at 290 K afterwards from the transfer of each side's
+EMF to the output. Z_s is taken from the run itself, as the voltage across the source network over
+its current. At every frequency the fit is F(Y_s) = F_min + R_n / G_s |Y_s - Y_opt|^2 with Y_s =
+1/Z_s. Multiplied by G_s, this is linear in four coefficients (R_n, F_min - 2 R_n G_opt, -2 R_n B_opt
+and R_n |Y_opt|^2), so one least-squares solve gives them (measure/noiseparams.py).
+
+Each run checks its results and stops with a message if a check fails:
+
+- The fit must reproduce every one of the seven noise factors to 1e-4 of F.
+- The fit's NF at the 100 ohm source must agree within 0.01 dB, at each of the 31 frequencies,
+  with benches/noise.sp run on the same netlist, corner and mode.
+- The four-port put in the setup of benches/ac.sp (+-0.5 V through 50 ohm per side, outputs open
+  with their 150 fF, input impedance from rfp's current) must give the ac bench's gain and S11
+  within 0.01 dB, at the 31 frequencies that the two share.
+
+### Results
+
+`make touchstone` at every corner in both modes took 7 minutes (426 s on one core, with the ac and
+noise benches included). The figures below are from that run on the IP netlist (RC core and buffer).
+At this commit low_gain is not yet connected inside the core, so the low-gain files were identical
+to the high-gain ones, and only the high-gain figures are given.
+
+| Corner | S21dd (dB) | S11dd (dB) | S22dd (dB) | NF_min (dB) | \|Gamma_opt\| | angle (deg) | R_n (ohm) | NF at 100 ohm, fit (dB) | NF at 100 ohm, noise bench (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.48 | -13.39 | -24.91 | 2.07 | 0.335 | 50.6 | 38.7 | 2.366 | 2.366 |
+| ss_hot | 9.16 | -13.84 | -21.44 | 2.78 | 0.352 | 54.2 | 55.9 | 3.178 | 3.178 |
+| ss_hot_rh | 9.73 | -13.66 | -19.39 | 2.62 | 0.370 | 54.0 | 54.7 | 3.052 | 3.052 |
+| ss_cold | 11.46 | -12.47 | -24.09 | 1.52 | 0.344 | 51.8 | 27.7 | 1.772 | 1.772 |
+| ff_cold | 11.11 | -13.05 | -18.76 | 1.50 | 0.285 | 46.2 | 24.5 | 1.661 | 1.661 |
+
+All figures are at 2 GHz. At every corner the fit met the noise bench within 1.5e-5 dB and the ac
+bench within 3e-7 dB, and it reproduced the seven noise factors within 2e-7 of F. The largest NF at
+100 ohm over 1.0-2.5 GHz equals the RC row of doc/layout.md at every corner (2.87 dB at tt, 3.68 dB
+at ss_hot). At tt the optimum source impedance moves from 158 - j40 ohm at 1.0 GHz through 129 + j75
+ohm at 2 GHz to 88 + j70 ohm at 2.5 GHz, so it is inductive from about 1.3 GHz up.
+
+## Placing Tabrix in xschem
+
+ip/xschem/tabrix.sym is a black box for the included netlist. Its type is primitive, so xschem writes
+the instance from the symbol's format and looks for no schematic behind it, and the subckt itself
+comes from tabrix_ip.spice. An instance named xlna is netlisted as
+
+    xlna rfp rfn outp outn ibias lg 0 vdd 0 tabrix winding=1 rdc=1
+
+| Pin | Side of the symbol | Direction |
+|---|---|---|
+| rfp, rfn | left, top | in |
+| outp, outn | right | out |
+| ibias, low_gain, power_down | left, bottom | in |
+| vdd | top | supply |
+| vss | bottom | ground |
+
+The parameters winding and rdc default to 1 and mean what the README's table says. To place Tabrix in
+a schematic of your own:
+
+1. Make the symbol visible to xschem, either by adding the folder to the library path in your
+   xschemrc (`append XSCHEM_LIBRARY_PATH :/path/to/tabrix/ip/xschem`) or by keeping tabrix.sym
+   beside your schematic and starting xschem in that folder.
+2. Place tabrix.sym. The instance name must begin with x.
+3. Add a code block (code_shown.sym) with `.lib tabrix_corners.lib tt` and `.include
+   tabrix_ip.spice`, and put both files beside the netlist that xschem writes.
+4. Run ngspice in that folder with a .spiceinit that sets `ngbehavior=hsa`, and keep to the
+   testbench rules of the README (vss on node 0, no dc through the source, 50 uA into ibias).
+
+ip/xschem/tabrix_tb.sch is such a testbench. It draws the circuit of ip/example.sp: a floating 100
+ohm source (Vs with Rsp and Rsn), 50 uA from vdd into ibias, 150 fF on each output and power_down
+at vss. low_gain is driven by Vlg at `{low_gain*vdd}`, and the code block sets `.param low_gain=0`,
+so setting it to 1 selects low gain. The testbench prints gain_db, the gain from the input port to
+the outputs at 2 GHz.
+
+`make xschem-example` netlists the testbench with xschem into build/xschem_tb/, copies the IP netlist
+and the corners library beside it, runs ngspice at tt and fails unless gain_db lies within 12-25 dB.
+xschem runs in ip/xschem so that it finds tabrix.sym there, and the target makes $HOME/.xschem
+first, so it also runs with an empty HOME. `make test` runs it. At this commit it printed 18.03 dB,
+the same as `make example` at tt on the same netlist.
