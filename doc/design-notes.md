@@ -404,3 +404,24 @@ prefix, so the bench lists it in as_printed.
 **The wake-up's time step.** At tt, maximum steps of 0.5, 2, 5, 10 and 20 ns read the M1 wake-up at
 380.08, 380.04, 379.92, 379.59 and 377.76 ns. The bench takes 10 ns, within 0.5 ns of the finest,
 and runs 3.5-4.3 s a corner (ngspice alone, 1.1 s of it loading the netlists).
+
+## Touchstone files and the xschem testbench
+
+**Dc blocks of 1 F cost precision.** The first port runs of ip/touchstone/network.sp put 1 F in series
+with every port. On the resistor stand-in of tests/test_touchstone_run.py the S-parameters then came
+out up to 4e-5 off the answer from the stand-in's admittance matrix near 6 GHz, and on the amplifier
+at tt the noise fit left up to 3.6e-5 of F at some frequencies (2.35 GHz the worst), where most
+points left 1e-7. With 1 uF blocks both fell to the 1e-7 level. The blocks' impedance does not
+enter the results, because S and the source impedance are taken from the voltages and currents at the
+port nodes.
+
+**Loop counters in ngspice's control language.** The source networks were first stepped with a `let`
+counter and vectors of values. A vector made by `let` belongs to the plot that was current, so after
+the first `ac` the counter was gone and the loop stopped with "no such variable" while ngspice still
+exited with status 0. The networks are now list variables (`set rside = ( ... )`, read as
+`$rside[$source]`), and ip/touchstone/run.py fails a run whose log holds an error line.
+
+**xschem did not find the symbol.** Netlisting ip/xschem/tabrix_tb.sch from the project's top folder
+wrote "xlna - tabrix IS MISSING" in place of the instance, because tabrix.sym is on no library path of
+the kit's xschemrc. xschem also looks in its working folder, so `make xschem-example` runs it in
+ip/xschem, and the target fails on that message.
