@@ -5,6 +5,8 @@ import numpy as np
 from wrdata import InputError
 
 
+# skrf carries noise parameters and computes them for circuits, but does not fit them to noise
+# factors measured at several source admittances, so the fit is done here.
 def fit(admittance, factor):
     """(F_min, R_n, Y_opt, largest relative residual of F) from the noise factors F (linear) at
     source admittances Y_s, fitting F(Y_s) = F_min + R_n / G_s |Y_s - Y_opt|^2.

@@ -1,5 +1,7 @@
 import numpy as np
 import pytest
+import skrf
+from skrf.circuit import Circuit
 
 from support import CASES  # noqa: F401 (puts measure/ on the path)
 
@@ -33,6 +35,23 @@ def test_l_section_noise_parameters():
     assert residual < 1e-12
     assert noiseparams.factor_at(1 / 100, f_min, rn, y_opt) == pytest.approx(
         l_section_factor(np.array([100.0]))[0], rel=1e-9)
+
+
+def test_l_section_against_skrf_at_290_kelvin():
+    # skrf gives a passive network without noise data the noise of its temperature (Bosma)
+    frequency = skrf.Frequency.from_f([2e9], unit="hz")
+    chain = np.array([[[1, R1 + 1j * X1], [0, 1]]]) @ np.array([[[1, 0], [1 / R2, 1]]])
+    section = skrf.Network(frequency=frequency, s=skrf.network.a2s(chain, 50.0), z0=50.0,
+                           name="section")
+    ports = [Circuit.Port(frequency, f"port{index}", z0=50.0) for index in (1, 2)]
+    circuit = Circuit([[(ports[0], 0), (section, 0)], [(section, 1), (ports[1], 0)]],
+                      temperature=290.0)
+    noisy = circuit.network
+
+    f_min, rn, y_opt, _ = noiseparams.fit(1 / SOURCES, l_section_factor(SOURCES))
+    assert f_min == pytest.approx(noisy.nfmin[0], rel=1e-9)
+    assert rn == pytest.approx(noisy.rn[0], rel=1e-9)
+    assert y_opt == pytest.approx(noisy.y_opt[0], rel=1e-9)
 
 
 def test_order_of_the_sources_does_not_matter():

@@ -28,25 +28,6 @@ def test_series_resistor_from_port_runs():
     assert nport.s_from_ports(voltage, current, 100.0)[0, 1, 0] != pytest.approx(2 / 3, rel=0.1)
 
 
-def test_unequal_through_lines():
-    # rfp to outp with gain 3, rfn to outn with gain 1, nothing back
-    s = np.zeros((1, 4, 4), dtype=complex)
-    s[0, 2, 0] = 3.0
-    s[0, 3, 1] = 1.0
-    mixed = nport.mixed_mode(s)
-    assert mixed[0, 1, 0] == pytest.approx(2.0)   # Sdd21
-    assert mixed[0, 3, 0] == pytest.approx(1.0)   # Scd21
-    assert mixed[0, 1, 2] == pytest.approx(1.0)   # Sdc21
-    assert mixed[0, 3, 2] == pytest.approx(2.0)   # Scc21
-    assert mixed[0, 0, 1] == pytest.approx(0.0)
-    assert np.allclose(nport.differential(s), mixed[:, :2, :2])
-
-    # outputs swapped: the differential gain changes sign, the common-mode one does not
-    swapped = s[:, [0, 1, 3, 2], :]
-    assert nport.mixed_mode(swapped)[0, 1, 0] == pytest.approx(-2.0)
-    assert nport.mixed_mode(swapped)[0, 3, 2] == pytest.approx(2.0)
-
-
 def test_ports_from_any_independent_excitations():
     generator = np.random.default_rng(3)
     s = generator.normal(size=(2, 4, 4)) + 1j * generator.normal(size=(2, 4, 4))
@@ -57,19 +38,12 @@ def test_ports_from_any_independent_excitations():
     assert np.allclose(nport.s_from_ports(voltage, current, 50.0), s)
 
 
-def test_dependent_excitations_fail():
+def test_dependent_or_misshapen_excitations_fail():
     voltage = np.ones((1, 2, 2), dtype=complex)
     with pytest.raises(InputError, match="independent"):
         nport.s_from_ports(voltage, np.zeros((1, 2, 2)), 50.0)
-    with pytest.raises(InputError, match="expected"):
-        nport.mixed_mode(np.zeros((1, 2, 2)))
-
-
-def test_voltage_gain_of_a_series_resistor():
-    voltage, current = series_resistor_ports(50.0, 50.0)
-    s = nport.s_from_ports(voltage, current, 50.0)
-    assert nport.voltage_gain(s, np.array([1.0]))[0] == pytest.approx(1.0)
-    assert nport.voltage_gain(s, np.array([0.0]))[0] == pytest.approx(0.5)
+    with pytest.raises(InputError, match=r"are not \(f, n, n\)"):
+        nport.s_from_ports(np.ones((1, 2, 3)), np.ones((1, 2, 3)), 50.0)
 
 
 def test_series_resistor_driven_from_a_source():
@@ -83,9 +57,3 @@ def test_series_resistor_driven_from_a_source():
     voltage, current = nport.terminated(s, [0.0, 0.0], incident, 50.0)
     assert voltage[0] == pytest.approx([4 / 3, 2 / 3])
     assert current[0] == pytest.approx([2 / 150, -2 / 150])
-
-
-def test_gamma_from_admittance():
-    assert nport.gamma_from_admittance(1 / 100, 100.0) == pytest.approx(0.0)
-    assert nport.gamma_from_admittance(1 / 200, 100.0) == pytest.approx(1 / 3)
-    assert nport.gamma_from_admittance(1 / 50, 100.0) == pytest.approx(-1 / 3)

@@ -6,7 +6,6 @@ import pytest
 
 from support import CASES, ROOT
 
-import nport
 import touchstone
 from wrdata import InputError
 
@@ -42,15 +41,20 @@ def stand_in(tmp_path_factory):
 
 
 def test_stand_in_s_parameters(stand_in):
-    output, _ = stand_in
-    frequency, s, reference, noise = touchstone.read(output / "tabrix_tt_high.s4p")
-    assert reference == 50.0 and noise is None
+    output, row = stand_in
+    four_port = touchstone.read(output / "tabrix_tt_high.s4p")
+    assert np.allclose(four_port.z0, 50.0) and not four_port.noisy
+    assert four_port.port_names == ["rfp", "rfn", "outp", "outn"]
+    frequency = four_port.f
     assert frequency[0] == pytest.approx(0.1e9) and frequency[-1] == pytest.approx(6e9)
-    assert np.allclose(s, stand_in_s(frequency), atol=1e-6)
+    assert np.allclose(four_port.s, stand_in_s(frequency), atol=1e-6)
 
-    _, dd, reference, _ = touchstone.read(output / "tabrix_tt_high.s2p")
-    assert reference == 100.0
-    assert np.allclose(dd, nport.differential(stand_in_s(frequency)), atol=1e-6)
+    two_port = touchstone.read(output / "tabrix_tt_high.s2p")
+    assert np.allclose(two_port.z0, 100.0)
+    dd = two_port.s
+    expected = touchstone.differential(touchstone.network(frequency, stand_in_s(frequency), 50.0))
+    assert np.allclose(dd, expected.s, atol=1e-6)
+    assert row["read_back"] <= 1.0
     # at 100 MHz the outputs' capacitance hardly counts: S21dd of 40 ohm in series, 1000 across
     parallel = 1 / (1 / SHUNT + 1 / 100)
     assert dd[0, 1, 0].real == pytest.approx(2 * parallel / (2 * SERIES + parallel + 100), rel=1e-3)
@@ -58,8 +62,8 @@ def test_stand_in_s_parameters(stand_in):
 
 def test_stand_in_noise_parameters(stand_in):
     output, row = stand_in
-    _, _, _, noise = touchstone.read(output / "tabrix_tt_high.s2p")
-    noise_frequency, nfmin_db, gamma_opt, rn = noise
+    two_port = touchstone.read(output / "tabrix_tt_high.s2p")
+    noise_frequency, nfmin_db, gamma_opt, rn = touchstone.noise_parameters(two_port)
     assert noise_frequency[0] == pytest.approx(1e9) and noise_frequency[-1] == pytest.approx(2.5e9)
 
     # differential: 40 ohm in series, 1000 ohm across
