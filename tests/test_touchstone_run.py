@@ -90,6 +90,16 @@ def test_deck_lines_must_be_there():
     assert '.lib "tabrix_corners.lib" ss_hot\n' in deck and ".param low_gain=1\n" in deck
 
 
+def test_files_that_fail_a_check_are_removed(tmp_path, monkeypatch):
+    def disagree(*_):
+        raise InputError("ac bench disagrees")
+
+    monkeypatch.setattr(run, "against_ac_bench", disagree)
+    with pytest.raises(InputError, match="ac bench disagrees"):
+        run.run_one(CASES / "touchstone_ip", tmp_path, "tt", "high")
+    assert not list(tmp_path.glob("tabrix_*"))
+
+
 def test_garbled_and_missing_runs_fail(tmp_path):
     shutil.copy(CASES / "touchstone_port_garbled.txt", tmp_path / "port_vsp.txt")
     with pytest.raises(InputError, match="cannot parse"):

@@ -167,6 +167,32 @@ def point(frequency, values, at):
     return values[index]
 
 
+def write_and_check(folder, stem, four_port, two_port, s, f_min, rn, y_opt):
+    touchstone.write(four_port, stem.with_suffix(".s4p"))
+    touchstone.write(two_port, stem.with_suffix(".s2p"))
+    _, four_read_back = touchstone.read_back(stem.with_suffix(".s4p"), four_port)
+    shipped, two_read_back = touchstone.read_back(stem.with_suffix(".s2p"), two_port)
+
+    # NF at 100 ohm from the fit and from the shipped file as skrf reads it, against the bench
+    noise_frequency = shipped.noise_freq.f
+    bench_frequency, bench_db = read_bench_nf(folder / "noise.txt")
+    if not np.allclose(bench_frequency, noise_frequency, rtol=1e-9):
+        raise InputError(f"{folder}: noise bench and source runs are on different frequencies")
+    fit_db = noiseparams.db(noiseparams.factor_at(np.full(len(f_min), 1.0 / (2 * REFERENCE)),
+                                                  f_min, rn, y_opt))
+    _, file_db = touchstone.noise_figure_db(shipped, 2 * REFERENCE)
+    agreement = max(np.max(np.abs(fit_db - bench_db)), np.max(np.abs(file_db - bench_db)))
+    if agreement > AGREEMENT_DB:
+        raise InputError(f"{folder}: NF at 100 ohm differs from the noise bench by "
+                         f"{agreement:.3f} dB")
+
+    ac_agreement = against_ac_bench(four_port.f, s, folder / "ac.txt")
+    if ac_agreement > AGREEMENT_DB:
+        raise InputError(f"{folder}: gain or S11 into 150 fF differs from the ac bench by "
+                         f"{ac_agreement:.3f} dB")
+    return max(four_read_back, two_read_back), agreement, ac_agreement, fit_db, bench_db
+
+
 def run_one(ip, output, corner, mode):
     folder = output / "run" / f"{corner}_{mode}"
     shutil.rmtree(folder, ignore_errors=True)
@@ -199,28 +225,15 @@ def run_one(ip, output, corner, mode):
                                "Noise parameters against a source at 290 K"])
     touchstone.add_noise(two_port, noise_frequency, f_min, rn, y_opt)
 
+    # A file that fails a check is removed, so that build/touchstone holds checked files only.
     stem = output / f"tabrix_{corner}_{mode}"
-    touchstone.write(four_port, stem.with_suffix(".s4p"))
-    touchstone.write(two_port, stem.with_suffix(".s2p"))
-    _, four_read_back = touchstone.read_back(stem.with_suffix(".s4p"), four_port)
-    shipped, two_read_back = touchstone.read_back(stem.with_suffix(".s2p"), two_port)
-
-    # NF at 100 ohm from the fit and from the shipped file as skrf reads it, against the bench
-    bench_frequency, bench_db = read_bench_nf(folder / "noise.txt")
-    if not np.allclose(bench_frequency, noise_frequency, rtol=1e-9):
-        raise InputError(f"{folder}: noise bench and source runs are on different frequencies")
-    fit_db = noiseparams.db(noiseparams.factor_at(np.full(len(f_min), 1.0 / (2 * REFERENCE)),
-                                                  f_min, rn, y_opt))
-    _, file_db = touchstone.noise_figure_db(shipped, 2 * REFERENCE)
-    agreement = max(np.max(np.abs(fit_db - bench_db)), np.max(np.abs(file_db - bench_db)))
-    if agreement > AGREEMENT_DB:
-        raise InputError(f"{folder}: NF at 100 ohm differs from the noise bench by "
-                         f"{agreement:.3f} dB")
-
-    ac_agreement = against_ac_bench(frequency, s, folder / "ac.txt")
-    if ac_agreement > AGREEMENT_DB:
-        raise InputError(f"{folder}: gain or S11 into 150 fF differs from the ac bench by "
-                         f"{ac_agreement:.3f} dB")
+    try:
+        read_back, agreement, ac_agreement, fit_db, bench_db = write_and_check(
+            folder, stem, four_port, two_port, s, f_min, rn, y_opt)
+    except InputError:
+        for suffix in (".s4p", ".s2p"):
+            stem.with_suffix(suffix).unlink(missing_ok=True)
+        raise
 
     dd = two_port.s
     open_gain = touchstone.open_voltage_gain(two_port)
@@ -239,7 +252,7 @@ def run_one(ip, output, corner, mode):
         "agreement_db": agreement,
         "ac_agreement_db": ac_agreement,
         "residual": residual.max(),
-        "read_back": max(four_read_back, two_read_back),
+        "read_back": read_back,
     }
 
 
@@ -251,7 +264,8 @@ COLUMNS = [("corner", "Corner", "{}"), ("mode", "Mode", "{}"),
            ("nf100_fit_db", "NF at 100 ohm, fit, 2 GHz (dB)", "{:.3f}"),
            ("nf100_bench_db", "NF at 100 ohm, noise bench, 2 GHz (dB)", "{:.3f}"),
            ("nf100_bench_max_db", "Noise bench NF, most over 1.0-2.5 GHz (dB)", "{:.2f}"),
-           ("agreement_db", "NF fit against noise bench, largest difference (dB)", "{:.1e}"),
+           ("agreement_db", "NF at 100 ohm, fit and file against noise bench, largest difference (dB)",
+            "{:.1e}"),
            ("ac_agreement_db", "Gain and S11 into 150 fF against ac bench, largest difference (dB)",
             "{:.1e}"),
            ("residual", "Fit residual, largest share of F", "{:.1e}"),

@@ -421,6 +421,12 @@ the first `ac` the counter was gone and the loop stopped with "no such variable"
 exited with status 0. The networks are now list variables (`set rside = ( ... )`, read as
 `$rside[$source]`), and ip/touchstone/run.py fails a run whose log holds an error line.
 
+**The read-back limit at half a printed digit.** The first read-back check of the Touchstone files
+allowed S to differ from what was written by exactly half a unit in the 13th significant digit. On the
+resistor stand-in of tests/test_touchstone_run.py the .s2p then failed at 1.0 times that limit,
+because the decimal that skrf parses is rounded once more to the nearest double. The limit now adds
+four float epsilons of each value, and the amplifier's files read back at 0.99-1.00 of it.
+
 **xschem did not find the symbol.** Netlisting ip/xschem/tabrix_tb.sch from the project's top folder
 wrote "xlna - tabrix IS MISSING" in place of the instance, because tabrix.sym is on no library path of
 the kit's xschemrc. xschem also looks in its working folder, so `make xschem-example` runs it in

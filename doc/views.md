@@ -44,27 +44,52 @@ common-mode reference of 25 ohm goes with it), and it carries the noise block, w
 allows in two-port files only. Each noise line gives the frequency, NF_min in dB, the magnitude and
 angle in degrees of Gamma_opt against 100 ohm, and R_n divided by 100 ohm.
 
-measure/touchstone.py reads and writes both files. For example, S21dd at 2 GHz from the tt file:
+### Writing and reading the files
+
+The files are made with scikit-rf (skrf 2.3.0, which .ci/run installs), and measure/touchstone.py
+holds the steps. The measured four-port becomes an skrf.Network against 50 ohm. Network.se2gmm with
+two differential ports converts a copy of it to mixed mode against 100 ohm differential and 25 ohm
+common-mode references, and S_dd is the first two ports of the result. skrf orders the mixed-mode
+ports D1 D2 C1 C2 and forms D1 from ports 1 (+) and 2 (-) and D2 from ports 3 (+) and 4 (-), which is
+the pin order of the .s4p. The fitted noise parameters are given to the two-port with
+Network.set_noise_a, and Network.write_touchstone writes both files with 13 significant digits for
+S, six decimals for NF_min, |Gamma_opt| and R_n / 100 ohm, and four for the angle.
+
+Every file is read back with skrf.Network as soon as it is written. S, NF_min, Gamma_opt and R_n must
+match what was written to within half a unit of the last printed digit. The R_n column is also
+checked as printed, so a file whose R_n is in ohm rather than divided by 100 ohm fails. The summary
+gives the largest difference in units of that rounding, which cannot exceed 1 in a file that passed.
+A file that fails this or any later check of its run is removed from build/touchstone.
+
+A colleague reading the files needs no project code. For example, at tt in high gain:
 
 ```python
-import sys
-sys.path.insert(0, "measure")
 import numpy as np
-import touchstone
+import skrf
 
-frequency, s, reference, noise = touchstone.read("build/touchstone/tabrix_tt_high.s2p")
-at = np.argmin(abs(frequency - 2e9))
-print(20 * np.log10(abs(s[at, 1, 0])))  # 10.48 dB
+two_port = skrf.Network("build/touchstone/tabrix_tt_high.s2p")
+at = np.argmin(abs(two_port.f - 2e9))
+print(20 * np.log10(abs(two_port.s[at, 1, 0])))  # S21dd, 10.48 dB
+
+# skrf interpolates noise onto the network's frequencies (NaN outside 1.0-2.5 GHz),
+# so resample onto the noise frequencies to see the file's own values
+noise = two_port.copy()
+noise.resample(two_port.noise_freq)
+print(noise.nfmin_db[20], noise.rn[20], abs(noise.g_opt[20]))  # 2.07 dB, 38.7 ohm, 0.335 at 2 GHz
+
+four_port = skrf.Network("build/touchstone/tabrix_tt_high.s4p")
+four_port.se2gmm(p=2)  # D1 D2 C1 C2 against 100 and 25 ohm
 ```
 
 ### How the S-parameters are taken
 
 ip/touchstone/network.sp drives each of the four ports in turn through 50 ohm, with the other three
 ended in 50 ohm, and records the voltage and the current at every port. With the four runs as the
-columns of V and I, S = (V - Z0 I)(V + Z0 I)^-1 with Z0 = 50 ohm (measure/nport.py). The mixed-mode
-matrix in the order D1 D2 C1 C2 is S_mm = M S M^T, where the rows of M are (1, -1, 0, 0), (0, 0, 1,
--1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by the square root of 2. S_dd is its upper left
-quarter.
+columns of V and I, S = (V - Z0 I)(V + Z0 I)^-1 with Z0 = 50 ohm (measure/nport.py). skrf builds
+networks from S, Z or Y but not from such port runs, so this step is the project's own. With equal
+real references at the four ports, skrf's mixed-mode matrix is S_mm = M S M^T, where the rows of M
+are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by the square root
+of 2. tests/test_touchstone.py checks the conversion on known four-ports, with one pair swapped.
 
 S21dd is the gain into a 100 ohm differential load, so it lies well below the voltage gain into
 150 fF that the datasheet quotes (10.48 dB against 18.06 dB at tt and 2 GHz).
@@ -90,23 +115,29 @@ noiseless in the run, and their noise is added at 290 K afterwards from the tran
 EMF to the output. Z_s is taken from the run itself, as the voltage across the source network over
 its current. At every frequency the fit is F(Y_s) = F_min + R_n / G_s |Y_s - Y_opt|^2 with Y_s =
 1/Z_s. Multiplied by G_s, this is linear in four coefficients (R_n, F_min - 2 R_n G_opt, -2 R_n B_opt
-and R_n |Y_opt|^2), so one least-squares solve gives them (measure/noiseparams.py).
+and R_n |Y_opt|^2), so one least-squares solve gives them (measure/noiseparams.py). skrf carries
+noise parameters and computes them for a circuit, but it has no fit to noise factors measured at
+several sources, so the fit is the project's own. The tests check it against skrf's noise
+parameters of a resistive L-section at 290 K.
 
 Each run checks its results and stops with a message if a check fails:
 
 - The fit must reproduce every one of the seven noise factors to 1e-4 of F.
-- The fit's NF at the 100 ohm source must agree within 0.01 dB, at each of the 31 frequencies,
-  with benches/noise.sp run on the same netlist, corner and mode.
+- The NF at the 100 ohm source, from the fit and from the .s2p as skrf reads it back, must agree
+  within 0.01 dB, at each of the 31 frequencies, with benches/noise.sp run on the same netlist,
+  corner and mode.
 - The four-port put in the setup of benches/ac.sp (+-0.5 V through 50 ohm per side, outputs open
   with their 150 fF, input impedance from rfp's current) must give the ac bench's gain and S11
   within 0.01 dB, at the 31 frequencies that the two share.
 
 ### Results
 
-`make touchstone` at every corner in both modes took 7 minutes (426 s on one core, with the ac and
-noise benches included). The figures below are from that run on the IP netlist (RC core and buffer).
-At this commit low_gain is not yet connected inside the core, so the low-gain files were identical
-to the high-gain ones, and only the high-gain figures are given.
+`make touchstone` at every corner in both modes took 10 minutes (598 s on one core, with the ac and
+noise benches included, while other jobs shared the machine). Writing and reading back the two files
+of a corner takes under a second. The figures below are from that run on the IP netlist (RC core and
+buffer), read from the .s2p files with skrf. At this commit low_gain is not yet connected inside the
+core, so the low-gain files held the same data as the high-gain ones, and only the high-gain
+figures are given.
 
 | Corner | S21dd (dB) | S11dd (dB) | S22dd (dB) | NF_min (dB) | \|Gamma_opt\| | angle (deg) | R_n (ohm) | NF at 100 ohm, fit (dB) | NF at 100 ohm, noise bench (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -116,8 +147,10 @@ to the high-gain ones, and only the high-gain figures are given.
 | ss_cold | 11.46 | -12.47 | -24.09 | 1.52 | 0.344 | 51.8 | 27.7 | 1.772 | 1.772 |
 | ff_cold | 11.11 | -13.05 | -18.76 | 1.50 | 0.285 | 46.2 | 24.5 | 1.661 | 1.661 |
 
-All figures are at 2 GHz. At every corner the fit met the noise bench within 1.5e-5 dB and the ac
-bench within 3e-7 dB, and it reproduced the seven noise factors within 2e-7 of F. The largest NF at
+All figures are at 2 GHz. At every corner the fit and the file met the noise bench within 1.5e-5 dB
+and the ac bench within 7.2e-7 dB, and the fit reproduced the seven noise factors within 2e-7 of F.
+Every file read back within its rounding, and the largest difference came to 0.99-1.00 of it, as
+expected when thousands of values are each rounded to their last printed digit. The largest NF at
 100 ohm over 1.0-2.5 GHz equals the RC row of doc/layout.md at every corner (2.87 dB at tt, 3.68 dB
 at ss_hot). At tt the optimum source impedance moves from 158 - j40 ohm at 1.0 GHz through 129 + j75
 ohm at 2 GHz to 88 + j70 ohm at 2.5 GHz, so it is inductive from about 1.3 GHz up.
