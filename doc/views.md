@@ -132,7 +132,7 @@ Each run checks its results and stops with a message if a check fails:
 
 ### Results
 
-`make touchstone` at every corner in both modes took 10 minutes (598 s on one core, with the ac and
+`make touchstone` at every corner in both modes took 9 minutes (519 s on one core, with the ac and
 noise benches included, while other jobs shared the machine). Writing and reading back the two files
 of a corner takes under a second. The figures below are from that run on the IP netlist (RC core and
 buffer), read from the .s2p files with skrf. At this commit low_gain is not yet connected inside the
