@@ -140,7 +140,7 @@ example: ip
 	done
 
 # Outside CI: S-parameters and noise parameters of the IP netlist at every corner and gain mode,
-# as Touchstone files in build/touchstone/ (about 7 minutes)
+# as Touchstone files in build/touchstone/ (about 8 minutes)
 touchstone: ip
 	python3 ip/touchstone/run.py build/ip --output build/touchstone
 
