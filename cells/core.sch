@@ -473,3 +473,133 @@ mult=1
 }
 C {devices/lab_pin.sym} 1240 -80 0 0 {name=l200 lab=rs}
 C {devices/lab_pin.sym} 1240 -20 0 0 {name=l201 lab=vss}
+T {low-gain shunt, ac-coupled across xp and xn} 2100 -1100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -980 0 0 {name=CSA
+model=cap_mim_m3_1
+W=24
+L=24
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 -1010 0 0 {name=l301 lab=xp}
+C {devices/lab_pin.sym} 2160 -950 0 0 {name=l302 lab=shp}
+T {shunt coupling A
+1.15 pF, 58 ohm at 2 GHz;
+larger loads xp more when off} 2100 -930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 2360 -980 2 1 {name=RHA
+W=4
+L=2
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 2360 -1010 0 0 {name=l303 lab=shp}
+C {devices/lab_pin.sym} 2360 -950 0 0 {name=l304 lab=swp}
+T {shunt half A
+24 ohm, short: the switches
+set the step, and their third
+order offsets the pair's} 2300 -930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -980 0 0 {name=MSA
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 -1010 0 1 {name=l305 lab=swp}
+C {devices/lab_pin.sym} 2540 -980 0 0 {name=l306 lab=swg}
+C {devices/lab_pin.sym} 2580 -950 0 1 {name=l307 lab=swm}
+C {devices/lab_pin.sym} 2580 -980 0 1 {name=l308 lab=vss}
+T {low-gain switch A
+10 um, in series with its
+mirror image: about 150 ohm
+across the halves at tt} 2500 -930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 2800 -980 2 1 {name=RBA
+W=0.5
+L=196
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 2800 -1010 0 0 {name=l309 lab=swp}
+C {devices/lab_pin.sym} 2800 -950 0 0 {name=l310 lab=vss}
+T {channel hold A
+19 k to vss, a light
+load on x when off} 2740 -930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -730 0 0 {name=CSB
+model=cap_mim_m3_1
+W=24
+L=24
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 -760 0 0 {name=l311 lab=xn}
+C {devices/lab_pin.sym} 2160 -700 0 0 {name=l312 lab=shn}
+T {shunt coupling B
+1.15 pF, 58 ohm at 2 GHz;
+larger loads xn more when off} 2100 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 2360 -730 2 1 {name=RHB
+W=4
+L=2
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 2360 -760 0 0 {name=l313 lab=shn}
+C {devices/lab_pin.sym} 2360 -700 0 0 {name=l314 lab=swn}
+T {shunt half B
+24 ohm, short: the switches
+set the step, and their third
+order offsets the pair's} 2300 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -730 0 0 {name=MSB
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 -760 0 1 {name=l315 lab=swn}
+C {devices/lab_pin.sym} 2540 -730 0 0 {name=l316 lab=swg}
+C {devices/lab_pin.sym} 2580 -700 0 1 {name=l317 lab=swm}
+C {devices/lab_pin.sym} 2580 -730 0 1 {name=l318 lab=vss}
+T {low-gain switch B
+10 um, in series with its
+mirror image: about 150 ohm
+across the halves at tt} 2500 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 2800 -730 2 1 {name=RBB
+W=0.5
+L=196
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 2800 -760 0 0 {name=l319 lab=swn}
+C {devices/lab_pin.sym} 2800 -700 0 0 {name=l320 lab=vss}
+T {channel hold B
+19 k to vss, a light
+load on x when off} 2740 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 2800 -480 2 1 {name=RSG
+W=0.5
+L=50
+model=res_generic_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 2800 -510 0 0 {name=l321 lab=low_gain}
+C {devices/lab_pin.sym} 2800 -450 0 0 {name=l322 lab=swg}
+T {switch gate feed
+4.8 k from low_gain} 2740 -430 0 0 0.25 0.25 {}

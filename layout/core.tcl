@@ -15,6 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Contacts from metal level `from` up to `to` (0 li, 1 m1, 2 m2, 3 m3, 4 m4, 5 m5)
 proc stack {x1 y1 x2 y2 from to} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
     set metals {li m1 m2 m3 m4 m5}
     set cuts {mcon via via2 via3 via4}
     for {set level $from} {$level <= $to} {incr level} {
@@ -681,8 +682,74 @@ rect m4 -14.0 58.3 -10.0 87.0
 stack -14.0 58.3 -10.0 59.1 1 4
 label_port vdd m4 -30.0 124.9 -20.0 125.9
 
-# control inputs, at the left edge
-label_port low_gain m2 -$edge 50.0 [expr {1.0 - $edge}] 50.5
+# ---------------------------------------------------------------------------
+# Low-gain shunt: on each side a MIM under the x line, a short poly half, and
+# one of two switches in series whose middle net swm is the axis of the
+# shunt. swm and the gate net swg cross the cell in m5 above the loads; both
+# carry no differential signal. side A (xp) on the right, B (xn) on the left.
+
+foreach {side s} {1 A -1 B} {
+    set x [expr {$side < 0 ? -65.5 : 41.5}]
+    mim $x 27.0 24.0 24.0
+    stack [expr {$side * 52.0}] 40.0 [expr {$side * 62.0}] 41.6 4 5
+
+    # poly half, its lower head on the bottom plate
+    set rx [expr {$side < 0 ? -45.5 : 41.5}]
+    res RH$s $rx 52.0 4.0 2.0
+    lassign $pin(RH$s,B) x1 y1 x2 y2
+    stack $x1 $y1 $x2 $y2 1 3
+    rect m3 $x1 51.0 $x2 $y2
+
+    # switch: drain bar below onto the poly half, source bar above
+    set gside [expr {$side < 0 ? "left" : "right"}]
+    mos MS$s n [expr {$side < 0 ? -47.73 : 47.0}] 55.3 10.0 0.15 1 up $gside
+    lassign $pin(MS$s,D) x1 y1 x2 y2
+    rect m1 [expr {$side * 45.4}] $y1 [expr {$side * 53.46}] $y2
+    lassign $pin(MS$s,S) x1 y1 x2 y2
+    rect m1 [expr {$side * 47.6}] $y1 [expr {$side * 49.6}] $y2
+    rect m1 [expr {$side * 48.0}] 61.0 [expr {$side * 49.6}] $y2
+    stack [expr {$side * 48.0}] 61.0 [expr {$side * 49.6}] 62.6 1 5
+    lassign $pin(MS$s,G) x1 y1 x2 y2
+    rect m1 [expr {$side * 47.9}] $y1 [expr {$side * 50.5}] $y2
+    rect m1 [expr {$side * 50.0}] 58.0 [expr {$side * 50.5}] 64.2
+    stack [expr {$side * 50.0}] 64.2 [expr {$side * 51.6}] 65.8 1 5
+
+    # substrate tap above the switch, on the vss line of the channel hold
+    set tx [expr {$side < 0 ? -49.5 : 46.5}]
+    tap p $tx 67.4 [expr {$tx + 3.0}] 67.85 1
+    stack [expr {$side * 46.6}] 67.4 [expr {$side * 47.6}] 68.2 1 3
+    rect m3 [expr {$side * 46.6}] 67.4 [expr {$side * 47.6}] 87.0
+
+    # channel hold: seven 28 um strips from the drain bar up to the vss plate
+    strips RB$s $side 53.0 55.4 1.3 0.5 28.0 7 T
+    lassign $pin(RB${s}0,B) x1 y1 x2 y2
+    rect m1 $x1 54.04 $x2 $y2
+    lassign $pin(RB${s}6,T) x1 y1 x2 y2
+    stack [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2 1 3
+    rect m3 $x1 $y1 $x2 87.0
+    rect m3 [expr {$side * 43.0}] 86.2 [expr {$side < 0 ? $x1 : $x2}] 87.0
+
+    label_net sh[string map {A p B n} $s] m3 [expr {$side < 0 ? -45.46 : 41.54}] 51.1 [expr {$side < 0 ? -41.54 : 45.46}] 51.4
+    label_net sw[string map {A p B n} $s] m1 [expr {$side * 51.0}] 54.04 [expr {$side * 52.0}] 54.56
+}
+rect m5 -49.6 61.0 49.6 62.6
+rect m5 -51.6 64.2 51.6 65.8
+label_net swm m5 -1.0 61.0 1.0 62.6
+label_net swg m5 -1.0 64.2 1.0 65.8
+
+# gate resistor from the low_gain port, two 25 um strips at the left edge
+strips RSG -1 63.7 55.4 1.3 0.5 25.0 2 T
+lassign $pin(RSG1,B) x1 y1 x2 y2
+stack [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2 1 2
+rect m2 [expr {1.0 - $edge}] $y1 $x2 $y2
+label_port low_gain m2 -$edge $y1 [expr {1.0 - $edge}] $y2
+lassign $pin(RSG0,B) x1 y1 x2 y2
+stack [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2 1 2
+rect m2 $x1 $y1 $x2 58.5
+rect m2 $x1 58.0 -50.0 58.5
+stack -50.5 58.0 -50.0 58.5 1 2
+
+# power-down input, at the left edge
 label_port power_down m2 -$edge 75.8 [expr {1.0 - $edge}] 76.3
 
 select top cell
