@@ -44,5 +44,15 @@ meas ac gain_x_1g6_db find gainx at=1.6g
 let rzin = real(zin)
 meas ac rin_1g6_ohm find rzin at=1.6g
 wrdata ac.txt gain s11 gainx
+
+* in low gain, the step below the high-gain gain at 2 GHz
+if @vlg[dc] > 0
+  set lowplot = $curplot
+  alter vlg dc = 0
+  ac lin 1 2g 2g
+  let gainh = db((v(outp) - v(outn)) / (v(rfp) - v(rfn)))
+  let gain_step_db = gainh - {$lowplot}.gain_2g_db
+  print gain_step_db
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* Tabrix func: whole amplifier from a supply ramp, DM and CM kicks, then a 2.0 GHz tone at -40 dBm
+* Tabrix func: whole amplifier from a supply ramp, DM and CM kicks, then a 2.0 GHz tone at -40 dBm in high gain and in low gain
 
 .include ../netlist/tabrix.spice
 
@@ -8,9 +8,8 @@ ib vdd ibias pwl(0 0 100n 50u)
 rib vdd ibias 1meg
 
 xdut rfp rfn outp outn ibias lg 0 vdd 0 tabrix
-* control inputs: high gain (low_gain = 1 sets low gain, at vdd) and powered up
-.param low_gain=0
-vlg lg 0 {low_gain*vdd}
+* control inputs: high gain up to 1050 ns, then low gain (low_gain at vdd); powered up
+vlg lg 0 pwl(0 0 1050n 0 1051n {vdd})
 cop outp 0 150f
 con outn 0 150f
 
@@ -35,8 +34,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 * The bias loop settles by 740 ns at the slowest corner (startup bench), so power is read from
-* 800 ns and nothing before 790 ns is kept.
-tran 5p 1050n 790n 5p
+* 800 ns and nothing before 790 ns is kept. The high-gain tone is read up to 1050 ns, the
+* low-gain tone over the last 100 ns, 20 ns after low_gain rises.
+tran 5p 1170n 790n 5p
 linearize v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 wrdata func.txt v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 .endc

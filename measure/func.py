@@ -88,13 +88,22 @@ def ringdowns(record, kick_dm, kick_cm, ring_window):
     return dm, min(cm_cm, cm_dm)
 
 
-def tone_window(record, tone_start, resolution):
+def tone_window(record, tone_start, resolution, stop=None):
+    """The last whole window of the tone that ends before `stop` (default: the record's end)."""
     count = wrdata.whole_samples(record.path, 1.0 / resolution, record.step, "spur window")
-    if count + 1 > len(record.time) or record.time[-count - 1] < tone_start - 1e-3 * record.step:
+    slack = 1e-3 * record.step
+    if stop is None:
+        end = len(record.time) - 1
+    else:
+        found = np.flatnonzero(np.abs(record.time - stop) <= slack)
+        if len(found) != 1:
+            raise InputError(f"{record.path}: --tone-stop {stop:.6g} s is no sample of the record")
+        end = int(found[0])
+    if count > end or record.time[end - count] < tone_start - slack:
         raise InputError(
             f"{record.path}: tone part after {tone_start:.6g} s is shorter than"
             f" one {1.0 / resolution:.6g} s window")
-    return slice(-count - 1, -1), count
+    return slice(end - count, end), count
 
 
 def spectrum(record, window, positive, negative):
@@ -131,6 +140,18 @@ def worst_spur(record, output, count, tone, spur_from, spur_to, resolution):
     return 20.0 * math.log10(levels[worst] / tone_level), bins[worst] * resolution, tone_bin
 
 
+def tone_gain(record, window, count, arguments):
+    """(gain in dB, worst spur in dBc, its frequency) of the tone in one window."""
+    output = spectrum(record, window, "v(outp)", "v(outn)")
+    spur_dbc, spur_hz, tone_bin = worst_spur(record, output, count, arguments.tone,
+                                             arguments.spur_from, arguments.spur_to,
+                                             arguments.resolution)
+    source = spectrum(record, window, "v(rfp)", "v(rfn)")
+    if abs(source[tone_bin]) == 0.0:
+        raise InputError(f"{record.path}: no tone at {arguments.tone:.6g} Hz at the input")
+    return 20.0 * math.log10(abs(output[tone_bin]) / abs(source[tone_bin])), spur_dbc, spur_hz
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Supply power, kick ring-downs, spurs and tone gain from one transient.")
@@ -141,6 +162,10 @@ def main():
     parser.add_argument("--tone-start", type=float, required=True)
     parser.add_argument("--power-from", type=float, required=True)
     parser.add_argument("--power-to", type=float, required=True)
+    parser.add_argument("--tone-stop", type=float,
+                        help="end of the high-gain tone window (default: the record's end)")
+    parser.add_argument("--low-gain-from", type=float,
+                        help="low_gain is settled at vdd from here; the record's last window is low gain")
     parser.add_argument("--tone", type=float, default=2.0e9)
     parser.add_argument("--ring-window", type=float, default=5e-9)
     parser.add_argument("--spur-floor-dbc", type=float, default=-40.0)
@@ -150,6 +175,11 @@ def main():
     arguments = parser.parse_args()
     if arguments.resolution <= 0:
         raise InputError("--resolution must be positive")
+    if arguments.low_gain_from is not None:
+        if arguments.tone_stop is None:
+            raise InputError("--low-gain-from needs --tone-stop, the end of the high-gain tone")
+        if arguments.low_gain_from < arguments.tone_stop:
+            raise InputError("--low-gain-from must not be before --tone-stop")
 
     record = Record(arguments.file)
     wrdata.figure("power_mw", power_mw(record, arguments.vdd, arguments.power_from,
@@ -157,33 +187,46 @@ def main():
 
     dm_db, cm_db = ringdowns(record, arguments.kick_dm, arguments.kick_cm,
                              arguments.ring_window)
-    window, count = tone_window(record, arguments.tone_start, arguments.resolution)
-    output = spectrum(record, window, "v(outp)", "v(outn)")
-    spur_dbc, spur_hz, tone_bin = worst_spur(record, output, count, arguments.tone,
-                                             arguments.spur_from, arguments.spur_to,
-                                             arguments.resolution)
-    source = spectrum(record, window, "v(rfp)", "v(rfn)")
-    if abs(source[tone_bin]) == 0.0:
-        raise InputError(f"{record.path}: no tone at {arguments.tone:.6g} Hz at the input")
-    gain_db = 20.0 * math.log10(abs(output[tone_bin]) / abs(source[tone_bin]))
+    window, count = tone_window(record, arguments.tone_start, arguments.resolution,
+                                arguments.tone_stop)
+    gain_db, spur_dbc, spur_hz = tone_gain(record, window, count, arguments)
+    low = None
+    if arguments.low_gain_from is not None:
+        low_window, _ = tone_window(record, arguments.low_gain_from, arguments.resolution)
+        low = tone_gain(record, low_window, count, arguments)
 
     wrdata.figure("ringdown_dm_db", dm_db)
     wrdata.figure("ringdown_cm_db", cm_db)
     wrdata.figure("worst_spur_dbc", spur_dbc)
     wrdata.figure("worst_spur_freq_hz", spur_hz)
+    if low is not None:
+        wrdata.figure("worst_spur_low_dbc", low[1])
+        wrdata.figure("worst_spur_low_freq_hz", low[2])
     reasons = []
     if dm_db < RINGDOWN_MIN_DB:
         reasons.append(f"dm ring-down {dm_db:.2f} dB is under {RINGDOWN_MIN_DB:g} dB")
     if cm_db < RINGDOWN_MIN_DB:
         reasons.append(f"cm ring-down {cm_db:.2f} dB is under {RINGDOWN_MIN_DB:g} dB")
+    high_reasons = list(reasons)
     if spur_dbc > arguments.spur_floor_dbc:
-        reasons.append(f"spur {spur_dbc:.2f} dBc at {spur_hz:.6g} Hz is above"
-                       f" the {arguments.spur_floor_dbc:g} dBc floor")
-    if reasons:
-        for reason in reasons:
-            print(f"no gain reading: {reason}")
+        high_reasons.append(f"spur {spur_dbc:.2f} dBc at {spur_hz:.6g} Hz is above"
+                            f" the {arguments.spur_floor_dbc:g} dBc floor")
+    for reason in high_reasons:
+        print(f"no gain reading: {reason}")
+    if not high_reasons:
+        wrdata.figure("gain_tran_db", gain_db)
+    if low is None:
         return
-    wrdata.figure("gain_tran_db", gain_db)
+    low_reasons = list(reasons)
+    if low[1] > arguments.spur_floor_dbc:
+        low_reasons.append(f"low-gain spur {low[1]:.2f} dBc at {low[2]:.6g} Hz is above"
+                           f" the {arguments.spur_floor_dbc:g} dBc floor")
+    for reason in low_reasons[len(reasons):] if high_reasons else low_reasons:
+        print(f"no low-gain reading: {reason}")
+    if not low_reasons:
+        wrdata.figure("gain_tran_low_db", low[0])
+        if not high_reasons:
+            wrdata.figure("gain_tran_step_db", gain_db - low[0])
 
 
 if __name__ == "__main__":
