@@ -488,7 +488,7 @@ T {shunt coupling A
 larger loads xp more when off} 2100 -930 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 2360 -980 2 1 {name=RHA
 W=4
-L=2
+L=1
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -496,7 +496,7 @@ mult=1
 C {devices/lab_pin.sym} 2360 -1010 0 0 {name=l303 lab=shp}
 C {devices/lab_pin.sym} 2360 -950 0 0 {name=l304 lab=swp}
 T {shunt half A
-24 ohm, short: the switches
+12 ohm, short: the switches
 set the step, and their third
 order offsets the pair's} 2300 -930 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -980 0 0 {name=MSA
@@ -547,7 +547,7 @@ T {shunt coupling B
 larger loads xn more when off} 2100 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 2360 -730 2 1 {name=RHB
 W=4
-L=2
+L=1
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -555,7 +555,7 @@ mult=1
 C {devices/lab_pin.sym} 2360 -760 0 0 {name=l313 lab=shn}
 C {devices/lab_pin.sym} 2360 -700 0 0 {name=l314 lab=swn}
 T {shunt half B
-24 ohm, short: the switches
+12 ohm, short: the switches
 set the step, and their third
 order offsets the pair's} 2300 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -730 0 0 {name=MSB

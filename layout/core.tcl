@@ -693,9 +693,10 @@ foreach {side s} {1 A -1 B} {
     mim $x 27.0 24.0 24.0
     stack [expr {$side * 52.0}] 40.0 [expr {$side * 62.0}] 41.6 4 5
 
-    # poly half, its lower head on the bottom plate
+    # poly half, its lower head on the bottom plate; three rows of contacts a head, because
+    # one row put 19 ohm in series at each end on the RC netlist
     set rx [expr {$side < 0 ? -45.5 : 41.5}]
-    res RH$s $rx 52.0 4.0 2.0
+    res RH$s $rx 53.0 4.0 1.0 1.2
     lassign $pin(RH$s,B) x1 y1 x2 y2
     stack $x1 $y1 $x2 $y2 1 3
     rect m3 $x1 51.0 $x2 $y2
