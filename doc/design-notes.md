@@ -370,3 +370,51 @@ to 0.98 V on ibias, from record dc on the capacitance-only core. The IP ships th
 pin sits higher at ss_hot, above that figure. The dc levels and the compliance are now generated from
 record dc on the RC copy of records/records.toml at every corner (doc/figures.toml), beside the
 capacitance-only ones.
+
+## Low-gain mode
+
+**The off shunt costs more than 0.3 dB.** The gain at 2.5 GHz is steep in the x nodes' capacitance:
+ideal capacitors from xp and xn to vss took 0.165 dB for each 10 fF at tt and about 0.2 dB at
+ss_hot_rh (ac bench on the capacitance-only cells), so the 0.3 dB budget leaves about 18 fF a side.
+An off shunt loads x with everything behind its MIM, and the MIM's bottom plate alone is 0.8 % of
+its capacitance (Magic's m3 area and fringe to substrate). The low-gain step, in turn, needs the MIM's
+reactance small at ff_cold (low MIM corner) and the switches strong at ss_hot. With estimated
+plates, a 20 um MIM and one 8 um switch gave a 6.3 dB step at ff_cold for 0.40 dB at ss_hot_rh, and
+an 18 um MIM held 0.34 dB for a 5.4 dB step. The drawn shunt (24 um MIMs, two 10 um switches) takes
+0.39-0.56 dB (shunt_off bench at every corner, capacitance-only cells), and the row stands in
+signoff/pending. By the same slope, the architecture's 4 pF and 22 um, about 47 fF behind the MIM,
+would cost about 0.8 dB.
+
+**A linear shunt gives no IIP3.** With an ideal 95 ohm resistor in place of the switch, the low-gain
+step was 8.6 dB at tt and IIP3 0.16 dBm, the high-gain figure. The input pair makes the third-order
+product, and its input-referred value does not depend on the load. The triode switch's own
+third-order term works against the pair's, so IIP3 in low gain rests on the switch's share of the
+shunt's resistance. With the shunt added to the extracted amplifier as kit devices and estimated
+plates, it read 3.6, 5.1 and 7.9 dBm
+for two series switches of 12, 10 and 8 um at a 24 um MIM, and 3.1 to 4.3 dBm for one switch of 4 to
+8 um at a 22 um MIM. We keep the poly halves short (12 ohm) for this reason, and the 10 um switches
+are a compromise with the step at ss_hot. The drawn shunt reads 6.18 dBm at tt (ip3 bench). The
+cancellation is not held at the other corners.
+
+**No room for one switch on the axis.** The input pair, the loads, the bias rows and the decoupling
+capacitors fill the axis from the bottom edge to the top. The shunt is therefore two switches in
+series, one beside each MIM, whose middle net is the axis of the shunt and crosses the cell in m5.
+Each switch is twice as wide as one switch of the same resistance would be, which costs about 0.09 dB
+more in high gain than a single switch with its two drains wired across (estimated).
+
+**The first off-shunt bench read 0.17 dB.** Removing the two MIM devices left Magic's 49 fF of plate
+coupling between x and the bottom plate, so the "bare" run still carried most of the shunt. The bench
+now moves those capacitors behind the probe with the MIM and removes them with it, and reads 0.48 dB
+at tt for the same layout.
+
+**One row of head contacts.** With one row of contacts in each head, each poly half put 19 ohm of
+contact in series at either end on the RC netlist, and the step at ss_hot was 5.07 dB on RC against
+6.27 dB capacitance-only. Three rows bring a head to 12.4-13.4 ohm, and the halves were cut from
+24 to 12 ohm. The switches' own contact columns (10.8 ohm on the drain, 13.4 ohm to swm) remain, so
+the RC step at ss_hot is 5.32 dB against 6.60 dB. Wider switches would close this but cost more
+off-state gain and, past about 10 um, low-gain IIP3 at tt.
+
+**Layout checks.** The first drawing missed the MIM bottom-plate spacing to the cross-coupling
+capacitors (capm.2b, 1.2 um), had no p tap within 15 um of the switches (LU.2), and drew slivers of
+m5 where a mirrored stack was given its corners in reverse order. The MIMs moved up by 0.5 um, each
+switch got a tap on its vss line, and the stack procedure now orders its corners.

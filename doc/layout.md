@@ -105,10 +105,10 @@ tables for the RC extraction of this commit's layout:
 | Gate wiring, ga and gb | 5.02 ohm | 4.88 ohm | 2.73 % | ga | 5 % | yes |
 | Source wiring, sp and sn | 2.07 ohm | 2.08 ohm | 0.52 % | sn | 5 % | yes |
 | Drain wiring, dp and dn | 2.86 ohm | 2.93 ohm | 2.41 % | dn | 5 % | yes |
-| Wiring capacitance, ga and gb | 225.46 fF | 225.96 fF | 0.22 % | gb | 2 % | yes |
-| Wiring capacitance, sp and sn | 261.33 fF | 261.02 fF | 0.12 % | sp | 2 % | yes |
+| Wiring capacitance, ga and gb | 225.57 fF | 226.07 fF | 0.22 % | gb | 2 % | yes |
+| Wiring capacitance, sp and sn | 261.52 fF | 261.21 fF | 0.12 % | sp | 2 % | yes |
 | Wiring capacitance, dp and dn | 38.13 fF | 37.86 fF | 0.73 % | dp | 2 % | yes |
-| Wiring capacitance, xp and xn | 13.85 fF | 13.86 fF | 0.03 % | xn | 2 % | yes |
+| Wiring capacitance, xp and xn | 65.22 fF | 65.22 fF | 0.00 % | equal | 2 % | yes |
 
 Wiring resistance is solved from the port to every finger terminal of its side at once, with the
 terminals shorted together. Wiring capacitance is the sum of the extracted capacitors with one end
@@ -201,6 +201,41 @@ end rises in m3 to the vss bottom plate of the decoupling capacitors.
 The inner nets of the bias block (pg, vbr, et, ed, eo, rs, sense, vb) are labelled on their tracks at
 the left end, and ga and gb on their m4 lines beside the quad. The loop bench finds eo and rs by name,
 so a Magic extraction outside signoff must keep them.
+
+## Low-gain shunt
+
+The shunt sits in the two free corners beside the gate and sense resistors, above the cross-coupling
+capacitors, and the right half (xp) is the mirror image of the left (xn). Each half has its MIM
+(24 um x 24 um) under the x line, which drops onto the top plate through one via4 stack, so the
+top plate adds no x wiring beyond that stack. Above the MIM come the poly half RH (4 um x 1 um, three
+rows of contacts in each head), the switch MS (one 10 um finger, 0.15 um long), a p tap on vss over
+the switch, and the channel hold RB (seven 0.5 um x 28 um strips) up to the vss plate of the
+decoupling capacitors. The two switches are in series. Their middle net swm and their gate net swg
+cross the cell in m5 above the loads and the bias rows, where nothing else runs in m5. Both are
+virtual grounds for the differential signal, so their 100 um of wiring loads only the common mode.
+The gate resistor RSG (two 0.5 um x 25 um strips) stands at the left edge, and low_gain enters it on
+m2 at y 54.8 to 55.4. The existing devices did not move, and the cell keeps its size.
+
+The inner nets are labelled for the benches: shp and shn on the bottom plates' m3, swp and swn on the
+drain bars, swm and swg on the m5 crossings.
+
+| Figure | xp side | xn side | Run |
+|---|---|---|---|
+| Wiring capacitance of xp (xn) | 65.22 fF | 65.22 fF | make wiring, RC extraction |
+| of which the MIM's plate coupling to shp (shn) | 49.11 fF | 49.11 fF | capacitance-only extraction |
+| Bottom plate shp (shn) to vss | 11.98 fF | 11.94 fF | capacitance-only extraction |
+| Off shunt's load at 2.5 GHz, tt | 28.64 fF | 28.22 fF | shunt_off bench, capacitance-only |
+| Series resistance of one half on RC: head, head, drain column, source to swm | 12.4, 13.4, 10.8, 13.4 ohm | same | build/extracted/core.spice |
+
+The x wiring outside the shunt grew from 13.85 fF to about 16.1 fF (the via4 stack and the top plate's
+edge), which the shunt_off bench does not count, because it stays when the MIMs are removed. The xp
+side reads 0.4 fF more load than xn, from the gate route on the left, which crosses the left channel
+hold in m2 and couples to swn less than the right riser does to swp. The RC netlist adds about 50 ohm
+to each half, so the low-gain step at ss_hot is 5.32 dB on the RC core and buffer against 6.60 dB
+capacitance-only (ac bench, `signoff sim build/rc/tabrix.toml ac --corner ss_hot --at low_gain=1
+--samples 0`). NF in low gain reads 5.00 dB and mu 1.39 there on RC (noise and stab benches, same
+command). Magic extracts no capacitance for a resistor's body, so the 98 um^2 of poly in each channel
+hold, spread along its 19 kohm, is missing from both netlists.
 
 ## Extracted against schematic
 
