@@ -14,6 +14,7 @@ from command_bench import cards, instance, required, run_ngspice, top_values  # 
 from wrdata import InputError  # noqa: E402
 
 TOP = ROOT / "netlist" / "tabrix.spice"
+SWITCH_GATES = {"swg"}
 MOS_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.IGNORECASE)
 
 STIMULUS = """\
@@ -69,7 +70,8 @@ def devices(found, top="tabrix", prefix="xdut"):
     """[(vector prefix, model)] of every MOS below the top subcircuit, e.g.
     ('@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8', 'sky130_fd_pr__nfet_01v8').
     A device whose drain and source are one net (a dummy finger, whatever pieces an RC extraction
-    splits that net into) carries no current and is left out."""
+    splits that net into) carries no current and is left out, and so is a low-gain switch (gate on
+    swg), whose channel has no dc across it."""
     if top not in found:
         raise InputError(f"no subcircuit '{top}'")
     listed = []
@@ -91,7 +93,7 @@ def devices(found, top="tabrix", prefix="xdut"):
             if MOS_MODEL.fullmatch(model):
                 if len(nodes) < 4:
                     card.fail(f"MOS instance '{instance_name}' has {len(nodes)} nodes, not 4")
-                if net(nodes[0]) == net(nodes[2]):
+                if net(nodes[0]) == net(nodes[2]) or net(nodes[1]) in SWITCH_GATES:
                     continue
                 listed.append((f"@m.{path}.{instance_name}.m{model}", model))
             elif model in found:

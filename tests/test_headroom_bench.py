@@ -68,6 +68,17 @@ def test_dummies_with_drain_and_source_on_one_net_are_left_out(tmp_path):
                       for name in ("x2.msky130_fd_pr__nfet_01v8", "x3.msky130_fd_pr__pfet_01v8")]
 
 
+def test_low_gain_switches_are_left_out(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt esd_pad pad vdd vss\n"
+                     "X0 pad swg vdd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15\n"
+                     "X1 pad__label1xt0 swg__label2xt1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15\n"
+                     "X2 vdd swgx vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.18\n"
+                     ".ends esd_pad\n")
+    probes = [probe for probe, _ in bench.devices(bench.subcircuits([cells, TOP]))]
+    assert probes == [f"@m.xdut.{pad}.x2.msky130_fd_pr__nfet_01v8" for pad in ("xpadp", "xpadn")]
+
+
 def test_mos_with_three_nodes_fails(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt esd_pad pad vdd vss\nX0 pad vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
