@@ -484,7 +484,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2160 -1010 0 0 {name=l301 lab=xp}
 C {devices/lab_pin.sym} 2160 -950 0 0 {name=l302 lab=shp}
 T {shunt coupling A
-1.15 pF, 58 ohm at 2 GHz;
+1.15 pF, 68 ohm at 2 GHz;
 larger loads xp more when off} 2100 -930 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 2360 -980 2 1 {name=RHA
 W=4
@@ -543,7 +543,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2160 -760 0 0 {name=l311 lab=xn}
 C {devices/lab_pin.sym} 2160 -700 0 0 {name=l312 lab=shn}
 T {shunt coupling B
-1.15 pF, 58 ohm at 2 GHz;
+1.15 pF, 68 ohm at 2 GHz;
 larger loads xn more when off} 2100 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 2360 -730 2 1 {name=RHB
 W=4
