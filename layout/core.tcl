@@ -684,9 +684,9 @@ label_port vdd m4 -30.0 124.9 -20.0 125.9
 
 # ---------------------------------------------------------------------------
 # Low-gain shunt: on each side a MIM under the x line, a short poly half, and
-# one of two switches in series whose middle net swm is the axis of the
-# shunt. swm and the gate net swg cross the cell in m5 above the loads; both
-# carry no differential signal. side A (xp) on the right, B (xn) on the left.
+# one of two switches in series whose middle net swm is the axis of the shunt.
+# swm and the gate net swg cross the cell in m5 above the loads. Neither carries
+# differential signal. Side A (xp) is on the right and B (xn) on the left.
 
 foreach {side s} {1 A -1 B} {
     set x [expr {$side < 0 ? -65.5 : 41.5}]
