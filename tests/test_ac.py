@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -53,3 +54,30 @@ def test_gain_to_the_x_nodes(measured):
 def test_input_match_against_100_ohm(measured):
     assert measured["s11_max_db"] == pytest.approx(s11_db(2.5e9), abs=0.01)
     assert measured["rin_1g6_ohm"] == pytest.approx(input_impedance(1.6e9).real, rel=1e-3)
+
+
+# the step in low gain
+
+def run_ac(tmp_path, low_gain):
+    deck = (ROOT / "benches" / "ac.sp").read_text()
+    assert ".param low_gain=0\n" in deck
+    deck = deck.replace(".param low_gain=0\n", f".param low_gain={low_gain}\n")
+    (tmp_path / "ac.sp").write_text(deck.replace(".include ../netlist/tabrix.spice",
+                                                 f".include {CASES / 'ac_standin_low_gain.cir'}"))
+    done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return dict((name, float(number))
+                for name, number in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
+
+
+def test_step_in_low_gain_against_high_gain_at_2_ghz(tmp_path):
+    values = run_ac(tmp_path, 1)
+    assert values["gain_step_db"] == pytest.approx(db20(1 / 0.4), abs=0.001)
+    assert values["gain_2g_db"] == pytest.approx(gain_db(2.0e9) - db20(1 / 0.4), abs=0.01)
+
+
+def test_no_step_printed_in_high_gain(tmp_path):
+    values = run_ac(tmp_path, 0)
+    assert "gain_step_db" not in values
+    assert values["gain_2g_db"] == pytest.approx(gain_db(2.0e9), abs=0.01)
