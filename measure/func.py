@@ -221,7 +221,8 @@ def main():
     if low[1] > arguments.spur_floor_dbc:
         low_reasons.append(f"low-gain spur {low[1]:.2f} dBc at {low[2]:.6g} Hz is above"
                            f" the {arguments.spur_floor_dbc:g} dBc floor")
-    for reason in low_reasons[len(reasons):] if high_reasons else low_reasons:
+    # the ring-downs stop both readings and are printed once, above
+    for reason in low_reasons[len(reasons):]:
         print(f"no low-gain reading: {reason}")
     if not low_reasons:
         wrdata.figure("gain_tran_low_db", low[0])
