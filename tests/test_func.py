@@ -197,3 +197,11 @@ def test_low_gain_window_on_a_record_without_it(tmp_path):
     path = bench(tmp_path / "func.txt")
     assert_fails(run("func", path, *OPTIONS, "--tone-stop", END, "--low-gain-from", END),
                  "shorter than one")
+
+
+def test_slow_ringdown_suppresses_both_readings(tmp_path):
+    path = bench(tmp_path / "func.txt", dm_decay=3e-9, low_gain_db=4.0)
+    result = run("func", path, *LOW_OPTIONS)
+    values = figures(result)
+    assert "gain_tran_db" not in values and "gain_tran_low_db" not in values
+    assert [line for line in plain_lines(result) if "dm ring-down" in line] != []
