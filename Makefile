@@ -216,6 +216,7 @@ records: netlists layout build/rc/tabrix.toml build/rc/records.toml $(BUFFER_NET
 	signoff sim records/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --out $(RECORDS)/dc_rc
 	signoff sim build/rc/records.toml dc --corner $(CORNERS) --at low_gain=1 --out $(RECORDS)/dc_rc_low_gain
+	signoff sim records/records.toml dc --corner $(CORNERS) --at low_gain=1 --out $(RECORDS)/dc_low_gain
 	signoff sim signoff/tabrix.toml ac noise --corner $(CORNERS) --out $(RECORDS)/corners
 	signoff sim build/rc/tabrix.toml ac --corner tt --out $(RECORDS)/ac_rc
 	$(WIDE) --out $(RECORDS)/tabrix
