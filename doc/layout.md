@@ -23,6 +23,7 @@ the buffer's two followers to its left and right. Every port is labelled on the 
 | vbg, ibias | left | m2, their bias tracks | y 69.4 to 69.9 (vbg), 73.4 to 73.9 (ibias) |
 | vdd | top | m4, top plate of C_DD | x -30 to -20 |
 | power_down | left | m2, its own line above the vb track | y 75.8 to 76.3 |
+| low_gain | left | m2, into the gate resistor RSG | y 54.8 to 55.4 |
 
 From the bottom up:
 
