@@ -161,9 +161,12 @@ xschem-example: ip
 	  END { exit !(text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ && gain >= 12 && gain <= 25) }' \
 	  build/xschem_tb/tabrix_tb.log || { echo "xschem-example: no gain within 12-25 dB, see build/xschem_tb/tabrix_tb.log" >&2; exit 1; }
 
-# The tabrix sign-off takes most of the time, so the tests, the example and the other sign-offs
-# run beside it; the shipped check reads what the sign-offs leave.
+# The tabrix sign-off takes most of the time, so the tests, the examples and the other sign-offs
+# run beside it, once the views they share are built; the shipped check reads what the sign-offs
+# leave.
 test:
+	$(MAKE) --no-print-directory netlists layout model build/extracted/core.spice $(BUFFER_NETLISTS) \
+	  build/extracted/esd_pad.spice
 	$(MAKE) --no-print-directory --output-sync=target -j 6 pytest example xschem-example signoff
 	$(MAKE) --no-print-directory shipped pending
 
