@@ -673,10 +673,11 @@ doc/figures.toml, which names the run of every cell) after these targets:
 
 | Target | Runs, each into build/records/NAME unless said |
 |---|---|
-| `make records` | ac and noise on signoff/tabrix.toml at every corner (corners); record dc at every corner on records/records.toml (dc) and on its RC copy build/rc/records.toml (dc_rc); record wide at tt on both (tabrix, wide_rc) and with the paper's coils, lossless coils with and without their dc resistance, and without pads (papercoils, lossless_dc, lossless, nopads); zout on both; p1db; the ip3 bench at tt (ip3) and record ip3 at -24 dBm (ip3_24) |
+| `make records` | ac and noise on signoff/tabrix.toml at every corner (corners); record dc at every corner on records/records.toml (dc) and on its RC copy build/rc/records.toml (dc_rc); record wide at tt on both (tabrix, wide_rc) and with the paper's coils, lossless coils with and without their dc resistance, and without pads (papercoils, lossless_dc, lossless, nopads); zout on both; p1db in both modes (p1db, p1db_low_gain); dc in low gain on both (dc_low_gain, dc_rc_low_gain); ripple at tt, nominal and with 30 samples (ripple, ripple_mismatch); the ip3 bench at tt (ip3) and record ip3 at -24 dBm (ip3_24) |
 | `make ip3-rc` | the ip3 bench on build/rc/tabrix.toml (ip3_rc) and record ip3 at -24 dBm on build/rc/records.toml (ip3_rc_24) |
 | `make rc` | ac, noise, stab and model at every corner and cmdm with 300 samples, on build/rc/tabrix.toml (core and buffer on RC), into build/rc |
 | `make example` | the example at tt and ss_hot, into build/example |
+| `make touchstone` | S-parameters and noise parameters of the IP netlist at every corner and mode, into build/touchstone (doc/views.md) |
 | `make test` | `signoff run` on every configuration (tabrix, core, buffer, esd_pad), whose report.json files give the areas and whose esd_pad run gives the pad table |
 
 The other runs that the text quotes are these:
