@@ -25,6 +25,10 @@ datasheet describes. The transformers and bondwires are lumped models, and the u
 The areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml`.
 <!-- end views -->
 
+For a receiver's own simulations the IP also comes as Touchstone files (mixed-mode S-parameters and
+noise parameters at every corner and mode, `make touchstone`) and as an xschem symbol with a
+testbench. doc/views.md describes both.
+
 ## Design
 
 ```
@@ -105,6 +109,7 @@ checked by its own configuration (DRC, LVS and extraction). The plots show the d
 | Supply, vdd | 1.71 | 1.80 | 1.89 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Reference current into ibias | | 50 | | uA |
+| low_gain, power_down (static) | 0 | | vdd | V |
 | Source | | 100 ohm differential, carrying no dc | | |
 | Load on each output | | 150 fF | | |
 | Primary's dc resistance, as a fraction of its 2 GHz loss (29.8 ohm) | 0.3 | | 1.0 | |
