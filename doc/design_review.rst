@@ -265,6 +265,52 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - The clashing testbench gets the example's gain within 0.01 dB; the two instances' input dc
        levels stand in the ratio 0.318 (test window 0.30-0.34). Without hsa the followers' V_th
        moves 43 mV and the example's gain by 0.01 dB (tt, extracted core). The tests pass.
+   * - R28
+     - A low-gain switch across xp and xn does not conduct: its channel sits at V(x), 0.82-1.19 V
+       over the corners, so with its gate at vdd V_GS - V_th is about -0.08 V at tt, -0.09 V at
+       ss_cold and -0.20 V at ff_cold.
+     - The shunt is ac-coupled: a MIM from each of xp and xn (24 x 24 um, 1.15 pF, top plate on x)
+       into a 12 ohm poly half and a 10 um switch, the two switches in series on the axis, their
+       channel held at vss through 19 kohm of poly and their gates fed from low_gain through
+       4.8 kohm. The switches see the whole supply at every corner.
+     - Rows low_gain_step (6-10 dB below high gain at 2 GHz), low_gain_s11, low_gain_mu and
+       low_gain_nf at every corner and low_gain_iip3 at tt, on the ac, noise, stab and ip3 benches
+       with at = {low_gain = 1}; function_low_gain on the func bench, whose tone goes on after
+       low_gain rises; shunt_off_load and shunt_off_cost on the shunt_off bench (the extraction
+       against a copy with the shunt's MIMs taken out). All in the CI run, capacitance-only cells.
+     - Met at every corner in the CI run at 4dc472c but one row: step 6.60 dB (ss_hot) to 8.46 dB
+       (ss_cold), S11 at most -9.82 dB (ss_hot_rh), mu at least 1.30, NF at most 4.85 dB (ss_hot),
+       IIP3 +6.21 dBm at tt, the tone 10.17-11.07 dB after the switch, off load 27.4-30.1 fF a side.
+       The off shunt costs 0.39-0.56 dB at 2.5 GHz against 0.3 dB, and that row stands in
+       signoff/pending with three attempts in doc/design-notes.md (Low-gain mode). High gain still
+       meets every row (least gain 16.10 dB at ss_hot, 0.18 dB under the drawing before). On the RC
+       view the step at ss_hot is 5.32 dB (pending low-gain-rc-step).
+   * - R29
+     - Power-down by ibias = 0 leaves about 0.24 mA: eo keeps its charge with no discharge path
+       but leakage, so MJ goes on feeding the replica's source, and a 1 Mohm beside the ibias
+       source keeps every mirror at a few percent.
+     - power_down drives four NMOS switches (MSI 1 um on ibias, MSE, MSB and MSG 0.42 um on eo, vb
+       and vbg) that pull the bias to vss whatever ibias does.
+     - powerdown bench at every corner in the CI run: from normal operation, power_down rises with
+       ibias still driven at 50 uA from a supply of its own, the current into vdd is read 10 us later
+       (row powerdown_current, at most 10 uA), and after power_down falls M1's current and the
+       supply current must settle within 1 % in 1 us (rows wake_settle, wake_supply_settle). Each
+       switch left out in turn, on the schematic (doc/design-notes.md, Power-down). No planted
+       fault.
+     - Met at every corner in the CI run at 4dc472c: 3.8-13.6 nA into vdd 10 us after power_down
+       rises (ss_hot_rh worst), M1 within 1 % in 296-479 ns and the supply in 316-523 ns after it
+       falls (ss_hot_rh slowest). Left out in turn (tt, ss_hot): MSI 217 and 521 uA, MSE 162 and
+       36.5 uA, MSB 6.0 and 6.3 uA, MSG 7.7 and 4.4 uA, so all four stay. The start-up rows read as
+       before (587 and 607 ns at ss_cold).
+   * - R31
+     - Low-gain NF and a 10 dB step cannot both hold: at ss_hot F - 1 is 1.23 in high gain, and a
+       10 dB step multiplies the followers' share by 10 and the load's by 3.2, for 6.4-7.6 dB.
+     - The step is held to 6-10 dB and NF to 8 dB in low gain. The drawn step is 6.6-8.5 dB over
+       the corners.
+     - low_gain_nf at every corner in the CI run (noise bench at low_gain = 1).
+     - Met at every corner in the CI run at 4dc472c: NF in low gain 2.69 dB (ff_cold) to 4.85 dB
+       (ss_hot, where the step is 6.60 dB). At ss_cold, with the largest step (8.46 dB), it reads
+       3.01 dB. On the RC view at ss_hot NF is 5.00 dB for a 5.32 dB step.
    * - R30
      - The buffer's own row at -1.5 dB fails as built. A follower with a 400 ohm sink gains about
        -1.1 dB (g_m R 7.6), and C_B against the gate takes another 0.5 dB: the model cards give
