@@ -475,6 +475,11 @@ contact in series at either end on the RC netlist, and the step at ss_hot was 5.
 the RC step at ss_hot is 5.32 dB against 6.60 dB. Wider switches would close this but cost more
 off-state gain and, past about 10 um, low-gain IIP3 at tt.
 
+**Two switches named MSB.** The power-down switch on vb and the second low-gain switch were both
+named MSB when the two were added side by side, and the schematic then held two instances of one
+name. The low-gain switches are MSWA and MSWB, and the lab_pin labels of the shunt were renumbered
+past the power-down block's.
+
 **Layout checks.** The first drawing missed the MIM bottom-plate spacing to the cross-coupling
 capacitors (capm.2b, 1.2 um), had no p tap within 15 um of the switches (LU.2), and drew slivers of
 m5 where a mirrored stack was given its corners in reverse order. The MIMs moved up by 0.5 um, each
