@@ -180,7 +180,7 @@ def modes():
     line, the span of the five corners shaded."""
     spec = RUNS / "tabrix" / "spec"
     figure, axes = plt.subplots(3, 1, figsize=(5, 6.5), sharex=True)
-    for mode, suffix, color in (("high gain", "", "tab:blue"), ("low gain", "_low_gain_1.0", "tab:orange")):
+    for mode, suffix, color in (("high gain", "", "tab:blue"), ("low gain", "_low_gain_1", "tab:orange")):
         curves = {"gain": [], "nf": [], "s11": []}
         for corner in CORNERS:
             frequency, ac = wrdata.read(spec / "ac" / f"{corner}{suffix}" / "ac.txt", "frequency", ["gain", "s11"])
