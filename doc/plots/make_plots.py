@@ -199,7 +199,7 @@ def modes():
     axes[2].axhline(-8, color="gray", linestyle="--")
     axes[0].legend(fontsize=7)
     axes[2].set_xlabel("frequency (GHz)")
-    axes[0].set_title("Both modes, capacitance-only extracted cells (shaded: the five corners)", fontsize=9)
+    axes[0].set_title("Both modes, capacitance-only cells (band: the five corners)", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_name("modes.png"), dpi=80)
 
