@@ -183,7 +183,8 @@ tables:
 	python3 doc/tables.py
 
 # Outside CI: the benches that run in minutes on the RC extractions of the core and the buffer, at
-# every corner and with the 300 mismatch samples, into the table of doc/layout.md. signoff/tabrix.toml
+# every corner and with the 300 mismatch samples, into the table of doc/layout.md. A row that misses
+# on RC still lets the table be written, and make rc then fails. signoff/tabrix.toml
 # keeps the capacitance-only cells because its transient benches would outrun CI on these. The model
 # bench runs at the corners but tt, where its two-tone deck on the RC transistors ran past signoff's
 # 30 minutes; its figures are in the run's log.
@@ -191,11 +192,14 @@ RC_BENCHES := ac noise stab
 RC_MODEL_CORNERS := ss_hot,ss_hot_rh,ss_cold,ff_cold
 rc: netlists layout model build/rc/tabrix.toml $(BUFFER_NETLISTS)
 	signoff sim build/rc/tabrix.toml cmdm --corner tt --samples 300 --out build/rc/cmdm
-	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim
+	signoff sim build/rc/tabrix.toml $(RC_BENCHES) --corner $(CORNERS) --samples 0 --out build/rc/sim; \
+	  echo $$? >build/rc/sim.status
 	signoff sim build/rc/tabrix.toml model --corner $(RC_MODEL_CORNERS) --samples 0 --out build/rc/model
 	{ cat build/rc/sim/spec/values.csv; tail -n +2 build/rc/cmdm/spec/values.csv; } >build/rc/values.csv
 	python3 doc/tables.py --run build/rc/tabrix.toml build/rc/values.csv --benches $(RC_BENCHES) cmdm \
 	  --marker rc doc/layout.md
+	@test "$$(cat build/rc/sim.status)" = 0 \
+	  || { echo "rc: a row misses on the RC view (build/rc/sim), see signoff/pending" >&2; exit 1; }
 
 # RC copies of the models-kind configurations, whose core is the netlist above
 RC_CORE := -e '/^layout = "build\/layout\/core.mag"$$/a parasitics = "rc"' \
