@@ -69,13 +69,13 @@ import skrf
 
 two_port = skrf.Network("build/touchstone/tabrix_tt_high.s2p")
 at = np.argmin(abs(two_port.f - 2e9))
-print(20 * np.log10(abs(two_port.s[at, 1, 0])))  # S21dd, 10.48 dB
+print(20 * np.log10(abs(two_port.s[at, 1, 0])))  # S21dd, 10.16 dB
 
 # skrf interpolates noise onto the network's frequencies (NaN outside 1.0-2.5 GHz),
 # so resample onto the noise frequencies to see the file's own values
 noise = two_port.copy()
 noise.resample(two_port.noise_freq)
-print(noise.nfmin_db[20], noise.rn[20], abs(noise.g_opt[20]))  # 2.07 dB, 38.7 ohm, 0.335 at 2 GHz
+print(noise.nfmin_db[20], noise.rn[20], abs(noise.g_opt[20]))  # 2.12 dB, 39.2 ohm, 0.330 at 2 GHz
 
 four_port = skrf.Network("build/touchstone/tabrix_tt_high.s4p")
 four_port.se2gmm(p=2)  # D1 D2 C1 C2 against 100 and 25 ohm
@@ -92,7 +92,7 @@ are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by
 of 2. tests/test_touchstone.py checks the conversion on known four-ports, with one pair swapped.
 
 S21dd is the gain into a 100 ohm differential load, so it lies well below the voltage gain into
-150 fF that the datasheet quotes (10.48 dB against 18.06 dB at tt and 2 GHz).
+150 fF that the datasheet quotes (10.16 dB against 17.61 dB at tt and 2 GHz).
 
 ### Noise parameters
 
@@ -132,28 +132,31 @@ Each run checks its results and stops with a message if a check fails:
 
 ### Results
 
-`make touchstone` at every corner in both modes took 9 minutes (519 s on one core, with the ac and
-noise benches included, while other jobs shared the machine). Writing and reading back the two files
-of a corner takes under a second. The figures below are from that run on the IP netlist (RC core and
-buffer), read from the .s2p files with skrf. At this commit low_gain is not yet connected inside the
-core, so the low-gain files held the same data as the high-gain ones, and only the high-gain
-figures are given.
+`make touchstone` at every corner in both modes took about 12 minutes while other runs shared the
+machine (ac and noise benches included). Writing and reading back the two files of a corner takes
+under a second. The figures below are from that run on the IP netlist (RC core and buffer), at
+2 GHz, read from the files with skrf, after the CI run at 4dc472c.
 
-| Corner | S21dd (dB) | S11dd (dB) | S22dd (dB) | NF_min (dB) | \|Gamma_opt\| | angle (deg) | R_n (ohm) | NF at 100 ohm, fit (dB) | NF at 100 ohm, noise bench (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.48 | -13.39 | -24.91 | 2.07 | 0.335 | 50.6 | 38.7 | 2.366 | 2.366 |
-| ss_hot | 9.16 | -13.84 | -21.44 | 2.78 | 0.352 | 54.2 | 55.9 | 3.178 | 3.178 |
-| ss_hot_rh | 9.73 | -13.66 | -19.39 | 2.62 | 0.370 | 54.0 | 54.7 | 3.052 | 3.052 |
-| ss_cold | 11.46 | -12.47 | -24.09 | 1.52 | 0.344 | 51.8 | 27.7 | 1.772 | 1.772 |
-| ff_cold | 11.11 | -13.05 | -18.76 | 1.50 | 0.285 | 46.2 | 24.5 | 1.661 | 1.661 |
+| Corner | Mode | S21dd (dB) | S11dd (dB) | S22dd (dB) | Gain into 150 fF (dB) | NF_min (dB) | NF at 100 ohm, fit (dB) | NF at 100 ohm, noise bench (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | high | 10.16 | -14.09 | -24.51 | 17.61 | 2.12 | 2.406 | 2.406 |
+| tt | low | 5.58 | -18.70 | -22.38 | 11.44 | 3.27 | 3.468 | 3.468 |
+| ss_hot | high | 8.83 | -14.54 | -21.30 | 16.36 | 2.85 | 3.235 | 3.235 |
+| ss_hot | low | 4.85 | -16.32 | -21.84 | 11.03 | 4.10 | 4.389 | 4.389 |
+| ss_hot_rh | high | 9.37 | -14.43 | -19.35 | 17.40 | 2.69 | 3.108 | 3.108 |
+| ss_hot_rh | low | 5.37 | -15.52 | -20.82 | 11.78 | 3.87 | 4.206 | 4.206 |
+| ss_cold | high | 11.13 | -13.11 | -23.68 | 18.94 | 1.55 | 1.801 | 1.801 |
+| ss_cold | low | 6.42 | -18.48 | -21.09 | 12.44 | 2.43 | 2.606 | 2.606 |
+| ff_cold | high | 10.85 | -13.58 | -18.66 | 17.69 | 1.53 | 1.685 | 1.685 |
+| ff_cold | low | 5.62 | -23.73 | -16.93 | 11.06 | 2.51 | 2.595 | 2.595 |
 
-All figures are at 2 GHz. At every corner the fit and the file met the noise bench within 1.5e-5 dB
-and the ac bench within 7.2e-7 dB, and the fit reproduced the seven noise factors within 2e-7 of F.
-Every file read back within its rounding, and the largest difference came to 0.99-1.00 of it, as
-expected when thousands of values are each rounded to their last printed digit. The largest NF at
-100 ohm over 1.0-2.5 GHz equals the RC row of doc/layout.md at every corner (2.87 dB at tt, 3.68 dB
-at ss_hot). At tt the optimum source impedance moves from 158 - j40 ohm at 1.0 GHz through 129 + j75
-ohm at 2 GHz to 88 + j70 ohm at 2.5 GHz, so it is inductive from about 1.3 GHz up.
+At every corner and mode the fit and the file met the noise bench within 1.8e-5 dB and the ac bench
+within 2.2e-6 dB, and the fit reproduced the seven noise factors within 1.4e-7 of F. Every file read
+back within its rounding. The largest NF at 100 ohm over 1.0-2.5 GHz equals the RC rows of
+doc/layout.md in both modes (2.89 dB high and 4.05 dB low at tt, 3.71 and 5.00 dB at ss_hot). In low
+gain S21dd falls by 4.0-5.2 dB while the gain into 150 fF, a ratio of port voltages, falls by
+5.3-6.6 dB. S21dd also carries the input match, which improves in low gain (S11dd from -14.1 to
+-18.7 dB at tt), and the 100 ohm load on the outputs.
 
 ## Placing Tabrix in xschem
 
@@ -192,5 +195,5 @@ the outputs at 2 GHz.
 `make xschem-example` netlists the testbench with xschem into build/xschem_tb/, copies the IP netlist
 and the corners library beside it, runs ngspice at tt and fails unless gain_db lies within 12-25 dB.
 xschem runs in ip/xschem so that it finds tabrix.sym there, and the target makes $HOME/.xschem
-first, so it also runs with an empty HOME. `make test` runs it. At this commit it printed 18.03 dB,
+first, so it also runs with an empty HOME. `make test` runs it. In the CI run at 4dc472c it printed 17.58 dB,
 the same as `make example` at tt on the same netlist.
