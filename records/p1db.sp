@@ -13,9 +13,6 @@ vlg lg 0 {low_gain*vdd}
 cop outp 0 150f
 con outn 0 150f
 
-* the mode, for the control block
-.csparam mode = {low_gain}
-
 * peak differential EMF, set for each level below
 .param emf=28.28m
 vsp srcp 0 dc 0 sin(0 {emf/2} 2g)
@@ -32,15 +29,10 @@ save v(outp) v(outn) v(srcp) v(srcn)
 
 * Each level gets its own run from the operating point (alterparam, reset), because a second
 * tran in one control block can start from a wrong one. Available power is emf^2/(8*100 ohm).
-* High gain compresses by -6 dBm and stops at -3 dBm with a timestep too small at the bondwire, so
-* only low gain, which compresses near -3 dBm, goes on to +4 dBm.
-if mode > 0.5
-  set levels = ( -30 -20 -15 -12 -10 -8 -6 -5 -4 -3 -2 -1 0 1 2 3 4 )
-else
-  set levels = ( -30 -20 -15 -12 -10 -9 -8 -7 -6 )
-end
+* Past -5 dBm the input stage is deep in compression in either mode, and some levels stop with a
+* timestep too small at a bondwire.
 set index = 0
-foreach pin $levels
+foreach pin -30 -20 -15 -12 -10 -9 -8 -7 -6 -5
   let emf_v = sqrt(800 * 1e-3 * 10^($pin / 10))
   alterparam emf = $&emf_v
   reset

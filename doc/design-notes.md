@@ -475,6 +475,16 @@ contact in series at either end on the RC netlist, and the step at ss_hot was 5.
 the RC step at ss_hot is 5.32 dB against 6.60 dB. Wider switches would close this but cost more
 off-state gain and, past about 10 um, low-gain IIP3 at tt.
 
+**P1dB hardly rises in low gain.** The P1dB record read -9.9 dBm in high gain and -8.4 dBm in low
+gain at tt (records p1db and p1db_low_gain, capacitance-only cells), although IIP3 rose from +0.5 to
++6.2 dBm. The input stage compresses first: at -8 dBm the differential input current peaks near
+1.8 mA against M1's 2.9 mA of bias, and the shunt only acts after M1's drain. The low-gain mode
+therefore buys linearity against small out-of-band tones (IIP3), not a larger blocker at the input.
+A higher P1dB needs more current in M1 or an attenuator ahead of it, and neither is in this design.
+The record first swept to +4 dBm for low gain, and levels from -3 dBm up stopped with a timestep too
+small at a bondwire node in either mode. It now stops at -5 dBm, where both modes are compressed by
+about 3 dB.
+
 **Two switches named MSB.** The power-down switch on vb and the second low-gain switch were both
 named MSB when the two were added side by side, and the schematic then held two instances of one
 name. The low-gain switches are MSWA and MSWB, and the lab_pin labels of the shunt were renumbered
