@@ -189,7 +189,9 @@ Open, the shunt loads each x node with its MIM's bottom plate and what lies behi
 signoff/pending (doc/design-notes.md, Low-gain mode, gives the attempts). Every row of the
 specification still holds in high gain (Results at the corners). On the RC view that the IP ships, the
 switches' and heads' contacts add about 50 ohm to each half, so the step at ss_hot is 5.3 dB against
-6.6 dB on the capacitance-only cells (doc/layout.md, Low-gain shunt, `make rc`).
+6.6 dB on the capacitance-only cells (doc/layout.md, Low-gain shunt, `make rc`), and IIP3 in low gain
+at tt is +1.68 dBm against +6.21 dBm (`make ip3-rc`), under its 4 dBm row. Both stand in
+signoff/pending.
 
 ### Power-down
 

@@ -485,6 +485,12 @@ The record first swept to +4 dBm for low gain, and levels from -3 dBm up stopped
 small at a bondwire node in either mode. It now stops at -5 dBm, where both modes are compressed by
 about 3 dB.
 
+**Low-gain IIP3 on the RC view.** The two-tone bench on the RC core and buffer (make ip3-rc) reads
++1.68 dBm in low gain at tt, against +6.21 dBm on the capacitance-only cells and the 4 dBm row. The
+cancellation rests on the switches' share of the shunt's resistance, and on RC the contacts add about
+50 ohm a half that do not bend. Fewer contact ohms (more rows, or the switch split into fingers with
+contacts on both sides) would help both this and the RC step; it was not tried.
+
 **Two switches named MSB.** The power-down switch on vb and the second low-gain switch were both
 named MSB when the two were added side by side, and the schematic then held two instances of one
 name. The low-gain switches are MSWA and MSWB, and the lab_pin labels of the shunt were renumbered
