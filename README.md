@@ -165,10 +165,10 @@ fails. A row with no colon names a part that is not built yet, a figure not met 
 that starts with "tool:") a fault of signoff that the project works around. At this commit one check
 of `signoff run` fails and is listed, so signoff/tabrix.toml ends SIGNOFF OPEN: the open low-gain
 shunt costs up to 0.56 dB of high-gain gain at 2.5 GHz against its 0.3 dB row (tabrix:spec:shunt_off_cost).
-Seven rows with no colon stand: the input pair's gate and source wiring budgets, the drawn buffer's
+Eight rows with no colon stand: the input pair's gate and source wiring budgets, the drawn buffer's
 share of the noise factor, dp's wiring capacitance, the 0.1 dB agreement of NF between the RC and the
-capacitance-only extractions, M1's current on the RC core, the low-gain step on the RC view, and the
-two RC extractions that signoff makes of one layout. Each row gives its best figure, and
+capacitance-only extractions, M1's current on the RC core, the low-gain step and the low-gain IIP3 on
+the RC view, and the two RC extractions that signoff makes of one layout. Each row gives its best figure, and
 doc/design-notes.md the attempts.
 
 ## Ports
