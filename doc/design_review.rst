@@ -284,7 +284,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        The off shunt costs 0.39-0.56 dB at 2.5 GHz against 0.3 dB, and that row stands in
        signoff/pending with three attempts in doc/design-notes.md (Low-gain mode). High gain still
        meets every row (least gain 16.10 dB at ss_hot, 0.18 dB under the drawing before). On the RC
-       view the step at ss_hot is 5.32 dB (pending low-gain-rc-step).
+       view the step is 5.32 dB at ss_hot and 5.62 dB at ss_hot_rh (make rc) and low-gain IIP3 at tt
+       +1.68 dBm (make ip3-rc), both pending (low-gain-rc-step, low-gain-rc-iip3).
    * - R29
      - Power-down by ibias = 0 leaves about 0.24 mA: eo keeps its charge with no discharge path
        but leakage, so MJ goes on feeding the replica's source, and a 1 Mohm beside the ibias
