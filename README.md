@@ -246,7 +246,7 @@ Three things must hold in the testbench:
 |---|---|---|
 | rfp, rfn, dc level | 0.084 V | 0.076 to 0.092 V |
 | ibias, voltage at 50 uA | 0.962 V | 0.941 to 0.988 V |
-| Example's gain at 2 GHz (make example) | 18.03 dB | 16.79 dB at ss_hot |
+| Example's gain at 2 GHz (make example) | 17.58 dB | 16.32 dB at ss_hot |
 
 Runs: record dc on build/rc/records.toml at every corner (make records) and make example.
 <!-- end compliance -->
