@@ -458,11 +458,12 @@ when the input is matched. It is the figure we compare with the paper's S21.
 Runs: make records (ac and noise on signoff/tabrix.toml at every corner, the records on records/records.toml and its RC copy), and make rc (ac on the RC core).
 <!-- end further -->
 
-**Compression.** A single 2.0 GHz tone is swept from -30 to -6 dBm of available power, and each
+**Compression.** A single 2.0 GHz tone is swept from -30 to -5 dBm of available power, and each
 level is its own transient from the operating point (40 ns, gain read by a DFT over the last ten
 periods, measure/p1db.py). The gain here is the output over the EMF, 6 dB below the gain from the
-EMF as defined above, and the compression point is where it has fallen by 1 dB. We stop at -6 dBm
-because transients from about -4 dBm up end with "timestep too small" at the bondwire node.
+EMF as defined above, and the compression point is where it has fallen by 1 dB. We stop at -5 dBm
+because transients from about -3 dBm up end with "timestep too small" at the bondwire node. The
+record runs in both modes (p1db, p1db_low_gain), and the Modes table gives both points.
 Note that 40 ns is short against the 100 nF dc blocks and the bias loop, so this is the compression
 of a burst, not of a tone held for microseconds.
 
