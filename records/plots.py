@@ -16,7 +16,6 @@ import nf
 import p1db
 import wrdata
 
-RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 
 # each from `signoff sim records/records.toml wide --corner tt ... --out build/records/NAME`
@@ -26,10 +25,6 @@ VARIANTS = [
     ("nopads", "no input pads", "tab:green"),
     ("papercoils", "paper's coils (5.5/5.3 nH)", "tab:red"),
 ]
-
-
-def run_folder(bench):
-    return RUNS / f"records.sim.{bench}" / "spec" / bench / "tt"
 
 
 def variant_folder(name):
@@ -75,22 +70,26 @@ def changes():
 
 
 def compression():
-    folder = run_folder("p1db")
-    files = sorted(folder.glob("p1db*.txt"))
-    levels = sorted(p1db.level(path, 2e9, 10, 100.0) for path in files)
-    small, point = p1db.compression_point(levels, 1.0)
-    power = np.array([level[0] for level in levels])
-    gain = np.array([level[1] for level in levels])
-
+    """Both modes, from make records (build/records/p1db and p1db_low_gain)."""
     figure, axis = plt.subplots(figsize=(5, 3))
-    axis.plot(power, gain, "o-", color="tab:blue")
-    axis.axhline(small - 1.0, color="gray", linestyle="--")
-    axis.axvline(point, color="gray", linestyle=":")
-    axis.annotate(f"{point:.1f} dBm", (point, small - 1.0), textcoords="offset points",
-                  xytext=(6, 6), fontsize=8)
+    runs = (("high gain", ROOT / "build" / "records" / "p1db" / "spec" / "p1db" / "tt", "tab:blue"),
+            ("low gain", ROOT / "build" / "records" / "p1db_low_gain" / "spec" / "p1db" / "tt_low_gain_1.0",
+             "tab:orange"))
+    for mode, folder, color in runs:
+        files = sorted(folder.glob("p1db*.txt"))
+        if not files:
+            raise wrdata.InputError(f"{folder}: no p1db records (make records)")
+        levels = sorted(p1db.level(path, 2e9, 10, 100.0) for path in files)
+        small, point = p1db.compression_point(levels, 1.0)
+        power = np.array([level[0] for level in levels])
+        gain = np.array([level[1] for level in levels])
+        axis.plot(power, gain, "o-", color=color, label=f"{mode}: {point:.1f} dBm")
+        axis.axhline(small - 1.0, color=color, linestyle="--", linewidth=0.8)
+        axis.axvline(point, color=color, linestyle=":")
     axis.set_xlabel("available input power at 2.0 GHz (dBm)")
     axis.set_ylabel("V(out)/V(EMF) (dB)")
-    axis.set_title("1 dB compression, tt, extracted core", fontsize=9)
+    axis.set_title("1 dB compression, tt, capacitance-only cells", fontsize=9)
+    axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(PLOTS / "p1db_tt.png", dpi=80)
