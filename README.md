@@ -109,7 +109,9 @@ at every corner, and doc/plots/mu_corners.png mu against frequency at every corn
 signoff/tabrix.toml ac|noise|stab --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold`).
 doc/plots/ip3_tt.png is the output spectrum of the IIP3 bench at tt, taken over the same whole beat
 periods as measure/ip3.py, and doc/plots/bias_loop_tt.png the bias loop and the start-up at tt.
-doc/plots/core_layout.png, buffer_layout.png and esd_pad_layout.png are the drawn cells. `make plots`
+doc/plots/modes.png gives gain, NF and S11 in both modes and doc/plots/powerdown_corners.png the
+power-down and the wake-up at every corner. doc/plots/core_layout.png, buffer_layout.png and
+esd_pad_layout.png are the drawn cells. `make plots`
 runs these benches and redraws the plots, and `make layout-plot` the layouts.
 
 ## Commands
