@@ -443,7 +443,7 @@ reactance small at ff_cold (low MIM corner) and the switches strong at ss_hot. W
 plates, a 20 um MIM and one 8 um switch gave a 6.3 dB step at ff_cold for 0.40 dB at ss_hot_rh, and
 an 18 um MIM held 0.34 dB for a 5.4 dB step. The drawn shunt (24 um MIMs, two 10 um switches) takes
 0.39-0.56 dB (shunt_off bench at every corner, capacitance-only cells), and the row stands in
-signoff/pending. By the same slope, the architecture's 4 pF and 22 um, about 47 fF behind the MIM,
+signoff/pending. By the same slope, a 4 pF MIM with a 22 um switch, about 47 fF behind the MIM,
 would cost about 0.8 dB.
 
 **A linear shunt gives no IIP3.** With an ideal 95 ohm resistor in place of the switch, the low-gain
