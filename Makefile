@@ -115,9 +115,11 @@ $(BUFFER_C_NETLIST): $(BUFFER_NETLIST) signoff/tabrix.toml
 	signoff extract signoff/tabrix.toml buffer -D buffer_extracted=
 	python3 layout/wells.py build/layout/buffer.mag build/extracted/buffer.spice --output $@
 
-# the input pair's wiring against its budgets and mirror symmetry; needs parasitics = "rc" on the core
+# the input pair's wiring against its budgets and mirror symmetry, and the two low-gain shunt halves
+# against each other; needs parasitics = "rc" on the core
 wiring: build/extracted/core.spice
 	python3 measure/wiring.py --markdown build/extracted/core.spice
+	python3 measure/shunt_wiring.py --markdown build/extracted/core.spice
 
 # the README's example on that netlist with plain ngspice, at tt and at a second corner from the
 # corners library; the gain must land in a sane window at each

@@ -15,6 +15,7 @@ class Netlist:
         self.resistors = []
         self.capacitors = []
         self.transistors = []
+        self.devices = []
         self.nodes = set()
 
 
@@ -67,6 +68,7 @@ def read_netlist(path):
                 raise InputError(f"{path}: line {line_number}: cannot read device {fields[0]}")
             terminals, model = plain[:-1], plain[-1]
             netlist.nodes.update(terminals)
+            netlist.devices.append((terminals, model))
             if "fet" in model:
                 if len(terminals) != 4:
                     raise InputError(f"{path}: line {line_number}: {fields[0]} ({model}) "
@@ -104,6 +106,12 @@ def resistance_to_terminals(netlist, port, terminals):
         raise InputError(f"no port node {port!r} in the netlist")
     if not any(net_of(node) == port for resistor in netlist.resistors for node in resistor[:2]):
         raise InputError(f'no resistor on net {port}: extract with parasitics = "rc"')
+    return network_resistance(netlist, port, terminals)
+
+
+def network_resistance(netlist, port, terminals):
+    """Resistance from the node port to the nodes terminals, shorted together, through the
+    extracted resistors."""
     terminals = set(terminals)
     if port in terminals:
         return 0.0

@@ -304,6 +304,25 @@ capacitance-only (ac bench, `signoff sim build/rc/tabrix.toml ac --corner ss_hot
 command). Magic extracts no capacitance for a resistor's body, so the 98 um^2 of poly in each channel
 hold, spread along its 19 kohm, is missing from both netlists.
 
+The two halves are compared piece by piece on the RC netlist by `make wiring`
+(measure/shunt_wiring.py, build/extracted/core.spice at this commit). Each piece of wiring runs from
+one device terminal to the next: the MIM's bottom plate to the poly half, the poly half to the
+switch's drain, and the switch's source to the labelled middle of swm.
+
+| Shunt half | xp side | xn side | Mismatch | Target | Met |
+|---|---|---|---|---|---|
+| Bottom plate to the poly half | 12.47 ohm | 12.47 ohm | 0.00 % | 5 % | yes |
+| Poly half to the switch | 24.17 ohm | 24.08 ohm | 0.38 % | 5 % | yes |
+| Switch to the middle of the shunt | 13.44 ohm | 13.35 ohm | 0.68 % | 5 % | yes |
+| Series wiring of the half | 50.09 ohm | 49.90 ohm | 0.37 % | 5 % | yes |
+| Wiring capacitance of the bottom plate's net | 62.97 fF | 62.98 fF | 0.01 % | 2 % | yes |
+| Wiring capacitance of the switch's drain net | 6.37 fF | 5.70 fF | 11.07 % | 2 % | no |
+| Coupling of the load node to the bottom plate's net | 49.15 fF | 49.15 fF | 0.00 % | 2 % | yes |
+
+The series wiring of the halves matches within 0.4 %. The switches' drain nets do not: swp carries
+0.67 fF more than swn, where the low_gain route on the left passes the left channel hold and the
+right riser couples to swp alone. It stands in signoff/pending (shunt-mirror).
+
 ## Extracted against schematic
 
 The README's results come from `signoff run`, whose signoff/tabrix.toml simulates the core's
