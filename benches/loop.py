@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-from command_bench import instance, join_continuations, required, run_ngspice, top_values  # noqa: E402
+from command_bench import instance, join_continuations, read_texts, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 PROBE_NET = "eo_probe"
@@ -84,12 +84,7 @@ def main():
         "top": arguments.top,
         "deck": arguments.deck,
     }
-    texts = {}
-    for name, path in sources.items():
-        try:
-            texts[name] = Path(path).read_text()
-        except OSError as error:
-            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    texts = read_texts(sources)
     top = Path(sources["top"]).resolve()
     values = top_values(top, {"rdc": arguments.rdc} if arguments.rdc is not None else None)
 

@@ -16,7 +16,7 @@ import modelfit  # noqa: E402
 import nf  # noqa: E402
 import viewband  # noqa: E402
 import wrdata  # noqa: E402
-from command_bench import measures, required, run_ngspice, top_values  # noqa: E402
+from command_bench import measures, read_texts, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -147,13 +147,8 @@ def run_factory(arguments):
     """(folder, run) where run(name) makes a run folder with the header, the cells and the
     model compiled once for this bench."""
     folder = Path(required(arguments.dir, "SIGNOFF_DIR (or --dir)"))
-    texts = {}
-    for name in ("header", "netlist"):
-        path = required(getattr(arguments, name), f"SIGNOFF_{name.upper()} (or --{name})")
-        try:
-            texts[name] = Path(path).read_text()
-        except OSError as error:
-            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    texts = read_texts({name: required(getattr(arguments, name), f"SIGNOFF_{name.upper()} (or --{name})")
+                        for name in ("header", "netlist")})
     osdi = compile_model(Path(arguments.model), folder)
 
     def run(name):

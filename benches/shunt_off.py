@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import wrdata  # noqa: E402
-from command_bench import instance, join_continuations, required, run_ngspice, top_values  # noqa: E402
+from command_bench import instance, join_continuations, read_texts, required, run_ngspice, top_values  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -114,12 +114,7 @@ def main():
         "netlist": required(arguments.netlist, "SIGNOFF_NETLIST (or --netlist)"),
         "deck": arguments.deck,
     }
-    texts = {}
-    for name, path in sources.items():
-        try:
-            texts[name] = Path(path).read_text()
-        except OSError as error:
-            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    texts = read_texts(sources)
     top = Path(arguments.top).resolve()
     values = top_values(top)
     probed, bare, moved = variants(texts["netlist"])

@@ -40,6 +40,17 @@ def required(value, name):
     return value
 
 
+def read_texts(paths):
+    """{name: text} of the files that {name: path} names; an unreadable file fails."""
+    texts = {}
+    for name, path in paths.items():
+        try:
+            texts[name] = Path(path).read_text()
+        except OSError as error:
+            raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    return texts
+
+
 def run_ngspice(folder, deck, log):
     """Runs `ngspice -b deck` in folder into the log file; any error line fails the run."""
     try:
