@@ -100,8 +100,8 @@ model row compares the model with the extracted transistors (benches/model.py).
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, poly low), ss_hot_rh (1.71 V, 85 C, poly high),
 ss_cold (1.71 V, -40 C, poly high), ff_cold (1.89 V, -40 C, poly low). The other crossings of the
 specification's ranges met every row they were run for (`make crossings`, capacitance-only extracted
-core with the schematic buffer and pads, doc/crossings.md; not rerun since they were drawn). S11 is worst at ss_cold on both views, and better on the RC extraction, where
-the gate wiring damps the input. Both hold the -8 dB row, and since the buffer and the pads were
+core with the schematic buffer and pads, doc/crossings.md; not rerun since they were drawn). S11 is worst at ss_cold on the capacitance-only cells and at ff_cold on the RC
+extraction, and better on RC, where the gate wiring damps the input. Both hold the -8 dB row, and since the buffer and the pads were
 drawn the RC figure also holds the -9 dB budget (table in doc/layout.md, RC extraction, from `make rc`).
 
 The plots come from the extracted core. doc/plots/tabrix_corners.png shows gain, noise figure and S11
@@ -166,11 +166,12 @@ A row whose key has colons (for example tabrix:spec:model) names a check that `s
 fails. A row with no colon names a part that is not built yet, a figure not met yet, or (with a reason
 that starts with "tool:") a fault of signoff that the project works around. At this commit one check
 of `signoff run` fails and is listed, so signoff/tabrix.toml ends SIGNOFF OPEN: the open low-gain
-shunt costs up to 0.56 dB of high-gain gain at 2.5 GHz against its 0.3 dB row (tabrix:spec:shunt_off_cost).
-Eight rows with no colon stand: the input pair's gate and source wiring budgets, the drawn buffer's
-share of the noise factor, dp's wiring capacitance, the 0.1 dB agreement of NF between the RC and the
-capacitance-only extractions, M1's current on the RC core, the low-gain step and the low-gain IIP3 on
-the RC view, and the two RC extractions that signoff makes of one layout. Each row gives its best figure, and
+shunt costs more high-gain gain at 2.5 GHz than its row allows (tabrix:spec:shunt_off_cost, in the
+table above). Nine rows with no colon stand: the input pair's gate and source wiring budgets, the
+drawn buffer's share of the noise factor, dp's wiring capacitance, the agreement of NF between the RC
+and the capacitance-only extractions, M1's current on the RC core, the low-gain step and the low-gain
+IIP3 on the RC view, the mirror match of the low-gain shunt's drain nets, and the two RC extractions
+that signoff makes of one layout. Each row gives its best figure, and
 doc/design-notes.md the attempts.
 
 ## Ports
