@@ -491,6 +491,17 @@ cancellation rests on the switches' share of the shunt's resistance, and on RC t
 50 ohm a half that do not bend. Fewer contact ohms (more rows, or the switch split into fingers with
 contacts on both sides) would help both this and the RC step; it was not tried.
 
+**The shunt's drain nets are not mirror images.** Compared piece by piece on the RC netlist
+(measure/shunt_wiring.py, `make wiring`), the two halves' series wiring matches within 0.4 %, but swp
+carries 0.67 fF more wiring capacitance than swn. The low_gain route enters on the left, passes the
+left channel hold and leaves the right riser alone beside swp. The fix is a matching stub or a route
+that crosses both holds alike; it was not drawn, and the row stands in signoff/pending.
+
+**make rc stopped before its table.** With the low-gain rows in signoff/tabrix.toml, `make rc` runs
+them on RC too, and the step missed at ss_hot. signoff sim then exits non-zero, and the target
+stopped before the model bench and the table of doc/layout.md. It now keeps the sim's status, writes
+the table and fails at the end.
+
 **Two switches named MSB.** The power-down switch on vb and the second low-gain switch were both
 named MSB when the two were added side by side, and the schematic then held two instances of one
 name. The low-gain switches are MSWA and MSWB, and the lab_pin labels of the shunt were renumbered
