@@ -278,6 +278,8 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        with at = {low_gain = 1}; function_low_gain on the func bench, whose tone goes on after
        low_gain rises; shunt_off_load and shunt_off_cost on the shunt_off bench (the extraction
        against a copy with the shunt's MIMs taken out). All in the CI run, capacitance-only cells.
+       `make wiring` compares the two halves piece by piece on the RC netlist
+       (measure/shunt_wiring.py, tests/test_shunt_wiring.py).
      - Met at every corner in the CI run at 4dc472c but one row: step 6.60 dB (ss_hot) to 8.46 dB
        (ss_cold), S11 at most -9.82 dB (ss_hot_rh), mu at least 1.30, NF at most 4.85 dB (ss_hot),
        IIP3 +6.21 dBm at tt, the tone 10.17-11.07 dB after the switch, off load 27.4-30.1 fF a side.
@@ -285,7 +287,9 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        signoff/pending with three attempts in doc/design-notes.md (Low-gain mode). High gain still
        meets every row (least gain 16.10 dB at ss_hot, 0.18 dB under the drawing before). On the RC
        view the step is 5.32 dB at ss_hot and 5.62 dB at ss_hot_rh (make rc) and low-gain IIP3 at tt
-       +1.68 dBm (make ip3-rc), both pending (low-gain-rc-step, low-gain-rc-iip3).
+       +1.68 dBm (make ip3-rc), both pending (low-gain-rc-step, low-gain-rc-iip3). The halves'
+       series wiring matches within 0.4 % (50.09 and 49.90 ohm), but the switches' drain nets carry
+       6.37 and 5.70 fF (pending shunt-mirror).
    * - R29
      - Power-down by ibias = 0 leaves about 0.24 mA: eo keeps its charge with no discharge path
        but leakage, so MJ goes on feeding the replica's source, and a 1 Mohm beside the ibias
