@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-from command_bench import instance, join_continuations, read_texts, required, run_ngspice, top_values  # noqa: E402
+from command_bench import (instance, join_continuations, read_texts, required, run_ngspice,  # noqa: E402
+                           subckt_span, top_values)
 from wrdata import InputError  # noqa: E402
 
 PROBE_NET = "eo_probe"
@@ -18,18 +19,7 @@ def probe(text, cell="core", gate="eo", channel="rs", net=PROBE_NET):
     """Move the gates of every MOS gated by `gate` with a channel end on `channel` onto `net`,
     and put the probe between the two nets inside `cell`."""
     lines = join_continuations(text)
-    start = end = None
-    for index, line in enumerate(lines):
-        fields = line.lower().split()
-        if start is None and len(fields) >= 2 and fields[0] == ".subckt" and fields[1] == cell:
-            start = index
-        elif start is not None and fields and fields[0] == ".ends":
-            end = index
-            break
-    if start is None:
-        raise InputError(f"no .subckt {cell} in the netlist")
-    if end is None:
-        raise InputError(f".subckt {cell} has no .ends")
+    start, end = subckt_span(lines, cell)
 
     body = lines[start + 1:end]
     parsed = [instance(line) for line in body if line[:1].isalpha()]

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import wrdata  # noqa: E402
-from command_bench import instance, join_continuations, read_texts, required, run_ngspice, top_values  # noqa: E402
+from command_bench import (instance, join_continuations, read_texts, required, run_ngspice,  # noqa: E402
+                           subckt_span, top_values)
 from wrdata import InputError  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -35,18 +36,7 @@ def variants(text, cell="core"):
     extracts beside the device) are the shunt's way in. The probed copy moves their x ends onto
     one new net behind a 0 V source, the bare copy removes them and leaves the source open."""
     lines = join_continuations(text)
-    start = end = None
-    for index, line in enumerate(lines):
-        fields = line.lower().split()
-        if start is None and len(fields) >= 2 and fields[0] == ".subckt" and fields[1] == cell:
-            start = index
-        elif start is not None and fields and fields[0] == ".ends":
-            end = index
-            break
-    if start is None:
-        raise InputError(f"no .subckt {cell} in the netlist")
-    if end is None:
-        raise InputError(f".subckt {cell} has no .ends")
+    start, end = subckt_span(lines, cell)
 
     mims = {}
     for offset in range(start + 1, end):

@@ -40,6 +40,23 @@ def required(value, name):
     return value
 
 
+def subckt_span(lines, cell):
+    """(start, end): the indices of the .subckt line of cell and of its .ends in lines."""
+    start = end = None
+    for index, line in enumerate(lines):
+        fields = line.lower().split()
+        if start is None and len(fields) >= 2 and fields[0] == ".subckt" and fields[1] == cell:
+            start = index
+        elif start is not None and fields and fields[0] == ".ends":
+            end = index
+            break
+    if start is None:
+        raise InputError(f"no .subckt {cell} in the netlist")
+    if end is None:
+        raise InputError(f".subckt {cell} has no .ends")
+    return start, end
+
+
 def read_texts(paths):
     """{name: text} of the files that {name: path} names; an unreadable file fails."""
     texts = {}
