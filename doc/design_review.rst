@@ -287,7 +287,7 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
        signoff/pending with three attempts in doc/design-notes.md (Low-gain mode). High gain still
        meets every row (least gain 16.10 dB at ss_hot, 0.18 dB under the drawing before). On the RC
        view the step is 5.32 dB at ss_hot and 5.62 dB at ss_hot_rh (make rc) and low-gain IIP3 at tt
-       +1.68 dBm (make ip3-rc), both pending (low-gain-rc-step, low-gain-rc-iip3). The halves'
+       +1.75 dBm (make ip3-rc), both pending (low-gain-rc-step, low-gain-rc-iip3). The halves'
        series wiring matches within 0.4 % (50.09 and 49.90 ohm), but the switches' drain nets carry
        6.37 and 5.70 fF (pending shunt-mirror).
    * - R29

@@ -486,7 +486,7 @@ small at a bondwire node in either mode. It now stops at -5 dBm, where both mode
 about 3 dB.
 
 **Low-gain IIP3 on the RC view.** The two-tone bench on the RC core and buffer (make ip3-rc) reads
-+1.68 dBm in low gain at tt, against +6.21 dBm on the capacitance-only cells and the 4 dBm row. The
++1.75 dBm in low gain at tt, against +6.21 dBm on the capacitance-only cells and the 4 dBm row. The
 cancellation rests on the switches' share of the shunt's resistance, and on RC the contacts add about
 50 ohm a half that do not bend. Fewer contact ohms (more rows, or the switch split into fingers with
 contacts on both sides) would help both this and the RC step; it was not tried.

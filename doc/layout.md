@@ -377,11 +377,12 @@ Rows held at tt alone:
 Figures from build/rc/values.csv.
 <!-- end rc -->
 
-Every row holds on the RC extraction. The model rows, run at the four other corners, read at most
+Every row holds on the RC extraction but the low-gain step at ss_hot and ss_hot_rh, which stands in
+signoff/pending (low-gain-rc-step). The model rows, run at the four other corners, read at most
 0.03 dB of gain error at 2 GHz, 0.24 dB of band gain difference (ss_hot_rh) and 0.19 dB of band NF
 difference (ff_cold), against limits of 1.0, 0.5 and 0.3 dB (make rc, before the model bench's
 corners were narrowed; its tt run was stopped at 30 minutes). The IIP3 bench on the RC view is a
-record (`make ip3-rc`, datasheet, Third-order intercept).
+record (`make ip3-rc`; datasheet, Third-order intercept, and Modes for low gain).
 
 ## The buffer
 
