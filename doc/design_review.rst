@@ -489,6 +489,12 @@ signoff/tabrix.toml or signoff/core.toml at this commit, on the extracted core; 
      - The deck places the pad and the test compares in femtofarads.
      - tests/test_esd_pad.py.
      - The drawn pad reads 188 fF at tt, within the test's 5 %. The test passes.
+   * - R48
+     - Low-gain IIP3 and model agreement stood for capacitance-only cells; the shipped RC view reads
+       +1.75 dBm, and the cards read its low-gain gain 0.88-1.39 dB low.
+     - Modes table and Behavioural model give both views.
+     - make ip3-rc; make touchstone.
+     - Documents only.
    * - S1
      - M1's gate poly is absent from every simulated netlist (no gate resistance in the kit's models,
        capacitance-only extraction). With 5 um fingers contacted at one end it moved NF from 3.93 to

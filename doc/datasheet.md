@@ -572,9 +572,20 @@ rows as in high gain (model_band_gain_low_gain, model_band_nf_low_gain).
 Run: make model-cards (the model bench of signoff/tabrix.toml at every corner).
 <!-- end cards -->
 
+The cards are calibrated on the capacitance-only cells and hold the rows there. Against the RC view
+that ships they read about 0.5 dB high in high gain and about 1 dB low in low gain: at 2 GHz the
+cards' model gain in the table above lies 0.39-0.57 dB above and 0.88-1.39 dB below the gain into
+150 fF of the IP netlist at the same corner, more than 1 dB at tt, ss_hot_rh and ss_cold
+(doc/views.md, Touchstone results, `make touchstone` after the CI run at 4dc472c). The shunt's
+contacts on the RC view raise the low-gain gain, so the model overstates the low-gain step: 6.60 dB
+at ss_hot from the cards against 5.32 dB on the RC core and buffer, under the row's 6 dB (`make rc`,
+doc/layout.md). The model also reads the NF about 0.3 dB low: at tt its most over the band is
+2.54 dB (table below) against 2.89 dB on the RC view (`make rc`).
+
 `make rc` runs the same bench on the RC extractions of the core and the buffer at the four corners
 other than tt, where its two-tone deck on the RC transistors ran past signoff's 30 minutes, and
-prints those figures in its log (build/rc/model).
+prints those figures in its log (build/rc/model). That bench fits its own parameters to the RC
+cells; the cards in model/cards/ are those of the capacitance-only cells.
 
 The gain at 2 GHz agrees by construction, because the port parameters are read there. The two band
 rows compare the model with the transistors at each of the check deck's 31 points from 1.0 to 2.5 GHz
@@ -620,7 +631,8 @@ sits at the floor, about 117 dB under the tones, so the figure is the bound that
 
 Figures in this section come from `make model-cards` (`signoff sim signoff/tabrix.toml model
 --corner tt,ss_hot,ss_hot_rh,ss_cold,ff_cold`) and, for IIP2, from the CI run (`signoff run`, 300
-samples at tt), on the core's capacitance-only extraction.
+samples at tt), on the core's capacitance-only extraction. The RC view's figures come from `make
+touchstone` on the IP netlist and `make rc`, both on the RC core and buffer.
 
 ## What changed from CG LNA-1, and why
 
