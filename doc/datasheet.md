@@ -768,8 +768,8 @@ bench's folder. The FoM and the 3-dB band are printed by the wide runs
 
 With both modes built, the whole of CI (`.ci/run`: the builds from source, 428 pytest tests, the
 example at two corners and the xschem example at tt, `signoff run` on the four configurations with
-their seven planted faults, and the check that the IP holds the simulated cells) took 26 min 27 s on a
-clean clone of 1d2af44 with an empty HOME on a quiet 8-core machine (27 min 16 s at 4dc472c and
-28 min 47 s at 3d87f59, with the same figures). `make test` runs the tests, the
+their seven planted faults, and the check that the IP holds the simulated cells) took 21 min 52 s on a
+clean clone of 4f60c62 with an empty HOME on a quiet 8-core machine (26 min 27 s at 1d2af44 and
+27 min 16 s at 4dc472c, with the same figures). `make test` runs the tests, the
 examples and the four sign-offs side by side once the views are built, and the tabrix sign-off takes
-26 minutes of it, most of them the iip2 bench's 300 mismatch samples.
+21 to 26 minutes of it, most of them the iip2 bench's 300 mismatch samples.
